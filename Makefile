@@ -1,0 +1,62 @@
+# dhara-cells: set-up, build, sign-off and tests
+
+SHELL := bash
+.SHELLFLAGS := -eo pipefail -c
+.DEFAULT_GOAL := all
+
+PYTHON ?= python3.11
+VENV := .venv
+PY := $(VENV)/bin/python
+DESIGNS := primitives ota integrator
+
+# ngspice's kit .spiceinit reads PDK
+export PDK := ihp-sg13g2
+
+.PHONY: all venv build pytest signoff datasheet test clean
+
+all: build
+	@$(MAKE) --no-print-directory signoff DESIGNS=integrator
+	@$(MAKE) --no-print-directory datasheet
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2"; exit 1; }
+	@command -v $(PYTHON) >/dev/null || { echo "$(PYTHON) is not on PATH"; exit 1; }
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+build: venv
+	@start=$$(date +%s); \
+	$(PY) -m dhara.build; \
+	echo "stage build: $$(( $$(date +%s) - start )) s"
+
+pytest: venv
+	@start=$$(date +%s); \
+	$(PY) -m pytest -q; \
+	echo "stage pytest: $$(( $$(date +%s) - start )) s"
+
+# Every design is run even after one fails, so that CI shows all three verdicts.
+signoff:
+	@mkdir -p build
+	@status=0; \
+	for design in $(DESIGNS); do \
+	  start=$$(date +%s); \
+	  signoff run signoff/$$design.toml | tee build/signoff-$$design.txt || status=1; \
+	  tail -n 1 build/signoff-$$design.txt | grep -qE '^SIGNOFF (PASS|OPEN)' || status=1; \
+	  echo "stage signoff $$design: $$(( $$(date +%s) - start )) s"; \
+	done; \
+	exit $$status
+
+datasheet:
+	@echo "datasheet: the integrator is not built yet, so there is no datasheet to write"
+
+test: build
+	@$(MAKE) --no-print-directory pytest
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,81 @@
+"""Shared pieces of the primitive generators: names, parameter checks, netlist writing."""
+
+import io
+from pathlib import Path
+
+import hdl21 as h
+from hdl21.prefix import µ
+from ihp_hdl21.pdk_data import IhpMosParams
+from ihp_hdl21.primitives.primitives import LV_NMOS, LV_PMOS
+
+from dhara import pdk
+from dhara.pdk import ParameterError, RULES
+
+DEVICES = {"n": LV_NMOS, "p": LV_PMOS}
+
+
+def token(value):
+    """Size for a cell name: 4 -> '4', 0.15 -> '0p15'."""
+    text = f"{value:.3f}".rstrip("0").rstrip(".")
+    return text.replace(".", "p")
+
+
+def check_kit(kit):
+    if kit != pdk.KIT:
+        raise ParameterError(f"kit: only {pdk.KIT} is supported, got {kit!r}")
+
+
+def check_type(kind):
+    if kind not in DEVICES:
+        raise ParameterError(f"type: must be 'n' or 'p', got {kind!r}")
+
+
+def check_on_grid(name, value, step=0.01):
+    if abs(value / step - round(value / step)) > 1e-6:
+        raise ParameterError(f"{name}: {value} um is not a multiple of {step} um")
+
+
+def check_mos_size(width, length):
+    if not width >= RULES["finger_width_min"]:
+        raise ParameterError(
+            f"w: finger width {width} um is below the kit minimum {RULES['finger_width_min']} um"
+        )
+    if not length >= RULES["gate_length_min"]:
+        raise ParameterError(
+            f"l: length {length} um is below the kit minimum {RULES['gate_length_min']} um"
+        )
+    # The PCell leaves out the diffusion contacts of a narrow finger off the 10 nm grid.
+    check_on_grid("w", width)
+    check_on_grid("l", length)
+
+
+def check_count(name, value, minimum=1, even=False):
+    if not isinstance(value, int) or isinstance(value, bool):
+        raise ParameterError(f"{name}: must be a whole number, got {value!r}")
+    if value < minimum:
+        raise ParameterError(f"{name}: must be at least {minimum}, got {value}")
+    if even and value % 2:
+        raise ParameterError(f"{name}: must be even, got {value}")
+
+
+def mos(kind, width, length):
+    """One single-finger kit transistor, sized in um."""
+    return DEVICES[kind](IhpMosParams(w=width * µ, l=length * µ, ng=1))
+
+
+def spice(module):
+    """Hdl21 module as a SPICE subcircuit, without the netlister's package banner."""
+    buffer = io.StringIO()
+    h.netlist(module, buffer, fmt="spice")
+    lines = [line for line in buffer.getvalue().splitlines() if not line.startswith("* ")]
+    return "\n".join(lines).strip() + "\n"
+
+
+def write_views(name, netlist_text, drawing, out_dir):
+    """Write NAME.spice and NAME.gds together, only after both were made."""
+    out_dir = Path(out_dir)
+    (out_dir / "netlist").mkdir(parents=True, exist_ok=True)
+    spice_path = out_dir / "netlist" / f"{name}.spice"
+    spice_path.write_text(f"* {name}: written by dhara from its Hdl21 generator\n" + netlist_text)
+    gds_path = drawing.write(out_dir / "gds" / f"{name}.gds")
+    return spice_path, gds_path

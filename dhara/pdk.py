@@ -1,0 +1,123 @@
+"""IHP SG13G2 layers, drawing rules and PCell access for the dhara generators."""
+
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+DBU = 0.001
+
+
+class ParameterError(ValueError):
+    """A generator parameter outside what the kit or the cell allows."""
+
+
+@dataclass(frozen=True)
+class Layer:
+    name: str
+    number: int
+    drawing: int = 0
+    pin: int | None = None
+    text: int | None = None
+
+
+LAYERS = {
+    layer.name: layer
+    for layer in (
+        Layer("Activ", 1, 0, 2, 25),
+        Layer("GatPoly", 5, 0, 2, 25),
+        Layer("Cont", 6),
+        Layer("nSD", 7),
+        Layer("Metal1", 8, 0, 2, 25),
+        Layer("Metal2", 10, 0, 2, 25),
+        Layer("pSD", 14),
+        Layer("Via1", 19),
+        Layer("Via2", 29),
+        Layer("Metal3", 30, 0, 2, 25),
+        Layer("NWell", 31, 0, 2, 25),
+        Layer("nBuLay", 32),
+        Layer("Substrate", 40, 0, None, 25),
+        Layer("TEXT", 63),
+    )
+}
+
+# drawing rules, um
+RULES = {
+    "gate_length_min": 0.13,
+    "finger_width_min": 0.15,
+    "poly_space": 0.18,
+    "poly_endcap": 0.18,
+    "poly_to_activ": 0.07,
+    "activ_space": 0.21,
+    "cont_size": 0.16,
+    "cont_space": 0.18,
+    "cont_in_activ": 0.07,
+    "cont_in_poly": 0.07,
+    "poly_cont_to_activ": 0.14,
+    "activ_cont_to_poly": 0.11,
+    "m1_width": 0.16,
+    "m1_space": 0.18,
+    "m1_wide_space": 0.22,
+    "m1_endcap": 0.05,
+    "m1_area": 0.09,
+    "via1_size": 0.19,
+    "via1_space": 0.22,
+    "via1_in_m1": 0.01,
+    "via1_in_m1_end": 0.05,
+    "m2_width": 0.20,
+    "m2_space": 0.21,
+    "m2_wide_space": 0.24,
+    "via1_in_m2": 0.005,
+    "via1_in_m2_end": 0.05,
+    "m2_area": 0.144,
+    "psd_over_activ": 0.18,
+    "nwell_over_pactiv": 0.31,
+    "nwell_over_ntap": 0.24,
+    "nwell_to_nactiv": 0.31,
+    "nwell_to_ptap": 0.24,
+    "tap_width": 1.0,
+}
+
+MODELS = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}
+PCELLS = {"n": "nmos", "p": "pmos"}
+
+
+def pdk_root(kit=KIT):
+    """Return the kit folder under $PDK_ROOT, refusing any other kit."""
+    if kit != KIT:
+        raise ParameterError(f"kit: only {KIT} is supported, got {kit!r}")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise ParameterError("kit: PDK_ROOT is not set")
+    path = Path(root) / KIT
+    if not path.is_dir():
+        raise ParameterError(f"kit: {path} does not exist")
+    return path
+
+
+_library = None
+
+
+def pcell_library():
+    """Load the kit's SG13_dev PCell library into the plain klayout module."""
+    global _library
+    if _library is None:
+        python = pdk_root() / "libs.tech" / "klayout" / "python"
+        for folder in (python, python / "pycell4klayout-api" / "source" / "python"):
+            if str(folder) not in sys.path:
+                sys.path.insert(0, str(folder))
+        import klayout.db  # noqa: F401
+        import sg13g2_pycell_lib  # noqa: F401
+
+        import klayout.db as db
+
+        _library = db.Library.library_by_name("SG13_dev")
+        if _library is None:
+            raise RuntimeError("SG13_dev PCell library did not register")
+    return _library
+
+
+def grid(value):
+    """Round a length in um to the 5 nm manufacturing grid."""
+    return round(round(value / 0.005) * 0.005, 4)

@@ -1,0 +1,256 @@
+Design review
+=============
+
+This table keeps the findings of the design review of the plan and the cases of
+a second review, with the test or run that covers each one.
+
+Findings of the design review
+-----------------------------
+
+The repository holds only the skeleton, the differential pair and the pair
+testbench so far, so none of this coverage is built yet except part of DR6. The
+coverage column names the release and the part that will carry each test.
+
+.. list-table:: Releases
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Release
+     - Parts
+   * - 1
+     - Primitives (diffpair, guard ring with the rings check, mirror, switch,
+       capacitor array), the centroid, latchup and widespace checks, and the
+       primitive testbenches.
+   * - 2
+     - OTA sizing in code and the OTA testbenches, including the loop-gain
+       testbenches with the 1 TOhm DC path and the operating-point check, and
+       the OTA faults ``cc_quarter`` and ``second_stage_shrunk``.
+   * - 3
+     - Theory, ``clkgen``, the integrator and its testbenches (step, sine,
+       snr, loopgain, abg), the views, Monte Carlo, the crossings, the
+       ``c2_unit_deleted`` faults and the CI timing on 2 cores.
+
+.. list-table:: Findings
+   :header-rows: 1
+   :widths: 6 32 9 30 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - In a loop-gain testbench the virtual ground sees only capacitors and a
+       gate. For C1 = 0.5 pF, C2 = 1 pF and CL = 1 pF the operating point
+       left VOUT railed at 1.096 V instead of near 0.595 V, and margins taken
+       around a railed output stage can pass and will hide ``cc_quarter``.
+     - high
+     - Each loop-gain testbench gets a 1 TOhm resistor from VOUT to the
+       virtual ground that only acts at DC. It prints the operating point and
+       stops with an error if VOUT sits more than 50 mV away from VCM.
+     - Release 2, with the OTA loopgain and holdloop testbenches and the
+       ``cc_quarter`` fault run. Release 3 adds the operating-point print of
+       the integrator loopgain testbench at every corner.
+   * - DR2
+     - The DC gain of 1 and the pole near 645 kHz with DAMP high only come
+       from a C3 that is emptied during phase I and switched across C2 during
+       phase P, and that branch gives K = 1.5/2.1 = 0.71 rather than 0.48. A branch
+       that really gives 0.48 either drives its own offset to the rail within
+       about 14 cycles or is no longer stray-insensitive.
+     - medium
+     - C3 goes to VCM during phase I and sits across C2 during phase P. With
+       DAMP high the sizing and the theory work with K = 0.71 and
+       CLef = 1.43 pF, where CLef follows "Switched-capacitor integrators",
+       section 3.3.3.
+     - Release 3, with the theory and the integrator step and loopgain
+       testbenches. The DAMP-high step at tt must show each deviation at 0.667
+       of the one before within 1 percent and a settled gain of 1.000, and the
+       loopgain testbench is run held in phase P with DAMP high.
+   * - DR3
+     - At 10 MHz with 256 points a 117.000 kHz tone lands on 2.995 bins, and
+       leakage alone makes an ideal sine read -51.5 dB of THD against the
+       -60 dB row. The plan also treated the harmonics as unattenuated,
+       although the low-pass lowers harmonics 2 to 5 by 0.5 to 2.6 dB.
+     - medium
+     - The tone is derived in code as 3 fs/256 = 117.1875 kHz, and the FFT
+       rejects a tone that is off a bin. The output is sampled once per cycle
+       at a fixed point ahead of the falling edge of P2E, and the independent
+       check of the FFT includes the low-pass response.
+     - Release 3, with FFT unit tests on ideal sines on and off a bin, and the
+       sine testbench on an ideal behavioural integrator, where THD must come
+       out below -150 dB.
+   * - DR4
+     - The binding ``cap_ratio_error`` row still passes a C1:C2 error of
+       -0.09 percent. Add a static error of -0.04 percent and a dynamic error
+       of -0.03 percent with the same sign and the integrator is at
+       0.16 percent against its 0.1 percent row, while stray coupling from the
+       VIN-side plate net into the virtual ground grows C1 further (a few um2
+       of TopMetal1 across the other group's Metal5 plate is enough to spend
+       the 0.02 percent share).
+     - medium
+     - A stretch row ``cap_ratio_budget`` holds the same figure within
+       0.02 percent. The VIN-side and VOUT nets are kept from crossing the
+       virtual ground inside the array, and the integrator reports its own
+       extracted ratio.
+     - Release 1, with the caps testbench judged against both rows. Release 3,
+       with the integrator step testbench at both signs.
+   * - DR5
+     - The plan's own stage table summed to 48 minutes on 8 cores, with
+       39 minutes of single-thread simulation. A schematic integrator with
+       kit models costs about 0.33 s per cycle, so the roughly 5,000 cycles
+       that the integrator testbenches need for three corners, Monte Carlo and
+       the faults run past 60 minutes on 2 cores even before extraction slows
+       them, and trimming cycles would cut into the locked 256 FFT points and
+       40 samples.
+     - high
+     - We keep the budget in CPU-minutes for 2 cores. The step testbench is
+       limited to a reset, one zero-input transfer and one transfer per sign,
+       and the Monte Carlo uses it. CI takes a short SNR record, every
+       testbench sets a maximum time step, and the cost per cycle of the first
+       extracted integrator is measured.
+     - The CI stage times are recorded in the test section of the README at
+       each issue. Release 3 brings one complete CI run pinned to 2 cores,
+       with 55 minutes as the target.
+   * - DR6
+     - With ``primitives:*`` in the locked pending list, a met
+       ``pair_offset`` that a later change moves to 0.7 mV at ff_cold can be
+       listed again as ``primitives:spec:pair_offset``. That is a legal
+       narrowing, so CI stays green, and a ``tool:`` row leaves the same gap.
+     - high
+     - The locked wildcard rows are narrowed to explicit open rows as each
+       part lands. The project keeps ``signoff/met`` from report.json at each
+       release, and a test fails when ``signoff/pending`` names a met row.
+     - Partly in place. The project's ``signoff/pending`` replaces the locked
+       wildcard rows by explicit rows now, in the first issue of Release 1.
+       ``signoff/met`` and its test come with the mirror issue of Release 1,
+       where a copy with a met row added to ``signoff/pending`` must fail CI.
+   * - DR7
+     - Against a 72 dB design and a 60 dB row, the second-stage PMOS loses
+       4.5 to 4.7 dB at a quarter of its width, 7.8 dB at a tenth and 8 to
+       9 dB at L = 0.13 um, so every plain shrink keeps 62 dB or more and the
+       fault passes. A patch on the inputs of ``sizing.py`` would also be sized
+       away, which puts ``cc_quarter`` at the same risk.
+     - medium
+     - Both OTA faults patch the sized parameters that are passed to
+       ``netlist()`` and ``layout()``. The shrink is chosen in simulation to
+       bring the gain at least 3 dB under 60 dB at every corner, while the
+       design still aims for 72 dB.
+     - Release 2, with the open-loop testbench run on the patched copy at tt,
+       ss_hot and ff_cold before the ``second_stage_shrunk`` and
+       ``cc_quarter`` fault entries.
+   * - DR8
+     - Taking max() over signed step errors of +0.02 and -0.5 percent returns
+       0.02 and passes. A hold loop whose phase is -185 deg at crossover reads
+       +175 deg through atan2, which clears the 45 deg row.
+     - medium
+     - The worst case is picked by magnitude and the phase is unwrapped
+       starting at the lowest frequency. A loop that never crosses 0 dB fails,
+       and a waveform that is missing or too short gives a non-zero exit.
+     - Release 2 for the loop-gain reduction and Release 3 for the step error.
+       The unit tests feed the pair (0.02, -0.5) in both orders, synthetic
+       loops with 59, 61 and -5 deg of margin, a loop with no crossing and a
+       missing raw file.
+   * - DR9
+     - A rings check that iterates over the rings present in the layout finds
+       none to judge after ``guard_ring_removed`` deletes the ring, and
+       reports the cell clean. The shield half was empty in the same way,
+       since no cell named a shield.
+     - medium
+     - The expected rings and shields are taken from the generator's
+       parameters, and any one that is missing fails.
+     - Release 1, with the guard ring and the rings check. The canonical pair
+       must fail with its ring deleted and with one tap segment cut, and the
+       clean cell must pass.
+   * - DR10
+     - In the kit the ``cap_cmim`` mismatch is 1 percent divided by the
+       square root of the area in um2, independent of the unit size. For
+       C1 = 0.5 pF and C2 = 1 pF the ratio then spreads by about 0.2 percent
+       at 3 sigma, so ``gain_error`` sits right at its limit and the draft
+       0.1 percent ``cap_ratio_mc`` row missed by a factor of 2.
+     - medium
+     - ``cap_ratio_mc`` was moved to 0.25 percent before locking, because the
+       row is there to show that the array matches as well as the kit model
+       predicts. ``gain_error`` keeps its limit, and a miss is recorded with
+       its analysis.
+     - Release 1, with the caps Monte Carlo row. Release 3, with the
+       integrator ``gain_error`` row over 40 Monte Carlo samples.
+   * - DR11
+     - A 6/12 um transmission gate passes ``switch_ron`` at 0.6 V at tt,
+       ss_hot and ff_cold (782, 916 and 561 Ohm), yet rises to 3.4 kOhm at ss
+       and -40 C and to 5.9 kOhm once the supply drops to 1.08 V. The two
+       switches in series with C1 both work at VCM, where they are weakest,
+       and the two-phase run gives settling errors of 0.26 percent at +0.3 V
+       and 0.20 percent at -0.3 V.
+     - high
+     - Every switch in series with C1 or C3 is sized for 1 kOhm or less at
+       0.6 V at ss, -40 C and 1.08 V, which takes about 36/72 um. The added Cm
+       and clock-driver current go into the budgets, and the crossing becomes
+       a row once it has run.
+     - Release 1, with the switch testbench at ss, -40 C and 1.08 V.
+       Release 3, with the step testbench on the extracted integrator.
+   * - DR12
+     - Past the dominant pole, Cc ties the PMOS second stage to VDD and the
+       output tracks the supply with a gain of about 1.05 to 1.26, which
+       leaves PSRR near \|A(1 MHz)\| at 33 to 35 dB (ss_hot), 36 to 37 dB (tt)
+       and 38 to 39 dB (ff_cold). Getting to 40 dB would take an fT near
+       120 MHz at ss_hot, and the 250 uA budget cannot pay for that with
+       gm2/gm1 = 8.
+     - medium
+     - None in the circuit. The plan now has a PSRR budget and the row stays a
+       stretch study, and a miss is recorded together with its analysis and
+       attempts. Miller compensation with a nulling resistor is kept as
+       specified, with gm2/gm1 inside the range of "General structure of an
+       amplifier", section Compensation strategy.
+     - Release 2, with the psrr testbench at the three corners compared with
+       \|A(1 MHz)\| from the open-loop testbench.
+
+Cases of the second review
+--------------------------
+
+The second review (issue 6) worked two cases from the plan without running a
+simulation. Neither rule is built yet, because the integrator, its
+testbenches, the crossings study and ``clkgen`` do not exist.
+
+.. list-table:: Cases
+   :header-rows: 1
+   :widths: 5 27 8 27 23 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Rule to build
+     - Covered by
+     - Status
+   * - S1
+     - Every locked corner runs at 1.2 V, so the range down to 1.08 V is seen
+       only at the crossings, and they run only the shortest testbench of each
+       block, which for the integrator is the AC loopgain testbench with CLK
+       static. An integrator with 6/12 um switches (3.4 to 5.9 kOhm at ss,
+       -40 C and 1.08 V) misses settling by a factor of 2 to 3 while its phase
+       margins can pass, and THD at 0.9 V output, where the PMOS second stage
+       has only 0.18 V left, is never run there.
+     - high
+     - At every crossing we run, outside CI, the testbenches behind every
+       binding row. For the integrator these are at least step, sine and both
+       loop gains, and for the OTA the open-loop, loop-gain, hold-loop and op
+       testbenches.
+     - Release 3, with the crossings study. It is carried in the pending list
+       as ``unbuilt:study:crossings``, which is already there.
+     - not built yet
+   * - S2
+     - Nothing is simulated at 1.32 V, and no testbench measures the
+       non-overlap gap of the clock. The gap is set by gate delays and is
+       shortest at ff, -40 C and 1.32 V, where a ``clkgen`` with 1.05 ns at
+       ff_cold and 1.2 V would drop under 1 ns, and a shorter gap or an early
+       phase that no longer opens first would go unseen while the 1.2 V rows
+       pass.
+     - medium
+     - We add ff at -40 C and 1.32 V to the crossings. An extracted ``clkgen``
+       testbench with its real switch load fails when either non-overlap gap
+       is under 1 ns or an early phase (P1E, P2E) does not open first.
+     - Release 3, with ``clkgen`` and the crossings. It is carried in the
+       pending list as ``unbuilt:cell:clkgen`` and ``unbuilt:study:crossings``,
+       which are already there, and as the project row
+       ``integrator:clkgen_gap``, which is listed as open in
+       ``signoff/pending``.
+     - not built yet

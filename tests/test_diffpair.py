@@ -1,0 +1,97 @@
+from collections import Counter
+
+import klayout.db as db
+import pytest
+
+from dhara import build, pdk
+from dhara.cells import common, diffpair
+from dhara.cells.diffpair import DiffPairParams
+from dhara.pdk import ParameterError
+
+
+def test_name():
+    assert DiffPairParams("n", 4.0, 1.0, 4).name == "dpair_n_w4_l1_f4"
+    assert DiffPairParams("p", 0.15, 0.13, 2).name == "dpair_p_w0p15_l0p13_f2"
+
+
+@pytest.mark.parametrize(
+    "params, words",
+    [
+        (dict(w=0.14), ["w", "0.15"]),
+        (dict(w=0.155), ["w", "0.01"]),
+        (dict(l=0.12), ["l", "0.13"]),
+        (dict(fingers=0), ["fingers", "at least 2"]),
+        (dict(fingers=3), ["fingers", "even"]),
+        (dict(fingers=2.0), ["fingers", "whole number"]),
+        (dict(type="q"), ["type", "'n' or 'p'"]),
+        (dict(kit="nokit"), ["kit", "ihp-sg13g2", "nokit"]),
+    ],
+)
+def test_bad_parameters_raise_and_write_nothing(tmp_path, params, words):
+    bad = DiffPairParams(**{**dict(type="n", w=4.0, l=1.0, fingers=4), **params})
+    with pytest.raises(ParameterError) as error:
+        diffpair.build(bad, tmp_path)
+    for word in words:
+        assert word in str(error.value)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_pattern_is_common_centroid():
+    for fingers in (2, 4, 6, 8):
+        roles = diffpair.pattern(fingers)
+        assert roles[0] == roles[-1] == "dummy"
+        places = {role: [i for i, r in enumerate(roles) if r == role] for role in "AB"}
+        assert len(places["A"]) == len(places["B"]) == fingers
+        assert sum(places["A"]) == sum(places["B"])
+
+
+def _schematic_devices(module):
+    devices = Counter()
+    for instance in module.instances.values():
+        params = instance.of.params
+        model = instance.of.module.name
+        devices[(model, round(float(params.w) * 1e6, 4), round(float(params.l) * 1e6, 4))] += 1
+    return devices
+
+
+def _layout_devices(drawing):
+    devices = Counter()
+    for instance in drawing.cell.each_inst():
+        if not instance.is_pcell():
+            continue
+        values = instance.pcell_parameters_by_name()
+        if "model" not in values:
+            continue
+        devices[(values["model"], round(float(values["w"].rstrip("u")), 4),
+                 round(float(values["l"].rstrip("u")), 4))] += 1
+    return devices
+
+
+@pytest.mark.parametrize("params", build.grid()["diffpair"], ids=lambda p: p.name)
+def test_netlist_and_layout_hold_the_same_devices(params):
+    schematic = _schematic_devices(diffpair.netlist(params))
+    drawn = _layout_devices(diffpair.layout(params))
+    assert schematic == drawn
+    assert sum(schematic.values()) == 2 * params.fingers + 2
+
+
+def test_ports_are_labelled_on_metal():
+    drawing = diffpair.layout(DiffPairParams())
+    labels = set()
+    for layer in ("Metal1", "Metal2"):
+        index = drawing.index(layer, "pin")
+        for shape in drawing.cell.shapes(index).each():
+            if shape.is_text():
+                labels.add(shape.text_string)
+    assert labels == set(diffpair.PORTS)
+
+
+def test_spice_has_ports_in_order():
+    text = common.spice(diffpair.netlist(DiffPairParams()))
+    assert ".SUBCKT dpair_n_w4_l1_f4" in text
+    assert "+ D1 D2 G1 G2 S B" in text
+
+
+def test_other_kit_is_refused():
+    with pytest.raises(ParameterError, match="kit"):
+        pdk.pdk_root("nokit")

@@ -1,0 +1,102 @@
+# dhara-cells
+
+dhara-cells is a library of analog layout primitives for the IHP SG13G2 process, with a Miller-compensated two-stage OTA and a parasitic-insensitive switched-capacitor integrator built from them. Every cell is generated from Python. Hdl21 with ihp-hdl21 writes the schematic netlist and klayout.db draws the layout with the kit's SG13_dev PCells, both from one parameter set and under one cell name, so LVS compares like with like.
+
+So far the library holds the common-centroid differential pair. The OTA and the integrator are not built yet, and `signoff/pending` lists every row, cell, study, view and fault that is still open.
+
+## Set-up and use
+
+Two commands do all the set-up on a fresh machine:
+
+```
+make        # venv, every netlist and layout, sign-off of the integrator, its datasheet
+make test   # venv, build, pytest, the three sign-off runs, then signoff/pending
+```
+
+The machine must provide:
+
+| Tool | Use |
+|---|---|
+| IHP SG13G2 under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`) | devices, PCells, models, DRC deck, Magic and netgen set-up |
+| `signoff` | the project's sign-off command (DRC, LVS, extraction, benches on the extracted netlists) |
+| `python3.11` | the project's virtual environment `.venv` |
+| ngspice, Magic, netgen, KLayout | called by `signoff` |
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed only on rows listed in `signoff/pending`, and `make test` accepts it. `SIGNOFF FAIL` or `SIGNOFF ERROR` fails `make test` and CI.
+
+The venv holds these pinned packages (`requirements.txt`). None differs from the statement of work.
+
+| Package | Version |
+|---|---|
+| hdl21 | 7.0.0 |
+| ihp-hdl21 | 7.0.0 |
+| klayout | 0.30.14 |
+| numpy | 2.4.6 |
+| scipy | 1.17.1 |
+| sympy | 1.14.0 |
+| jinja2 | 3.1.6 |
+| psutil | 7.2.2 |
+| pytest | 9.2.0 |
+
+No cell uses a Jinja2 netlist yet. Every schematic so far comes from Hdl21.
+
+## Differential pair
+
+`dhara/cells/diffpair.py` builds the pair from `DiffPairParams` (type `n` or `p`, finger width `w` and length `l` in um, `fingers` per side). The cell name carries the sizes, for example `dpair_n_w4_l1_f4`, with `p` in place of a decimal point (`dpair_p_w0p15_l0p13_f2`).
+
+| Port | Description |
+|---|---|
+| D1, D2 | drains of sides A and B |
+| G1, G2 | gates of sides A and B |
+| S | common source |
+| B | bulk: the ptap row of an NMOS pair, the ntap row and NWell of a PMOS pair |
+
+Each finger is a single-gate `nmos` or `pmos` PCell on its own diffusion. The row reads dummy, ABBA repeated `fingers / 2` times, dummy, and every second device is mirrored, so the row is mirror-symmetric about its centre and both sides have the same centroid. The drains and the source leave upwards on Metal1 to Metal2 tracks (S, D1, D2, then B for the dummies). Every column runs to the same height, so D1 and D2 cross the same tracks and see the same coupling. The gates leave downwards through poly contacts to the G1 and G2 tracks, again all to the same depth. The dummies have every terminal on B. A tap row under the tracks, with Metal1 straps at both ends, ties the bulk. The guard ring will replace it.
+
+Fingers per side must be even (ABBA), finger width at least 0.15 um and length at least 0.13 um, both on a 10 nm grid because the PCell leaves the contacts out of a narrow finger off that grid. A bad parameter raises `ParameterError`, naming the parameter and its limit, before any file is written.
+
+The sizes that are built and signed off are listed in `tests/cases/primitives.toml`. `signoff/primitives.toml` lists the same cells, and a test keeps the two equal. The grid covers both types, lengths of 0.13, 0.5, 1 and 2 um, finger widths from 0.15 to 10 um and 2 to 8 fingers per side.
+
+The canonical pair is `dpair_n_w4_l1_f4`, a provisional size until the OTA fixes its input pair. Its bench `benches/primitives/pair.sp` holds both drains at 0.8 V, sinks 20 uA from the source, sweeps the differential input around 0.6 V and prints the input voltage at which both drain currents are equal as `offset_mv`.
+
+## Results
+
+From `make test` on this commit (signoff 1.6c, extracted netlists, capacitance only):
+
+| Item | Result |
+|---|---|
+| drc, lvs, pex | pass on all 10 diff-pair cells |
+| pair_offset (binding, 0.5 mV) | met at tt, ss_hot and ff_cold, below 1e-7 mV at each |
+| pair_offset_mc (stretch, 3 mV at 3 sigma) | missed, 4.64 mV at 3 sigma over 30 samples (sigma 1.48 mV) |
+
+The Monte Carlo figure follows from the kit's mismatch on 16 um2 of gate per side. A stretch row cannot stand in `signoff/pending`, which signoff refuses for a row under which nothing fails, so the miss is recorded here. The OTA's input pair will be sized with it in mind.
+
+## Tests
+
+`make test` runs pytest (bad parameters, the device lists of schematic and layout, the grid against the sign-off configuration, the pending list) and then `signoff run` on `signoff/primitives.toml`, `signoff/ota.toml` and `signoff/integrator.toml`. `.ci/run` checks that the tools are present and calls `make test`. It prints the time of each stage.
+
+Stage times of the CI run on this commit (8 cores):
+
+| Stage | Seconds |
+|---|---|
+| venv | see below |
+| build | see below |
+| pytest | see below |
+| signoff primitives | see below |
+| signoff ota | see below |
+| signoff integrator | see below |
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| `dhara/pdk.py` | layers, the rules the generators use, PCell access |
+| `dhara/layout/` | drawing helpers: boxes, vias, contacts, labels and pins |
+| `dhara/cells/` | one module per primitive, each with `netlist()` and `layout()` |
+| `dhara/build.py` | builds the grid into `build/primitives` |
+| `benches/` | ngspice decks, by design |
+| `signoff/` | configurations, the locked limits and `pending` |
+| `tests/cases/` | our own inputs, the test grid among them |
+| `doc/` | `design_review.rst` |
+
+Built files go to `build/`, which is not committed.
