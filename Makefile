@@ -23,8 +23,10 @@ venv: $(VENV)/installed
 $(VENV)/installed: requirements.txt
 	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2"; exit 1; }
 	@command -v $(PYTHON) >/dev/null || { echo "$(PYTHON) is not on PATH"; exit 1; }
-	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	@start=$$(date +%s); \
+	$(PYTHON) -m venv $(VENV); \
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt; \
+	echo "stage venv: $$(( $$(date +%s) - start )) s"
 	touch $@
 
 build: venv

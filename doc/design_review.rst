@@ -248,9 +248,10 @@ testbenches, the crossings study and ``clkgen`` do not exist.
      - We add ff at -40 C and 1.32 V to the crossings. An extracted ``clkgen``
        testbench with its real switch load fails when either non-overlap gap
        is under 1 ns or an early phase (P1E, P2E) does not open first.
-     - Release 3, with ``clkgen`` and the crossings. It is carried in the
-       pending list as ``unbuilt:cell:clkgen`` and ``unbuilt:study:crossings``,
-       which are already there, and as the project row
-       ``integrator:clkgen_gap``, which is listed as open in
-       ``signoff/pending``.
+     - Release 3, with ``clkgen`` and the crossings. The project's own rows
+       ``clkgen_gap`` (at least 1 ns) and ``clkgen_early_lead`` in
+       ``signoff/integrator.toml`` already run at every corner at 1.08, 1.2
+       and 1.32 V, and stay open in ``signoff/pending`` until the ``clkgen``
+       testbench exists, beside ``unbuilt:cell:clkgen`` and
+       ``unbuilt:study:crossings``.
      - not built yet

@@ -12,6 +12,7 @@ from dhara.pdk import ParameterError
 def test_name():
     assert DiffPairParams("n", 4.0, 1.0, 4).name == "dpair_n_w4_l1_f4"
     assert DiffPairParams("p", 0.15, 0.13, 2).name == "dpair_p_w0p15_l0p13_f2"
+    assert DiffPairParams("n", 1.0, 0.5, 8, rows=2).name == "dpair_n_w1_l0p5_f8_r2"
 
 
 @pytest.mark.parametrize(
@@ -25,6 +26,8 @@ def test_name():
         (dict(fingers=2.0), ["fingers", "whole number"]),
         (dict(type="q"), ["type", "'n' or 'p'"]),
         (dict(kit="nokit"), ["kit", "ihp-sg13g2", "nokit"]),
+        (dict(rows=3), ["rows", "1 or 2"]),
+        (dict(rows=2, fingers=6), ["fingers", "multiple of 4"]),
     ],
 )
 def test_bad_parameters_raise_and_write_nothing(tmp_path, params, words):
@@ -36,13 +39,18 @@ def test_bad_parameters_raise_and_write_nothing(tmp_path, params, words):
     assert list(tmp_path.iterdir()) == []
 
 
-def test_pattern_is_common_centroid():
-    for fingers in (2, 4, 6, 8):
-        roles = diffpair.pattern(fingers)
+@pytest.mark.parametrize("fingers, rows", [(2, 1), (4, 1), (6, 1), (8, 1), (4, 2), (8, 2)])
+def test_pattern_is_common_centroid(fingers, rows):
+    patterns = diffpair.row_patterns(DiffPairParams(fingers=fingers, rows=rows))
+    places = {"A": [], "B": []}
+    for y, roles in enumerate(patterns):
         assert roles[0] == roles[-1] == "dummy"
-        places = {role: [i for i, r in enumerate(roles) if r == role] for role in "AB"}
-        assert len(places["A"]) == len(places["B"]) == fingers
-        assert sum(places["A"]) == sum(places["B"])
+        for x, role in enumerate(roles):
+            if role != "dummy":
+                places[role].append((x, y))
+    assert len(places["A"]) == len(places["B"]) == fingers
+    for axis in (0, 1):
+        assert sum(p[axis] for p in places["A"]) == sum(p[axis] for p in places["B"])
 
 
 def _schematic_devices(module):
@@ -72,7 +80,7 @@ def test_netlist_and_layout_hold_the_same_devices(params):
     schematic = _schematic_devices(diffpair.netlist(params))
     drawn = _layout_devices(diffpair.layout(params))
     assert schematic == drawn
-    assert sum(schematic.values()) == 2 * params.fingers + 2
+    assert sum(schematic.values()) == 2 * params.fingers + 2 * params.rows
 
 
 def test_ports_are_labelled_on_metal():

@@ -7,7 +7,7 @@ import klayout.db as db
 
 from dhara import pdk
 from dhara.cells import common
-from dhara.layout import Drawing, poly_contact, via1
+from dhara.layout import Drawing, poly_contact, via1, via2
 from dhara.pdk import RULES
 
 PORTS = ("D1", "D2", "G1", "G2", "S", "B")
@@ -23,6 +23,7 @@ class DiffPairParams:
     w: float = 4.0
     l: float = 1.0
     fingers: int = 4
+    rows: int = 1
     kit: str = pdk.KIT
 
     def check(self):
@@ -30,15 +31,31 @@ class DiffPairParams:
         common.check_type(self.type)
         common.check_mos_size(self.w, self.l)
         common.check_count("fingers", self.fingers, minimum=2, even=True)
+        if self.rows not in (1, 2):
+            raise pdk.ParameterError(f"rows: must be 1 or 2, got {self.rows!r}")
+        if self.rows == 2 and self.fingers % 4:
+            raise pdk.ParameterError(
+                f"fingers: two ABBA rows need a multiple of 4 fingers per side, got {self.fingers}"
+            )
 
     @property
     def name(self):
-        return f"dpair_{self.type}_w{common.token(self.w)}_l{common.token(self.l)}_f{self.fingers}"
+        rows = "_r2" if self.rows == 2 else ""
+        return f"dpair_{self.type}_w{common.token(self.w)}_l{common.token(self.l)}_f{self.fingers}{rows}"
 
 
 def pattern(fingers):
-    """Device order along the row: ABBA repeated, with a dummy at each end."""
+    """Device order along one row: ABBA repeated, with a dummy at each end."""
     return ["dummy"] + ["A", "B", "B", "A"] * (fingers // 2) + ["dummy"]
+
+
+def row_patterns(params):
+    """One row, or two rows where the second swaps A and B."""
+    if params.rows == 1:
+        return [pattern(params.fingers)]
+    first = pattern(params.fingers // 2)
+    swap = {"A": "B", "B": "A", "dummy": "dummy"}
+    return [first, [swap[role] for role in first]]
 
 
 def netlist(params):
@@ -48,7 +65,7 @@ def netlist(params):
         module.add(h.Inout(name=port))
     sides = {"A": ("D1", "G1"), "B": ("D2", "G2")}
     counts = {"A": 0, "B": 0, "dummy": 0}
-    for role in pattern(params.fingers):
+    for role in (role for row in row_patterns(params) for role in row):
         device = common.mos(params.type, params.w, params.l)
         if role == "dummy":
             conns = dict(d=module.B, g=module.B, s=module.B, b=module.B)
@@ -71,98 +88,159 @@ def _shape_boxes(layout, cell, layer, purpose="drawing"):
     return sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()), key=lambda b: b.left)
 
 
+class _Row:
+    """Geometry of one device row in its own frame, with the tap row below it."""
+
+    def __init__(self, drawing, params):
+        self.device = drawing.pcell(pdk.PCELLS[params.type], w=f"{params.w}u", l=f"{params.l}u", ng="1")
+        cell = drawing.layout.cell(self.device)
+        self.activ = _shape_boxes(drawing.layout, cell, "Activ")[0]
+        self.poly = _shape_boxes(drawing.layout, cell, "GatPoly")[0]
+        self.columns = _shape_boxes(drawing.layout, cell, "Metal1")
+        self.width = self.activ.right - self.activ.left
+        self.pitch = pdk.grid(self.width + DEVICE_GAP)
+        self.top = max(self.activ.top, self.poly.top)
+
+        # S on both sides of the drain tracks, so that D1 and D2 have the same neighbours
+        y = self.top + 0.45
+        self.above = []
+        for net in ("S", "D1", "D2", "S", "B"):
+            self.above.append((net, (y, y + TRACK)))
+            y += TRACK + TRACK_SPACE
+
+        self.contact_y = self.activ.bottom - 0.38
+        y = self.contact_y - 0.45
+        # a B track above G1 gives G1 and G2 the same neighbours as well
+        self.below = []
+        for net in ("B", "G1", "G2"):
+            self.below.append((net, (y - TRACK, y)))
+            y -= TRACK + TRACK_SPACE
+        self.tap_top = self.below[-1][1][0] - 0.45
+        self.tap_bottom = self.tap_top - RULES["tap_width"]
+
+    def draw(self, drawing, roles, flip):
+        """Devices, columns, gate contacts and via landings; returns the signal column span."""
+        centre = (self.tap_top + self.tap_bottom) / 2
+
+        def at(y):
+            return 2 * centre - y if flip else y
+
+        nets = {"A": ("D1", "G1"), "B": ("D2", "G2")}
+        activ = self.activ
+        column_nets = []
+        gates = []
+        for slot, role in enumerate(roles):
+            x = slot * self.pitch
+            mirror = slot % 2 == 1
+            drawing.place(self.device, x + (self.width if mirror else 0) - activ.left,
+                          2 * centre if flip else 0, mirror=mirror, flip=flip)
+            placed = []
+            for column in self.columns:
+                left = x + (self.width - (column.right - activ.left) if mirror else column.left - activ.left)
+                placed.append((left, left + column.width(), column.bottom))
+            placed.sort()
+            centre_x = self.poly.center().x - activ.left
+            gate_x = x + (self.width - centre_x if mirror else centre_x)
+            if role == "dummy":
+                column_nets += [("B", c) for c in placed]
+                gates.append(("B", gate_x))
+            else:
+                # source on the left of an unmirrored device, so the row is mirror-symmetric
+                source, drain = (placed[1], placed[0]) if mirror else (placed[0], placed[1])
+                column_nets += [("S", source), (nets[role][0], drain)]
+                gates.append((nets[role][1], gate_x))
+
+        signal_top = self.above[-2][1][1]
+        for net, (left, right, bottom) in column_nets:
+            top = self.above[-1][1][1] if net == "B" else signal_top
+            drawing.box("Metal1", left, at(bottom), right, at(top))
+            for track_net, span in self.above:
+                if track_net == net:
+                    via1(drawing, (left + right) / 2, at(sum(span) / 2))
+
+        gate_width = self.poly.width()
+        stub = RULES["cont_size"] / 2 + RULES["m1_endcap"]
+        for net, x in gates:
+            drawing.box("GatPoly", x - gate_width / 2, at(self.contact_y), x + gate_width / 2, at(activ.bottom))
+            poly_contact(drawing, x, at(self.contact_y), gate_width)
+            bottom = centre if net == "B" else self.below[-1][1][0]
+            drawing.box("Metal1", x - stub, at(bottom), x + stub, at(self.contact_y))
+            for track_net, span in self.below:
+                if track_net == net:
+                    via1(drawing, x, at(sum(span) / 2))
+
+        signal = [c for net, c in column_nets if net != "B"]
+        return min(c[0] for c in signal) - 0.2, max(c[1] for c in signal) + 0.2, at
+
+    def tracks(self, at):
+        """Every Metal2 track of the row as (net, (bottom, top)), in the placed frame."""
+        return [(net, tuple(sorted((at(bottom), at(top))))) for net, (bottom, top) in self.above + self.below]
+
+
 def layout(params):
     params.check()
     drawing = Drawing(params.name)
-    kind = params.type
-    device = drawing.pcell(pdk.PCELLS[kind], w=f"{params.w}u", l=f"{params.l}u", ng="1")
-    device_cell = drawing.layout.cell(device)
+    row = _Row(drawing, params)
+    patterns = row_patterns(params)
+    drawn = [row.draw(drawing, roles, flip=index == 1) for index, roles in enumerate(patterns)]
+    tracks = [row.tracks(at) for _, _, at in drawn]
+    signal_left, signal_right = drawn[0][0], drawn[0][1]
 
-    activ = _shape_boxes(drawing.layout, device_cell, "Activ")[0]
-    poly = _shape_boxes(drawing.layout, device_cell, "GatPoly")[0]
-    columns = _shape_boxes(drawing.layout, device_cell, "Metal1")
-    width = activ.right - activ.left
-    pitch = pdk.grid(width + DEVICE_GAP)
-
-    roles = pattern(params.fingers)
-    nets = {"A": ("D1", "G1"), "B": ("D2", "G2")}
-    column_nets = []
-    gates = []
-    for slot, role in enumerate(roles):
-        x = slot * pitch
-        mirror = slot % 2 == 1
-        drawing.place(device, x + (width if mirror else 0) - activ.left, 0, mirror=mirror)
-        placed = []
-        for column in columns:
-            left = x + (width - (column.right - activ.left) if mirror else column.left - activ.left)
-            placed.append((left, left + column.width(), column.bottom))
-        placed.sort()
-        gate_x = x + (width - (poly.center().x - activ.left) if mirror else poly.center().x - activ.left)
-        if role == "dummy":
-            column_nets += [("B", c) for c in placed]
-            gates.append(("B", gate_x))
-        else:
-            # source on the left of an unmirrored device, so the row is mirror-symmetric
-            source, drain = (placed[1], placed[0]) if mirror else (placed[0], placed[1])
-            column_nets += [("S", source), (nets[role][0], drain)]
-            gates.append((nets[role][1], gate_x))
-
-    # tracks above the row for S, D1, D2 and B
-    y = max(activ.top, poly.top) + 0.45
-    above = {}
-    for net in ("S", "D1", "D2", "B"):
-        above[net] = (y, y + TRACK)
-        y += TRACK + TRACK_SPACE
-    signal_top = above["D2"][1]
-
-    for net, (left, right, bottom) in column_nets:
-        top = above["B"][1] if net == "B" else signal_top
-        drawing.box("Metal1", left, bottom, right, top)
-        via1(drawing, (left + right) / 2, sum(above[net]) / 2)
-
-    # gate contacts and tracks below the row
-    contact_y = activ.bottom - 0.38
-    gate_width = poly.width()
-    y = contact_y - 0.45
-    below = {}
-    for net in ("G1", "G2"):
-        below[net] = (y - TRACK, y)
-        y -= TRACK + TRACK_SPACE
-    gate_bottom = below["G2"][0]
-    tap_top = gate_bottom - 0.45
-    stub = RULES["cont_size"] / 2 + RULES["m1_endcap"]
-    for net, x in gates:
-        drawing.box("GatPoly", x - gate_width / 2, contact_y, x + gate_width / 2, activ.bottom)
-        poly_contact(drawing, x, contact_y, gate_width)
-        bottom = tap_top - RULES["tap_width"] / 2 if net == "B" else gate_bottom
-        drawing.box("Metal1", x - stub, bottom, x + stub, contact_y)
-        if net != "B":
-            via1(drawing, x, sum(below[net]) / 2)
-
-    # bulk tie: tap row and Metal1 straps up to the B track
+    # bulk tie: shared tap row and Metal1 straps out to every B track
     strap = 0.30
-    row_left = -0.3 - strap
-    row_right = len(roles) * pitch - DEVICE_GAP + 0.3 + strap
-    tap_bottom = tap_top - RULES["tap_width"]
     inset = 0.21
-    tap = drawing.pcell("ptap1" if kind == "n" else "ntap1",
+    row_left = -0.3 - strap
+    row_right = len(patterns[0]) * row.pitch - DEVICE_GAP + 0.3 + strap
+    tap = drawing.pcell("ptap1" if params.type == "n" else "ntap1",
                         w=f"{pdk.grid(row_right - row_left + 2 * inset)}u", l=f"{RULES['tap_width']}u")
-    drawing.place(tap, row_left - inset, tap_bottom)
+    drawing.place(tap, row_left - inset, row.tap_bottom)
+    bulk = [span for track in tracks for net, span in track if net == "B"]
+    b_top = max(top for _, top in bulk)
+    b_bottom = min(bottom for bottom, _ in bulk) if len(tracks) == 2 else row.tap_bottom + 0.03
     for left in (row_left, row_right - strap):
-        drawing.box("Metal1", left, tap_bottom + 0.03, left + strap, above["B"][1])
-        via1(drawing, left + strap / 2, sum(above["B"]) / 2)
-    if kind == "p":
-        drawing.box("NWell", row_left - inset - 0.24, tap_bottom - 0.24,
-                    row_right + inset + 0.24, max(activ.top, poly.top) + 0.31)
+        drawing.box("Metal1", left, b_bottom, left + strap, b_top)
+        for span in bulk:
+            via1(drawing, left + strap / 2, sum(span) / 2)
+    if params.type == "p":
+        top = row.top + 0.31
+        bottom = row.tap_top + row.tap_bottom - top if len(tracks) == 2 else row.tap_bottom - 0.24
+        drawing.box("NWell", row_left - inset - 0.24, bottom, row_right + inset + 0.24, top)
 
-    # Metal2 tracks and pins
-    signal_left = min(c[1][0] for c in column_nets if c[0] != "B") - 0.2
-    signal_right = max(c[1][1] for c in column_nets if c[0] != "B") + 0.2
-    for net, (bottom, top) in {**above, **below}.items():
-        left, right = (row_left, row_right) if net == "B" else (signal_left, signal_right)
-        drawing.box("Metal2", left, bottom, right, top)
-        drawing.pin("Metal2", net, left, bottom, right, top)
+    # two rows: Metal3 risers at both ends join each net's upper and lower track
+    if len(tracks) == 2:
+        nets = ("D1", "D2", "S", "G1", "G2")
+        riser = 0.30
+        riser_pitch = riser + 0.30
+        outer = row_left - 0.5 - len(nets) * riser_pitch
+        positions = {}
+        for index, net in enumerate(nets):
+            left_x = row_left - 0.5 - (index + 0.5) * riser_pitch
+            right_x = row_right + 0.5 + (index + 0.5) * riser_pitch
+            positions[net] = (left_x, right_x)
+        signal_left = outer
+        signal_right = row_right + 0.5 + len(nets) * riser_pitch
+        for net, xs in positions.items():
+            centres = [sum(_span(track, net)) / 2 for track in tracks]
+            for x in xs:
+                end = RULES["via2_size"] / 2 + RULES["via2_in_metal_end"]
+                drawing.box("Metal3", x - riser / 2, min(centres) - end, x + riser / 2, max(centres) + end)
+                for y in centres:
+                    via2(drawing, x, y)
+
+    # Metal2 tracks, with one pin a net on the first row's tracks
+    pinned = set()
+    for track in tracks:
+        for net, (bottom, top) in track:
+            left, right = (row_left, row_right) if net == "B" else (signal_left, signal_right)
+            drawing.box("Metal2", left, bottom, right, top)
+            if net not in pinned:
+                drawing.pin("Metal2", net, left, bottom, right, top)
+                pinned.add(net)
     return drawing
+
+
+def _span(track, net):
+    return next(span for track_net, span in track if track_net == net)
 
 
 def build(params, out_dir):

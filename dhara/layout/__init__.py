@@ -50,10 +50,11 @@ class Drawing:
         self.label(layer, name, (x1 + x2) / 2, (y1 + y2) / 2, "pin")
         self.label(layer, name, (x1 + x2) / 2, (y1 + y2) / 2, "text")
 
-    def place(self, child, x, y, mirror=False):
-        """Place a PCell or child cell by index; mirror flips it about the y axis."""
-        trans = db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, db.DVector(x, y))
-        self.cell.insert(db.DCellInstArray(child, trans))
+    def place(self, child, x, y, mirror=False, flip=False):
+        """Place a cell by index; mirror flips it about the y axis, flip about the x axis."""
+        rotation = {(False, False): db.DTrans.R0, (True, False): db.DTrans.M90,
+                    (False, True): db.DTrans.M0, (True, True): db.DTrans.R180}[(mirror, flip)]
+        self.cell.insert(db.DCellInstArray(child, db.DTrans(rotation, db.DVector(x, y))))
 
     def pcell(self, name, **params):
         library = pdk.pcell_library()
@@ -90,6 +91,15 @@ def via1(drawing, x, y, horizontal_m1=False):
         drawing.box("Metal1", x - side, y - end, x + side, y + end)
     end2 = half + RULES["via1_in_m2_end"]
     drawing.box("Metal2", x - end2, y - end2, x + end2, y + end2)
+
+
+def via2(drawing, x, y):
+    """Via2 centred on (x, y) with its Metal2 and Metal3 landings."""
+    half = RULES["via2_size"] / 2
+    end = half + RULES["via2_in_metal_end"]
+    drawing.box("Via2", x - half, y - half, x + half, y + half)
+    drawing.box("Metal2", x - end, y - end, x + end, y + end)
+    drawing.box("Metal3", x - end, y - end, x + end, y + end)
 
 
 def poly_contact(drawing, x, y, poly_width):

@@ -61,3 +61,24 @@ type = "p"
 w = 10.0
 l = 0.13
 fingers = 4
+
+[[diffpair]]
+type = "n"
+w = 0.15
+l = 0.13
+fingers = 4
+rows = 2
+
+[[diffpair]]
+type = "p"
+w = 1.0
+l = 0.5
+fingers = 8
+rows = 2
+
+[[diffpair]]
+type = "n"
+w = 10.0
+l = 2.0
+fingers = 8
+rows = 2

@@ -42,30 +42,32 @@ No cell uses a Jinja2 netlist yet. Every schematic so far comes from Hdl21.
 
 ## Differential pair
 
-`dhara/cells/diffpair.py` builds the pair from `DiffPairParams` (type `n` or `p`, finger width `w` and length `l` in um, `fingers` per side). The cell name carries the sizes, for example `dpair_n_w4_l1_f4`, with `p` in place of a decimal point (`dpair_p_w0p15_l0p13_f2`).
+`dhara/cells/diffpair.py` builds the pair from `DiffPairParams`: type `n` or `p`, finger width `w` and length `l` in um, `fingers` per side and `rows` (1 or 2). The cell name carries the sizes, for example `dpair_n_w4_l1_f4`, with `p` in place of a decimal point and `_r2` for two rows (`dpair_p_w1_l0p5_f8_r2`).
 
 | Port | Description |
 |---|---|
 | D1, D2 | drains of sides A and B |
 | G1, G2 | gates of sides A and B |
 | S | common source |
-| B | bulk: the ptap row of an NMOS pair, the ntap row and NWell of a PMOS pair |
+| B | bulk: the ptap row of an NMOS pair, the ntap row and NWell of a PMOS pair, and the dummies |
 
-Each finger is a single-gate `nmos` or `pmos` PCell on its own diffusion. The row reads dummy, ABBA repeated `fingers / 2` times, dummy, and every second device is mirrored, so the row is mirror-symmetric about its centre and both sides have the same centroid. The drains and the source leave upwards on Metal1 to Metal2 tracks (S, D1, D2, then B for the dummies). Every column runs to the same height, so D1 and D2 cross the same tracks and see the same coupling. The gates leave downwards through poly contacts to the G1 and G2 tracks, again all to the same depth. The dummies have every terminal on B. A tap row under the tracks, with Metal1 straps at both ends, ties the bulk. The guard ring will replace it.
+Each finger is a single-gate `nmos` or `pmos` PCell on its own diffusion. A row reads dummy, ABBA repeated, dummy, and every second device is mirrored, so the row is mirror-symmetric about its centre and both sides share one centroid. Two rows sit on either side of a shared tap row, the lower one mirrored and with A and B swapped, so the centroid also holds across the rows.
 
-Fingers per side must be even (ABBA), finger width at least 0.15 um and length at least 0.13 um, both on a 10 nm grid because the PCell leaves the contacts out of a narrow finger off that grid. A bad parameter raises `ParameterError`, naming the parameter and its limit, before any file is written.
+Drains and sources leave upwards on Metal1 to the Metal2 tracks S, D1, D2, S and B, counted from the devices. Every column runs to the same height, so D1 and D2 cross the same tracks, and the two S tracks give each drain track the same neighbours. The gates leave downwards through poly contacts to the tracks B, G1 and G2, where the B track does the same for the gates. The dummies have every terminal on B. A tap row under the gate tracks, with Metal1 straps at both ends of the row, ties the bulk. The guard ring of the next primitive will replace it. With two rows, Metal3 risers at both ends join each net's tracks of the two rows.
 
-The sizes that are built and signed off are listed in `tests/cases/primitives.toml`. `signoff/primitives.toml` lists the same cells, and a test keeps the two equal. The grid covers both types, lengths of 0.13, 0.5, 1 and 2 um, finger widths from 0.15 to 10 um and 2 to 8 fingers per side.
+Fingers per side must be even (a multiple of 4 for two rows), finger width at least 0.15 um and length at least 0.13 um. Both sizes must lie on a 10 nm grid, because the PCell leaves the contacts out of a narrow finger that is off it. A bad parameter raises `ParameterError`, naming the parameter and its limit, before any file is written.
 
-The canonical pair is `dpair_n_w4_l1_f4`, a provisional size until the OTA fixes its input pair. Its bench `benches/primitives/pair.sp` holds both drains at 0.8 V, sinks 20 uA from the source, sweeps the differential input around 0.6 V and prints the input voltage at which both drain currents are equal as `offset_mv`.
+The sizes that are built and signed off are listed in `tests/cases/primitives.toml`. `signoff/primitives.toml` lists the same cells, and a test keeps the two equal. The grid covers both types, one and two rows, lengths of 0.13, 0.5, 1 and 2 um, finger widths from 0.15 to 10 um and 2 to 8 fingers per side.
+
+The canonical pair is `dpair_n_w4_l1_f4`, a provisional size until the OTA fixes its input pair. Its bench `benches/primitives/pair.sp` holds both drains at 0.8 V, sinks 20 uA from the source, sweeps the differential input around 0.6 V and prints, as `offset_mv`, the input at which the two drain currents are equal. The sign is that of G1 against G2.
 
 ## Results
 
-From `make test` on this commit (signoff 1.6c, extracted netlists, capacitance only):
+From `signoff run signoff/primitives.toml` (signoff 1.6c) in the CI run of this commit, on the extracted netlists with capacitance only:
 
 | Item | Result |
 |---|---|
-| drc, lvs, pex | pass on all 10 diff-pair cells |
+| drc, lvs, pex | pass on all 13 diff-pair cells |
 | pair_offset (binding, 0.5 mV) | met at tt, ss_hot and ff_cold, below 1e-7 mV at each |
 | pair_offset_mc (stretch, 3 mV at 3 sigma) | missed, 4.64 mV at 3 sigma over 30 samples (sigma 1.48 mV) |
 
