@@ -68,25 +68,26 @@ From `signoff run signoff/primitives.toml` (signoff 1.6c) in the CI run of this 
 | Item | Result |
 |---|---|
 | drc, lvs, pex | pass on all 13 diff-pair cells |
-| pair_offset (binding, 0.5 mV) | met at tt, ss_hot and ff_cold, below 1e-7 mV at each |
+| pair_offset (binding, 0.5 mV) | met at tt, ss_hot and ff_cold, from 1.1e-8 to 3.1e-8 mV, worst at ff_cold |
 | pair_offset_mc (stretch, 3 mV at 3 sigma) | missed, 4.64 mV at 3 sigma over 30 samples (sigma 1.48 mV) |
 
 The Monte Carlo figure follows from the kit's mismatch on 16 um2 of gate per side. A stretch row cannot stand in `signoff/pending`, which signoff refuses for a row under which nothing fails, so the miss is recorded here. The OTA's input pair will be sized with it in mind.
 
 ## Tests
 
-`make test` runs pytest (bad parameters, the device lists of schematic and layout, the grid against the sign-off configuration, the pending list) and then `signoff run` on `signoff/primitives.toml`, `signoff/ota.toml` and `signoff/integrator.toml`. `.ci/run` checks that the tools are present and calls `make test`. It prints the time of each stage.
+`make test` runs pytest and then `signoff run` on `signoff/primitives.toml`, `signoff/ota.toml` and `signoff/integrator.toml`, and prints `signoff/pending`. pytest covers the bad parameters, the device lists of schematic and layout, the grid against the sign-off configuration and the pending list. It also runs the pair bench in ngspice on the schematic at tt with side A made 2 percent wider, and compares the offset with the imbalance current over the pair's transconductance from two more runs (-1.34 mV against -1.34 mV), so a wrong sign or a factor of 2 in the bench fails. `.ci/run` checks that the tools are present and calls `make test`, which prints the time of each stage.
 
-Stage times of the CI run on this commit (8 cores):
+Stage times of `.ci/run` on a clean clone of this commit, with an empty HOME on 8 cores:
 
 | Stage | Seconds |
 |---|---|
-| venv | see below |
-| build | see below |
-| pytest | see below |
-| signoff primitives | see below |
-| signoff ota | see below |
-| signoff integrator | see below |
+| venv | 31 |
+| build | 2 |
+| pytest | 4 |
+| signoff primitives | 6 |
+| signoff ota | 1 |
+| signoff integrator | 0 |
+| total | 44 |
 
 ## Repository
 
