@@ -119,7 +119,7 @@ class _Row:
         self.tap_bottom = self.tap_top - RULES["tap_width"]
 
     def draw(self, drawing, roles, flip):
-        """Devices, columns, gate contacts and via landings; returns the signal column span."""
+        """Devices, columns, gate contacts and via landings; returns the signal span and the y map."""
         centre = (self.tap_top + self.tap_bottom) / 2
 
         def at(y):

@@ -77,17 +77,17 @@ The Monte Carlo figure follows from the kit's mismatch on 16 um2 of gate per sid
 
 `make test` runs pytest and then `signoff run` on `signoff/primitives.toml`, `signoff/ota.toml` and `signoff/integrator.toml`, and prints `signoff/pending`. pytest covers the bad parameters, the device lists of schematic and layout, the grid against the sign-off configuration and the pending list. It also runs the pair bench in ngspice on the schematic at tt with side A made 2 percent wider, and compares the offset with the imbalance current over the pair's transconductance from two more runs (-1.34 mV against -1.34 mV), so a wrong sign or a factor of 2 in the bench fails. `.ci/run` checks that the tools are present and calls `make test`, which prints the time of each stage.
 
-Stage times of `.ci/run` on a clean clone of this commit, with an empty HOME on 8 cores:
+Stage times of `.ci/run` on a clean clone, with an empty HOME on 8 cores, for the tree of this commit:
 
 | Stage | Seconds |
 |---|---|
 | venv | 31 |
-| build | 2 |
-| pytest | 4 |
+| build | 1 |
+| pytest | 3 |
 | signoff primitives | 6 |
 | signoff ota | 1 |
 | signoff integrator | 0 |
-| total | 44 |
+| total | 42 |
 
 ## Repository
 
