@@ -211,18 +211,13 @@ def layout(params):
         nets = ("D1", "D2", "S", "G1", "G2")
         riser = 0.30
         riser_pitch = riser + 0.30
-        outer = row_left - 0.5 - len(nets) * riser_pitch
-        positions = {}
-        for index, net in enumerate(nets):
-            left_x = row_left - 0.5 - (index + 0.5) * riser_pitch
-            right_x = row_right + 0.5 + (index + 0.5) * riser_pitch
-            positions[net] = (left_x, right_x)
-        signal_left = outer
+        end = RULES["via2_size"] / 2 + RULES["via2_in_metal_end"]
+        signal_left = row_left - 0.5 - len(nets) * riser_pitch
         signal_right = row_right + 0.5 + len(nets) * riser_pitch
-        for net, xs in positions.items():
+        for index, net in enumerate(nets):
+            offset = 0.5 + (index + 0.5) * riser_pitch
             centres = [sum(_span(track, net)) / 2 for track in tracks]
-            for x in xs:
-                end = RULES["via2_size"] / 2 + RULES["via2_in_metal_end"]
+            for x in (row_left - offset, row_right + offset):
                 drawing.box("Metal3", x - riser / 2, min(centres) - end, x + riser / 2, max(centres) + end)
                 for y in centres:
                     via2(drawing, x, y)

@@ -79,16 +79,13 @@ def _pcell_params(library, name, params):
     return {key: str(value) for key, value in params.items()}
 
 
-def via1(drawing, x, y, horizontal_m1=False):
-    """Via1 centred on (x, y) with its Metal1 and Metal2 landings."""
+def via1(drawing, x, y):
+    """Via1 centred on (x, y) with its Metal1 landing along a vertical column and its Metal2 landing."""
     half = RULES["via1_size"] / 2
     side = half + RULES["via1_in_m1"]
     end = half + RULES["via1_in_m1_end"]
     drawing.box("Via1", x - half, y - half, x + half, y + half)
-    if horizontal_m1:
-        drawing.box("Metal1", x - end, y - side, x + end, y + side)
-    else:
-        drawing.box("Metal1", x - side, y - end, x + side, y + end)
+    drawing.box("Metal1", x - side, y - end, x + side, y + end)
     end2 = half + RULES["via1_in_m2_end"]
     drawing.box("Metal2", x - end2, y - end2, x + end2, y + end2)
 
