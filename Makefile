@@ -12,7 +12,7 @@ DESIGNS := primitives ota integrator
 # ngspice's kit .spiceinit reads PDK
 export PDK := ihp-sg13g2
 
-.PHONY: all venv build pytest signoff datasheet test clean
+.PHONY: all venv build pytest checks signoff datasheet test clean
 
 all: build
 	@$(MAKE) --no-print-directory signoff DESIGNS=integrator
@@ -39,6 +39,11 @@ pytest: venv
 	$(PY) -m pytest -q; \
 	echo "stage pytest: $$(( $$(date +%s) - start )) s"
 
+checks: venv
+	@start=$$(date +%s); \
+	$(PY) -m dhara.checks.centroid; \
+	echo "stage checks: $$(( $$(date +%s) - start )) s"
+
 # Every design is run even after one fails, so that CI shows all three verdicts.
 signoff:
 	@mkdir -p build
@@ -54,9 +59,12 @@ signoff:
 datasheet:
 	@echo "datasheet: the integrator is not built yet, so there is no datasheet to write"
 
+# The stretch rows are held to signoff/pending after all three runs.
 test: build
 	@$(MAKE) --no-print-directory pytest
-	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	@status=0; $(MAKE) --no-print-directory checks || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(PY) -m dhara.pending || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 

@@ -255,3 +255,60 @@ testbenches, the crossings study and ``clkgen`` do not exist.
        testbench exists, beside ``unbuilt:cell:clkgen`` and
        ``unbuilt:study:crossings``.
      - not built yet
+
+Findings of later reviews
+-------------------------
+
+These were found by measuring the first landing, not by reading the plan.
+
+.. list-table:: Later findings
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - ID
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - The configurations extracted capacitance only, so the extracted pair
+       had no wire resistance and its offset came out between 1e-8 and
+       3e-8 mV at every corner. Any routing would have read the same,
+       including a source track fed from one end, and later the switch and
+       via resistance of the integrator would have been missing from its
+       settling.
+     - The library and every cell of ``signoff/primitives.toml``,
+       ``signoff/ota.toml`` and ``signoff/integrator.toml`` extract with
+       ``parasitics = "rc"``.
+     - The ``pair_offset`` row on the RC extraction in every
+       ``signoff run signoff/primitives.toml`` of ``make test``. The README
+       gives the figures with the run that made them. The OTA and the
+       integrator inherit the setting when their layouts exist.
+   * - L2
+     - ``pair_offset_mc`` missed its 3 mV, but signoff accepts no pending row
+       for a stretch row, so the miss was written only in the README and was
+       absent from the list that CI prints.
+     - ``signoff/pending`` carries the missed row as
+       ``stretch:primitives:pair_offset_mc`` with its figure. After the three
+       sign-off runs, ``python -m dhara.pending`` reads each report.json and
+       fails when a missed stretch row is not listed, when a listed one was
+       met, when the reason does not give the last figure, and when a row that
+       was not measured has no ``unbuilt:`` row naming it.
+     - ``tests/test_pending.py`` (missed and not listed, listed and met, each
+       with two rows in both orders, a missing, garbled or spec-less report)
+       and the script's run at the end of ``make test``.
+   * - L3
+     - A probe that drew every one-row pair ABAB and left the netlist alone
+       passed all tests and drc, lvs and pex on the 13 grid cells, because LVS
+       sees the same devices in any order. The common centroid, which names
+       the primitive, had no check.
+     - ``dhara/checks/centroid.py`` extracts the transistors from the GDS with
+       klayout.db, follows their nets through Metal3 to the pin labels, groups
+       them by the pin that the drain or gate reaches and fails when the group
+       centroids are more than the allowed spread apart (1 dbu for the pair)
+       or when a group's count differs from the schematic.
+     - The check on every grid cell in ``make test``, with its report in
+       ``build/checks/centroid.txt``. ``tests/faults/pair_abab.patch`` is the
+       probe as a planted fault, and it must fail the check both in
+       ``tests/test_centroid.py`` and as the ``pair_abab`` fault of
+       ``signoff/primitives.toml``. The mirror and the capacitor array will
+       declare their groups when they are built.

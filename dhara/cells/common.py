@@ -1,6 +1,7 @@
 """Shared pieces of the primitive generators: names, parameter checks, netlist writing."""
 
 import io
+from dataclasses import dataclass
 from pathlib import Path
 
 import hdl21 as h
@@ -12,6 +13,17 @@ from dhara import pdk
 from dhara.pdk import ParameterError, RULES
 
 DEVICES = {"n": LV_NMOS, "p": LV_PMOS}
+
+
+@dataclass(frozen=True)
+class Grouping:
+    """Devices grouped by the pin that a terminal (D or G) reaches, for the centroid check.
+
+    spread is the allowed distance between group centroids, in database units."""
+
+    terminal: str
+    pins: tuple
+    spread: int = 1
 
 
 def token(value):

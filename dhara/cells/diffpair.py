@@ -243,3 +243,8 @@ def build(params, out_dir):
     module = netlist(params)
     drawing = layout(params)
     return common.write_views(params.name, common.spice(module), drawing, out_dir)
+
+
+def centroid_groups(params):
+    """Side A and side B, by drain and by gate, share one centroid."""
+    return [common.Grouping("D", ("D1", "D2")), common.Grouping("G", ("G1", "G2"))]

@@ -1,0 +1,254 @@
+"""Common-centroid check of the drawn transistor groups, from the GDS."""
+
+import argparse
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from dhara import build, pdk
+from dhara.cells.common import Grouping  # noqa: F401
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+REPORT = ROOT / "build" / "checks" / "centroid.txt"
+MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+
+
+class CentroidError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    x: int
+    y: int
+    nets: dict
+
+
+def _names(net):
+    return set(net.name.split(",")) if net is not None and net.name else set()
+
+
+def read_devices(gds_path, cell_name):
+    """Transistors of the flattened cell, at their gate centres in dbu, with their terminal nets."""
+    gds_path = Path(gds_path)
+    if not gds_path.is_file():
+        raise CentroidError(f"{gds_path}: no such layout")
+    layout = db.Layout()
+    try:
+        layout.read(str(gds_path))
+    except RuntimeError as error:
+        raise CentroidError(f"{gds_path}: cannot read it ({str(error).splitlines()[0]})")
+    top = layout.cell(cell_name)
+    if top is None:
+        raise CentroidError(f"{gds_path}: no cell {cell_name}")
+    if abs(layout.dbu - pdk.DBU) > 1e-12:
+        raise CentroidError(f"{gds_path}: database unit {layout.dbu} um, not {pdk.DBU} um")
+    top.flatten(-1, True)
+
+    extraction = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+
+    def drawn(name):
+        spec = pdk.LAYERS[name]
+        return extraction.make_layer(layout.layer(spec.number, spec.drawing), name)
+
+    activ, poly, contact, psd = drawn("Activ"), drawn("GatPoly"), drawn("Cont"), drawn("pSD")
+    metals = [drawn(name) for name in ("Metal1", "Metal2", "Metal3")]
+    vias = [drawn(name) for name in ("Via1", "Via2")]
+
+    gate = activ & poly
+    diffusion = activ - poly
+    kinds = {
+        "n": (gate - psd, diffusion - psd),
+        "p": (gate & psd, diffusion & psd),
+    }
+    for kind, (gates, sides) in kinds.items():
+        extractor = db.DeviceExtractorMOS3Transistor(f"MOS_{kind}")
+        extraction.extract_devices(extractor, {"SD": sides, "G": gates, "P": poly})
+        extraction.connect(sides)
+        extraction.connect(gates)
+        extraction.connect(sides, contact)
+        extraction.connect(gates, poly)
+
+    # connectivity up to Metal3 and its labels
+    for layer in (poly, contact, *metals, *vias):
+        extraction.connect(layer)
+    extraction.connect(poly, contact)
+    extraction.connect(contact, metals[0])
+    for lower, via, upper in zip(metals, vias, metals[1:]):
+        extraction.connect(lower, via)
+        extraction.connect(via, upper)
+    for name, metal in zip(("Metal1", "Metal2", "Metal3"), metals):
+        spec = pdk.LAYERS[name]
+        for datatype in {spec.pin, spec.text} - {None}:
+            labels = extraction.make_text_layer(layout.layer(spec.number, datatype), f"{name}_{datatype}")
+            extraction.connect(metal, labels)
+
+    extraction.extract_netlist()
+    circuit = extraction.netlist().circuit_by_name(cell_name)
+    if circuit is None:
+        raise CentroidError(f"{gds_path}: extraction gave no circuit {cell_name}")
+    devices = []
+    for device in circuit.each_device():
+        position = device.trans.disp
+        nets = {terminal: _names(device.net_for_terminal(terminal)) for terminal in ("S", "G", "D")}
+        devices.append(Device(round(position.x / layout.dbu), round(position.y / layout.dbu), nets))
+    if not devices:
+        raise CentroidError(f"{gds_path}: no transistor in cell {cell_name}")
+    return devices
+
+
+def schematic_devices(spice_path):
+    """(drain, gate, source) of every kit transistor in a subcircuit netlist."""
+    spice_path = Path(spice_path)
+    if not spice_path.is_file():
+        raise CentroidError(f"{spice_path}: no such netlist")
+    lines = []
+    for line in spice_path.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+    devices = []
+    for line in lines:
+        words = line.split()
+        if not words[0].lower().startswith("x"):
+            continue
+        model = next((word for word in words if word.lower() in MODELS), None)
+        if model is None:
+            raise CentroidError(f"{spice_path}: cannot read the instance {line.strip()!r}")
+        nodes = words[1:words.index(model)]
+        if len(nodes) != 4:
+            raise CentroidError(f"{spice_path}: {words[0]} has {len(nodes)} nodes, not 4")
+        devices.append(dict(D={nodes[0]}, G={nodes[1]}, S={nodes[2]}))
+    if not devices:
+        raise CentroidError(f"{spice_path}: no kit transistor")
+    return devices
+
+
+def _reaches(nets, grouping, pin):
+    terminals = ("S", "D") if grouping.terminal == "D" else (grouping.terminal,)
+    return any(pin in nets[terminal] for terminal in terminals)
+
+
+def group(devices, grouping, source):
+    members = {pin: [] for pin in grouping.pins}
+    for device in devices:
+        nets = device.nets if isinstance(device, Device) else device
+        reached = [pin for pin in grouping.pins if _reaches(nets, grouping, pin)]
+        if len(reached) > 1:
+            raise CentroidError(f"{source}: a device reaches {' and '.join(reached)} at once")
+        if reached:
+            members[reached[0]].append(device)
+    return members
+
+
+@dataclass
+class Result:
+    cell: str
+    grouping: Grouping
+    rows: list
+    faults: list
+
+    @property
+    def passed(self):
+        return not self.faults
+
+
+def check_cell(gds_path, spice_path, cell_name, groupings):
+    """Counts and centroids of each declared grouping in one cell."""
+    if not groupings:
+        raise CentroidError(f"{cell_name}: no grouping declared, so there is nothing to check")
+    layout_devices = read_devices(gds_path, cell_name)
+    schematic = schematic_devices(spice_path)
+    results = []
+    for grouping in groupings:
+        drawn = group(layout_devices, grouping, gds_path)
+        expected = group(schematic, grouping, spice_path)
+        faults, rows = [], []
+        for pin in grouping.pins:
+            if len(drawn[pin]) != len(expected[pin]):
+                faults.append(f"{pin}: {len(drawn[pin])} devices drawn, {len(expected[pin])} in the schematic")
+        placed = {pin: members for pin, members in drawn.items() if members}
+        if len(placed) < len(grouping.pins):
+            empty = [pin for pin in grouping.pins if pin not in placed]
+            faults.append(f"no device reaches {', '.join(empty)}")
+        if placed:
+            everyone = [device for members in placed.values() for device in members]
+            middle = (sum(d.x for d in everyone) / len(everyone), sum(d.y for d in everyone) / len(everyone))
+            centres = {pin: (sum(d.x for d in members) / len(members), sum(d.y for d in members) / len(members))
+                       for pin, members in placed.items()}
+            for pin, (x, y) in centres.items():
+                rows.append((pin, len(placed[pin]), x - middle[0], y - middle[1]))
+            for axis, word in ((0, "x"), (1, "y")):
+                values = [centre[axis] for centre in centres.values()]
+                spread = max(values) - min(values)
+                if spread > grouping.spread:
+                    low = min(centres, key=lambda pin: centres[pin][axis])
+                    high = max(centres, key=lambda pin: centres[pin][axis])
+                    faults.append(f"centroids of {low} and {high} are {spread:.1f} dbu apart in {word},"
+                                  f" above {grouping.spread} dbu")
+        results.append(Result(cell_name, grouping, rows, faults))
+    return results
+
+
+def grid_cells(grid_path=build.GRID, out_dir=ROOT / "build" / "primitives"):
+    """(name, gds, spice, groupings) of every grid cell whose generator declares groupings."""
+    out_dir = Path(out_dir)
+    cells = []
+    for kind, entries in build.grid(grid_path).items():
+        generator = sys.modules[build.GENERATORS[kind][1].__module__]
+        declare = getattr(generator, "centroid_groups", None)
+        if declare is None:
+            continue
+        for params in entries:
+            cells.append((params.name, out_dir / "gds" / f"{params.name}.gds",
+                          out_dir / "netlist" / f"{params.name}.spice", declare(params)))
+    return cells
+
+
+def format_result(result):
+    grouping = result.grouping
+    lines = [f"{result.cell} by {grouping.terminal} ({', '.join(grouping.pins)}), spread allowed"
+             f" {grouping.spread} dbu: {'pass' if result.passed else 'FAIL'}"]
+    for pin, count, dx, dy in result.rows:
+        lines.append(f"  {pin:<6} {count:>3} devices  offset x {dx * pdk.DBU:+.4f} um  y {dy * pdk.DBU:+.4f} um")
+    lines += [f"  FAIL {fault}" for fault in result.faults]
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--grid", default=str(build.GRID))
+    parser.add_argument("--build", default=str(ROOT / "build" / "primitives"))
+    parser.add_argument("--report", default=str(REPORT))
+    args = parser.parse_args(argv)
+
+    lines, failed = [], 0
+    cells = grid_cells(args.grid, args.build)
+    if not cells:
+        lines.append("FAIL no grid cell declares centroid groups")
+        failed += 1
+    for name, gds, spice, groupings in cells:
+        try:
+            results = check_cell(gds, spice, name, groupings)
+        except CentroidError as error:
+            lines.append(f"{name}: FAIL {error}")
+            failed += 1
+            continue
+        for result in results:
+            lines += format_result(result)
+            failed += not result.passed
+    lines.append(f"centroid: {len(cells)} cells, {failed} failures: {'FAIL' if failed else 'PASS'}")
+
+    report = Path(args.report)
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text("\n".join(lines) + "\n")
+    print("\n".join(line for line in lines if "FAIL" in line or line.startswith("centroid:")))
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

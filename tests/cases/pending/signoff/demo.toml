@@ -1,0 +1,1 @@
+include = "signoff/demo.limits.toml"

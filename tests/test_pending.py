@@ -1,0 +1,151 @@
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from dhara import pending
+
+CASES = Path(__file__).resolve().parent / "cases" / "pending"
+NOTES = json.loads((CASES / "report.json").read_text())["checks"]["spec"]["notes"]
+OFFSET_MISSED, RATIO_MET, BUDGET_UNMEASURED, OTHER = NOTES
+RATIO_MISSED = "stretch row ratio_mc, missed: 0.3125 % (at least -0.25, at most 0.25) at tt, 3sigma of 30 samples"
+OFFSET_MET = "stretch row offset_mc, met: 2.31 mV (at least -3, at most 3) at tt, 3sigma of 30 samples"
+LISTED = "stretch:demo:offset_mc               4.64 mV at 3 sigma over 30 samples against 3 mV"
+UNBUILT = "unbuilt:cell:caparray                the array is not built yet, so ratio_budget is not measured"
+
+
+def project(tmp_path, notes=None, rows=None, report=None):
+    shutil.copytree(CASES / "signoff", tmp_path / "signoff")
+    (tmp_path / "signoff" / "pending").write_text(
+        (CASES / "pending").read_text() if rows is None else "\n".join(rows) + "\n")
+    folder = tmp_path / "build" / "signoff" / "demo"
+    folder.mkdir(parents=True)
+    data = json.loads((CASES / "report.json").read_text())
+    if notes is not None:
+        data["checks"]["spec"]["notes"] = notes
+    (folder / "report.json").write_text(report if report is not None else json.dumps(data))
+    return tmp_path
+
+
+def faults(tmp_path, **kwargs):
+    return pending.check(project(tmp_path, **kwargs), designs=["demo"])
+
+
+def test_clean_case_passes(tmp_path):
+    assert faults(tmp_path) == []
+
+
+def test_main_exit_status(tmp_path):
+    root = project(tmp_path, rows=[UNBUILT])
+    assert pending.main(["--root", str(root), "demo"]) == 1
+    (root / "signoff" / "pending").write_text((CASES / "pending").read_text())
+    assert pending.main(["--root", str(root), "demo"]) == 0
+
+
+@pytest.mark.parametrize("notes", [
+    [OFFSET_MET, RATIO_MISSED, BUDGET_UNMEASURED],
+    [RATIO_MISSED, OFFSET_MET, BUDGET_UNMEASURED],
+    [BUDGET_UNMEASURED, OFFSET_MET, RATIO_MISSED],
+])
+def test_missed_row_not_listed_fails(tmp_path, notes):
+    found = faults(tmp_path, notes=notes, rows=[UNBUILT])
+    assert len(found) == 1 and "ratio_mc missed" in found[0] and "stretch:demo:ratio_mc" in found[0]
+
+
+@pytest.mark.parametrize("notes", [
+    [OFFSET_MISSED, RATIO_MET, BUDGET_UNMEASURED],
+    [RATIO_MET, OFFSET_MISSED, BUDGET_UNMEASURED],
+])
+def test_missed_first_row_not_listed_fails(tmp_path, notes):
+    found = faults(tmp_path, notes=notes, rows=[UNBUILT])
+    assert len(found) == 1 and "offset_mc missed" in found[0]
+
+
+@pytest.mark.parametrize("notes", [
+    [OFFSET_MET, RATIO_MISSED, BUDGET_UNMEASURED],
+    [RATIO_MISSED, OFFSET_MET, BUDGET_UNMEASURED],
+])
+def test_listed_row_met_fails(tmp_path, notes):
+    ratio = "stretch:demo:ratio_mc                0.312 % at 3 sigma against 0.25 %"
+    found = faults(tmp_path, notes=notes, rows=[LISTED, ratio, UNBUILT])
+    assert len(found) == 1 and "offset_mc is listed" in found[0] and "met" in found[0]
+
+
+@pytest.mark.parametrize("notes", [
+    [OFFSET_MISSED, RATIO_MET, BUDGET_UNMEASURED],
+    [RATIO_MET, OFFSET_MISSED, BUDGET_UNMEASURED],
+])
+def test_listed_second_row_met_fails(tmp_path, notes):
+    ratio = "stretch:demo:ratio_mc                0.181 %, met"
+    found = faults(tmp_path, notes=notes, rows=[LISTED, ratio, UNBUILT])
+    assert len(found) == 1 and "ratio_mc is listed" in found[0]
+
+
+def test_both_rows_missed_and_listed_pass(tmp_path):
+    ratio = "stretch:demo:ratio_mc                0.312 % at 3 sigma against 0.25 %"
+    assert faults(tmp_path, notes=[OFFSET_MISSED, RATIO_MISSED, BUDGET_UNMEASURED],
+                  rows=[ratio, LISTED, UNBUILT]) == []
+
+
+def test_reason_without_the_figure_fails(tmp_path):
+    stale = "stretch:demo:offset_mc               4.21 mV at 3 sigma over 120 samples"
+    found = faults(tmp_path, rows=[stale, UNBUILT])
+    assert len(found) == 1 and "4.64" in found[0]
+
+
+def test_unmeasured_row_without_unbuilt_row_fails(tmp_path):
+    found = faults(tmp_path, rows=[LISTED, "unbuilt:cell:caparray                the array is not built yet"])
+    assert len(found) == 1 and "ratio_budget" in found[0]
+
+
+def test_unbuilt_row_naming_a_longer_name_does_not_count(tmp_path):
+    found = faults(tmp_path, rows=[LISTED, "unbuilt:cell:caparray                ratio_budget_mc is not measured"])
+    assert len(found) == 1 and "ratio_budget" in found[0]
+
+
+def test_listed_row_that_is_no_stretch_row_fails(tmp_path):
+    found = faults(tmp_path, rows=(CASES / "pending").read_text().splitlines()
+                   + ["stretch:demo:offset               0.6 mV"])
+    assert len(found) == 1 and "no stretch row offset" in found[0]
+
+
+def test_row_without_verdict_fails(tmp_path):
+    found = faults(tmp_path, notes=[OFFSET_MISSED, BUDGET_UNMEASURED, OTHER])
+    assert len(found) == 1 and "no verdict for stretch row ratio_mc" in found[0]
+
+
+def test_missing_report_fails(tmp_path):
+    root = project(tmp_path)
+    (root / "build" / "signoff" / "demo" / "report.json").unlink()
+    found = pending.check(root, designs=["demo"])
+    assert len(found) == 1 and "no report" in found[0]
+
+
+def test_report_without_spec_fails(tmp_path):
+    data = json.loads((CASES / "report.json").read_text())
+    del data["checks"]["spec"]
+    found = faults(tmp_path, report=json.dumps(data))
+    assert len(found) == 1 and "no spec section" in found[0]
+
+
+def test_garbled_report_fails(tmp_path):
+    text = (CASES / "report.json").read_text()
+    found = faults(tmp_path, report=text[: len(text) // 2])
+    assert len(found) == 1 and "cannot read" in found[0]
+
+
+def test_garbled_note_fails(tmp_path):
+    found = faults(tmp_path, notes=[OFFSET_MISSED.replace(", missed:", " missed"), RATIO_MET, BUDGET_UNMEASURED])
+    assert len(found) == 1 and "cannot parse" in found[0]
+
+
+def test_missed_note_without_figure_fails(tmp_path):
+    found = faults(tmp_path, notes=["stretch row offset_mc, missed: nan mV", RATIO_MET, BUDGET_UNMEASURED])
+    assert len(found) == 1 and "no figure" in found[0]
+
+
+def test_row_without_reason_fails(tmp_path):
+    with pytest.raises(pending.PendingError, match="no reason"):
+        faults(tmp_path, rows=["stretch:demo:offset_mc"])
+
