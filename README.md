@@ -10,7 +10,7 @@ Two commands do all the set-up on a fresh machine:
 
 ```
 make        # venv, every netlist and layout, sign-off of the integrator, its datasheet
-make test   # venv, build, pytest, the three sign-off runs, then signoff/pending
+make test   # venv, build, pytest, the centroid check, the three sign-off runs, the stretch rows, then signoff/pending
 ```
 
 The machine must provide:
@@ -63,31 +63,46 @@ The canonical pair is `dpair_n_w4_l1_f4`, a provisional size until the OTA fixes
 
 ## Results
 
-From `signoff run signoff/primitives.toml` (signoff 1.6c) in the CI run of this commit, on the extracted netlists with capacitance only:
+From `signoff run signoff/primitives.toml` (signoff 1.6c) in `.ci/run` on a clean clone of commit 88982a8, on the netlists that Magic extracts with wire resistance and capacitance (`parasitics = "rc"`):
 
 | Item | Result |
 |---|---|
-| drc, lvs, pex | pass on all 13 diff-pair cells |
-| pair_offset (binding, 0.5 mV) | met at tt, ss_hot and ff_cold, from 1.1e-8 to 3.1e-8 mV, worst at ff_cold |
-| pair_offset_mc (stretch, 3 mV at 3 sigma) | missed, 4.64 mV at 3 sigma over 30 samples (sigma 1.48 mV) |
+| drc, lvs, pex | pass on all 13 diff-pair cells (the canonical pair extracts with 29.2 fF and 121 resistors of wiring) |
+| pair_offset (binding, 0.5 mV) | met at tt, ss_hot and ff_cold, from -0.32 to -0.37 uV, worst at ss_hot |
+| pair_offset_mc (stretch, 3 mV at 3 sigma) | missed, 4.64 mV at 3 sigma over 30 samples at tt (mean plus and minus 3 sigma at 4.64 and -4.21 mV, so sigma is 1.48 mV) |
+| centroid check | all 13 cells pass, with every group's centroid offset at 0.0000 um in x and y |
+| pair_abab fault | caught by the centroid check |
 
-The Monte Carlo figure follows from the kit's mismatch on 16 um2 of gate per side. A stretch row cannot stand in `signoff/pending`, which signoff refuses for a row under which nothing fails, so the miss is recorded here. The OTA's input pair will be sized with it in mind.
+The Monte Carlo figure follows from the kit's mismatch on 16 um2 of gate per side. The miss is listed in `signoff/pending` as `stretch:primitives:pair_offset_mc`, and the OTA's input pair will be sized for the row. Until then the row stays on the list that CI prints.
+
+A stretch row gates nothing, and signoff accepts no `NAME:spec:ROW` pending row for one. So `python -m dhara.pending` runs after the three sign-off runs and holds the list to `build/signoff/NAME/report.json`. It fails when a missed stretch row is not listed as `stretch:NAME:ROW`, when a listed one was met, when a listed reason does not give the figure of the last run to three significant digits, and when a stretch row that was not measured has no `unbuilt:` row naming it. The rows that are not measured yet are `cap_ratio_budget` and `cap_ratio_mc` (no capacitor array), `psrr_1mhz`, `noise_1mhz` and `slew_rate` (no OTA), and `snr` and `gain_error` (no integrator).
+
+## Centroid check
+
+`python -m dhara.checks.centroid` reads each built GDS with klayout.db, flattens it and extracts the transistors (the gate is Activ under GatPoly, NMOS outside pSD and PMOS inside it). It follows their nets through Cont, Metal1, Via1, Metal2, Via2 and Metal3 to the pin labels. Each generator declares its groupings, and the pair declares two, by the drain (D1, D2) and by the gate (G1, G2). The devices of a grouping are grouped by the pin that the terminal reaches. The check fails when two group centroids are more than the allowed spread apart in x or y (1 dbu for the pair), when a group's count differs from the schematic netlist, and when a layout or netlist is missing or cannot be read. The report `build/checks/centroid.txt` gives each group's device count and its centroid offset from the mean of all grouped devices.
 
 ## Tests
 
-`make test` runs pytest and then `signoff run` on `signoff/primitives.toml`, `signoff/ota.toml` and `signoff/integrator.toml`, and prints `signoff/pending`. pytest covers the bad parameters, the device lists of schematic and layout, the grid against the sign-off configuration and the pending list. It also runs the pair bench in ngspice on the schematic at tt with side A made 2 percent wider, and compares the offset with the imbalance current over the pair's transconductance from two more runs (-1.34 mV against -1.34 mV), so a wrong sign or a factor of 2 in the bench fails. `.ci/run` checks that the tools are present and calls `make test`, which prints the time of each stage.
+`make test` runs pytest, the centroid check on every grid cell, `signoff run` on `signoff/primitives.toml`, `signoff/ota.toml` and `signoff/integrator.toml`, and `python -m dhara.pending`, and then prints `signoff/pending`. `.ci/run` checks that the tools are present and calls `make test`, which prints the time of each stage.
 
-Stage times of `.ci/run` on a clean clone, with an empty HOME on 8 cores, for the tree of this commit:
+pytest covers the bad parameters, the device lists of schematic and layout and the grid against the sign-off configuration. It also runs the pair bench in ngspice on the schematic at tt with side A made 2 percent wider, and compares the offset with the imbalance current over the pair's transconductance from two more runs (-1.34 mV against -1.34 mV), so a wrong sign or a factor of 2 in the bench fails.
+
+The centroid check is tested on small layouts that `tests/cases/centroid/layouts.py` draws without PCells. A group 1 dbu off passes and 2 dbu off fails, a declared spread of 500 dbu passes at 499 and fails at 502, and an offset in y fails. Three groups with unequal offsets in three orders must name the same two extremes, and two groups in both orders must name the offset one. A count that differs from the schematic, a group that no device reaches, a missing, truncated or empty GDS, a wrong cell name, an unreadable netlist and a cell with no grouping each fail. `tests/faults/pair_abab.patch` is applied to a copy of the tree, and the check must then fail on exactly the ten one-row cells, by the device pitch that the clean layout shows (2.03 um on the canonical pair). The same patch is the `pair_abab` fault of `signoff/primitives.toml`.
+
+`tests/test_pending.py` runs the pending script on a small project in `tests/cases/pending/`. A missed row that is not listed fails and a listed row that was met fails, each with two stretch rows in both orders. A reason without the last figure, a row not measured and not named by an `unbuilt:` row, a listed row that is no stretch row, and a missing, garbled or spec-less report each fail.
+
+Stage times of `.ci/run` on a clean clone of commit 88982a8, with an empty HOME on 8 cores:
 
 | Stage | Seconds |
 |---|---|
-| venv | 31 |
-| build | 1 |
-| pytest | 3 |
-| signoff primitives | 6 |
+| venv | 46 |
+| build | 2 |
+| pytest | 8 |
+| checks | 2 |
+| signoff primitives | 18 |
 | signoff ota | 1 |
 | signoff integrator | 0 |
-| total | 42 |
+| total | 77 |
 
 ## Repository
 
@@ -97,9 +112,12 @@ Stage times of `.ci/run` on a clean clone, with an empty HOME on 8 cores, for th
 | `dhara/layout/` | drawing helpers: boxes, vias, contacts, labels and pins |
 | `dhara/cells/` | one module per primitive, each with `netlist()` and `layout()` |
 | `dhara/build.py` | builds the grid into `build/primitives` |
+| `dhara/checks/` | our own layout checks (the centroid check so far) |
+| `dhara/pending.py` | holds `signoff/pending` to the stretch rows of the last runs |
 | `benches/` | ngspice decks, by design |
 | `signoff/` | configurations, the locked limits and `pending` |
 | `tests/cases/` | our own inputs, the test grid among them |
+| `tests/faults/` | planted faults, as patches applied to a copy |
 | `doc/` | `design_review.rst` |
 
 Built files go to `build/`, which is not committed.
