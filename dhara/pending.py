@@ -80,10 +80,6 @@ def read_notes(report_path):
     return found
 
 
-def significant(value, digits=3):
-    return f"{value:.{digits}g}"
-
-
 def judge(design, rows, notes, pending):
     """Faults of signoff/pending against one design's stretch rows."""
     faults = []
@@ -101,11 +97,12 @@ def judge(design, rows, notes, pending):
             continue
         status, text, figure = notes[row]
         key = f"stretch:{design}:{row}"
-        if status.startswith("missed"):
+        if status == "missed":
             if row not in listed:
                 faults.append(f"{design}: stretch row {row} missed ({text}), but {key} is not listed")
-            elif significant(figure) not in listed[row]:
-                faults.append(f"{key}: the reason does not give the figure {significant(figure)} of the last run")
+            elif not any(re.search(rf"(?<![\d.]){re.escape(written)}(?!\d)", listed[row])
+                         for written in {f"{figure:.3g}", f"{figure:#.3g}".rstrip(".")}):
+                faults.append(f"{key}: the reason does not give the figure {figure:.3g} of the last run")
         elif row in listed:
             faults.append(f"{key} is listed, but the last run says {status}: {text}")
         elif status == "not measured":

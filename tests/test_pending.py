@@ -62,36 +62,41 @@ def test_missed_first_row_not_listed_fails(tmp_path, notes):
     assert len(found) == 1 and "offset_mc missed" in found[0]
 
 
-@pytest.mark.parametrize("notes", [
-    [OFFSET_MET, RATIO_MISSED, BUDGET_UNMEASURED],
-    [RATIO_MISSED, OFFSET_MET, BUDGET_UNMEASURED],
-])
-def test_listed_row_met_fails(tmp_path, notes):
-    ratio = "stretch:demo:ratio_mc                0.312 % at 3 sigma against 0.25 %"
-    found = faults(tmp_path, notes=notes, rows=[LISTED, ratio, UNBUILT])
-    assert len(found) == 1 and "offset_mc is listed" in found[0] and "met" in found[0]
+RATIO_LISTED = "stretch:demo:ratio_mc                0.312 % at 3 sigma against 0.25 %"
 
 
-@pytest.mark.parametrize("notes", [
-    [OFFSET_MISSED, RATIO_MET, BUDGET_UNMEASURED],
-    [RATIO_MET, OFFSET_MISSED, BUDGET_UNMEASURED],
+@pytest.mark.parametrize("notes, met", [
+    ([OFFSET_MET, RATIO_MISSED, BUDGET_UNMEASURED], "offset_mc"),
+    ([RATIO_MISSED, OFFSET_MET, BUDGET_UNMEASURED], "offset_mc"),
+    ([OFFSET_MISSED, RATIO_MET, BUDGET_UNMEASURED], "ratio_mc"),
+    ([RATIO_MET, OFFSET_MISSED, BUDGET_UNMEASURED], "ratio_mc"),
 ])
-def test_listed_second_row_met_fails(tmp_path, notes):
-    ratio = "stretch:demo:ratio_mc                0.181 %, met"
-    found = faults(tmp_path, notes=notes, rows=[LISTED, ratio, UNBUILT])
-    assert len(found) == 1 and "ratio_mc is listed" in found[0]
+def test_listed_row_met_fails(tmp_path, notes, met):
+    found = faults(tmp_path, notes=notes, rows=[LISTED, RATIO_LISTED, UNBUILT])
+    assert len(found) == 1 and f"{met} is listed" in found[0] and "says met" in found[0]
 
 
 def test_both_rows_missed_and_listed_pass(tmp_path):
-    ratio = "stretch:demo:ratio_mc                0.312 % at 3 sigma against 0.25 %"
     assert faults(tmp_path, notes=[OFFSET_MISSED, RATIO_MISSED, BUDGET_UNMEASURED],
-                  rows=[ratio, LISTED, UNBUILT]) == []
+                  rows=[RATIO_LISTED, LISTED, UNBUILT]) == []
 
 
 def test_reason_without_the_figure_fails(tmp_path):
     stale = "stretch:demo:offset_mc               4.21 mV at 3 sigma over 120 samples"
     found = faults(tmp_path, rows=[stale, UNBUILT])
     assert len(found) == 1 and "4.64" in found[0]
+
+
+@pytest.mark.parametrize("figure", ["14.64 mV", "4.641 mV", "4.6 mV"])
+def test_reason_with_another_number_fails(tmp_path, figure):
+    found = faults(tmp_path, rows=[f"stretch:demo:offset_mc               {figure} at 3 sigma", UNBUILT])
+    assert len(found) == 1 and "does not give the figure 4.64" in found[0]
+
+
+def test_reason_keeps_trailing_zeros(tmp_path):
+    notes = [OFFSET_MISSED.replace("4.642074", "3.1"), RATIO_MET, BUDGET_UNMEASURED]
+    assert faults(tmp_path, notes=notes, rows=["stretch:demo:offset_mc  3.10 mV", UNBUILT]) == []
+    assert faults(tmp_path / "short", notes=notes, rows=["stretch:demo:offset_mc  3.1 mV", UNBUILT]) == []
 
 
 def test_unmeasured_row_without_unbuilt_row_fails(tmp_path):
