@@ -20,8 +20,12 @@ class PendingError(Exception):
 
 
 def read_pending(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise PendingError(f"{path}: cannot read it ({error})")
     rows = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+    for number, line in enumerate(text.splitlines(), 1):
         if not line.strip():
             continue
         parts = line.split(None, 1)

@@ -308,7 +308,6 @@ These were found by measuring the first landing, not by reading the plan.
        or when a group's count differs from the schematic.
      - The check on every grid cell in ``make test``, with its report in
        ``build/checks/centroid.txt``. ``tests/faults/pair_abab.patch`` is the
-       probe as a planted fault, and it must fail the check both in
-       ``tests/test_centroid.py`` and as the ``pair_abab`` fault of
-       ``signoff/primitives.toml``. The mirror and the capacitor array will
-       declare their groups when they are built.
+       probe as a planted fault, and ``tests/test_centroid.py`` applies it
+       to a copy of the tree, where it must fail the check. The mirror and
+       the capacitor array will declare their groups when they are built.

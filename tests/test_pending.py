@@ -150,6 +150,12 @@ def test_missed_note_without_figure_fails(tmp_path):
     assert len(found) == 1 and "no figure" in found[0]
 
 
+def test_missing_pending_fails(tmp_path):
+    root = project(tmp_path)
+    (root / "signoff" / "pending").unlink()
+    assert pending.main(["--root", str(root), "demo"]) == 1
+
+
 def test_row_without_reason_fails(tmp_path):
     with pytest.raises(pending.PendingError, match="no reason"):
         faults(tmp_path, rows=["stretch:demo:offset_mc"])

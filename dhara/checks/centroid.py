@@ -1,7 +1,6 @@
 """Common-centroid check of the drawn transistor groups, from the GDS."""
 
 import argparse
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from dhara import build, pdk
-from dhara.cells.common import Grouping  # noqa: F401
+from dhara.cells.common import Grouping
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 REPORT = ROOT / "build" / "checks" / "centroid.txt"
@@ -101,7 +100,7 @@ def read_devices(gds_path, cell_name):
 
 
 def schematic_devices(spice_path):
-    """(drain, gate, source) of every kit transistor in a subcircuit netlist."""
+    """Every kit transistor of a subcircuit netlist, with its drain, gate and source nets and no position."""
     spice_path = Path(spice_path)
     if not spice_path.is_file():
         raise CentroidError(f"{spice_path}: no such netlist")
@@ -122,7 +121,7 @@ def schematic_devices(spice_path):
         nodes = words[1:words.index(model)]
         if len(nodes) != 4:
             raise CentroidError(f"{spice_path}: {words[0]} has {len(nodes)} nodes, not 4")
-        devices.append(dict(D={nodes[0]}, G={nodes[1]}, S={nodes[2]}))
+        devices.append(Device(0, 0, dict(D={nodes[0]}, G={nodes[1]}, S={nodes[2]})))
     if not devices:
         raise CentroidError(f"{spice_path}: no kit transistor")
     return devices
@@ -136,8 +135,7 @@ def _reaches(nets, grouping, pin):
 def group(devices, grouping, source):
     members = {pin: [] for pin in grouping.pins}
     for device in devices:
-        nets = device.nets if isinstance(device, Device) else device
-        reached = [pin for pin in grouping.pins if _reaches(nets, grouping, pin)]
+        reached = [pin for pin in grouping.pins if _reaches(device.nets, grouping, pin)]
         if len(reached) > 1:
             raise CentroidError(f"{source}: a device reaches {' and '.join(reached)} at once")
         if reached:

@@ -71,7 +71,6 @@ From `signoff run signoff/primitives.toml` (signoff 1.6c) in `.ci/run` on a clea
 | pair_offset (binding, 0.5 mV) | met at tt, ss_hot and ff_cold, from -0.32 to -0.37 uV, worst at ss_hot |
 | pair_offset_mc (stretch, 3 mV at 3 sigma) | missed, 4.64 mV at 3 sigma over 30 samples at tt (mean plus and minus 3 sigma at 4.64 and -4.21 mV, so sigma is 1.48 mV) |
 | centroid check | all 13 cells pass, with every group's centroid offset at 0.0000 um in x and y |
-| pair_abab fault | caught by the centroid check |
 
 The Monte Carlo figure follows from the kit's mismatch on 16 um2 of gate per side. The miss is listed in `signoff/pending` as `stretch:primitives:pair_offset_mc`, and the OTA's input pair will be sized for the row. Until then the row stays on the list that CI prints.
 
@@ -87,9 +86,9 @@ A stretch row gates nothing, and signoff accepts no `NAME:spec:ROW` pending row 
 
 pytest covers the bad parameters, the device lists of schematic and layout and the grid against the sign-off configuration. It also runs the pair bench in ngspice on the schematic at tt with side A made 2 percent wider, and compares the offset with the imbalance current over the pair's transconductance from two more runs (-1.34 mV against -1.34 mV), so a wrong sign or a factor of 2 in the bench fails.
 
-The centroid check is tested on small layouts that `tests/cases/centroid/layouts.py` draws without PCells. A group 1 dbu off passes and 2 dbu off fails, a declared spread of 500 dbu passes at 499 and fails at 502, and an offset in y fails. Three groups with unequal offsets in three orders must name the same two extremes, and two groups in both orders must name the offset one. A count that differs from the schematic, a group that no device reaches, a missing, truncated or empty GDS, a wrong cell name, an unreadable netlist and a cell with no grouping each fail. `tests/faults/pair_abab.patch` is applied to a copy of the tree, and the check must then fail on exactly the ten one-row cells, by the device pitch that the clean layout shows (2.03 um on the canonical pair). The same patch is the `pair_abab` fault of `signoff/primitives.toml`.
+The centroid check is tested on small layouts that `tests/cases/centroid/layouts.py` draws without PCells. A group 1 dbu off passes and 2 dbu off fails, a declared spread of 500 dbu passes at 499 and fails at 502, and an offset in y fails. Three groups with unequal offsets in three orders must name the same two extremes, and two groups in both orders must name the offset one. A count that differs from the schematic, a group that no device reaches, a missing, truncated or empty GDS, a wrong cell name, an unreadable netlist and a cell with no grouping each fail. `tests/faults/pair_abab.patch` is applied to a copy of the tree, and the check must then fail on exactly the ten one-row cells, by the device pitch that the clean layout shows (2.03 um on the canonical pair).
 
-`tests/test_pending.py` runs the pending script on a small project in `tests/cases/pending/`. A missed row that is not listed fails and a listed row that was met fails, each with two stretch rows in both orders. A reason without the last figure, a row not measured and not named by an `unbuilt:` row, a listed row that is no stretch row, and a missing, garbled or spec-less report each fail.
+`tests/test_pending.py` runs the pending script on a small project in `tests/cases/pending/`. A missed row that is not listed fails and a listed row that was met fails, each with two stretch rows in both orders. A reason without the last figure, a row not measured and not named by an `unbuilt:` row, a listed row that is no stretch row, a missing, garbled or spec-less report, and a missing `signoff/pending` each fail.
 
 Stage times of `.ci/run` on a clean clone of commit 88982a8, with an empty HOME on 8 cores:
 
