@@ -63,7 +63,7 @@ The canonical pair is `dpair_n_w4_l1_f4`, a provisional size until the OTA fixes
 
 ## Results
 
-From `signoff run signoff/primitives.toml` (signoff 1.6c) in `.ci/run` on a clean clone of commit 88982a8, on the netlists that Magic extracts with wire resistance and capacitance (`parasitics = "rc"`):
+From `signoff run signoff/primitives.toml` (signoff 1.6c) in `.ci/run` on a clean clone of commit 7af0098, on the netlists that Magic extracts with wire resistance and capacitance (`parasitics = "rc"`):
 
 | Item | Result |
 |---|---|
@@ -90,18 +90,18 @@ The centroid check is tested on small layouts that `tests/cases/centroid/layouts
 
 `tests/test_pending.py` runs the pending script on a small project in `tests/cases/pending/`. A missed row that is not listed fails and a listed row that was met fails, each with two stretch rows in both orders. A reason without the last figure, a row not measured and not named by an `unbuilt:` row, a listed row that is no stretch row, a missing, garbled or spec-less report, and a missing `signoff/pending` each fail.
 
-Stage times of `.ci/run` on a clean clone of commit 88982a8, with an empty HOME on 8 cores:
+Stage times of `.ci/run` on a clean clone of commit 7af0098, with an empty HOME on 8 cores:
 
 | Stage | Seconds |
 |---|---|
-| venv | 46 |
-| build | 2 |
-| pytest | 8 |
-| checks | 2 |
-| signoff primitives | 18 |
+| venv | 39 |
+| build | 1 |
+| pytest | 6 |
+| checks | 1 |
+| signoff primitives | 7 |
 | signoff ota | 1 |
-| signoff integrator | 0 |
-| total | 77 |
+| signoff integrator | 1 |
+| total | 56 |
 
 ## Repository
 
