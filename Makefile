@@ -40,9 +40,11 @@ pytest: venv
 	echo "stage pytest: $$(( $$(date +%s) - start )) s"
 
 checks: venv
-	@start=$$(date +%s); \
-	$(PY) -m dhara.checks.centroid; \
-	echo "stage checks: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); status=0; \
+	$(PY) -m dhara.checks.centroid || status=1; \
+	$(PY) -m dhara.checks.rings || status=1; \
+	echo "stage checks: $$(( $$(date +%s) - start )) s"; \
+	exit $$status
 
 # Every design is run even after one fails, so that CI shows all three verdicts.
 signoff:

@@ -5,12 +5,16 @@ import sys
 import tomllib
 from pathlib import Path
 
-from dhara.cells import diffpair
+from dhara.cells import diffpair, guardring, mirror
 
 ROOT = Path(__file__).resolve().parent.parent
 GRID = ROOT / "tests" / "cases" / "primitives.toml"
 
-GENERATORS = {"diffpair": (diffpair.DiffPairParams, diffpair.build)}
+GENERATORS = {
+    "diffpair": (diffpair.DiffPairParams, diffpair.build),
+    "mirror": (mirror.MirrorParams, mirror.build),
+    "guardring": (guardring.GuardRingParams, guardring.build),
+}
 
 
 def grid(path=GRID):

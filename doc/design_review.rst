@@ -7,9 +7,10 @@ a second review, with the test or run that covers each one.
 Findings of the design review
 -----------------------------
 
-The repository holds only the skeleton, the differential pair and the pair
-testbench so far, so none of this coverage is built yet except part of DR6. The
-coverage column names the release and the part that will carry each test.
+The repository holds the differential pair, the current mirror and the guard
+ring with their testbenches so far, so DR6 and DR9 are covered. For the other
+findings the coverage column names the release and the part that will carry
+each test.
 
 .. list-table:: Releases
    :header-rows: 1
@@ -120,10 +121,14 @@ coverage column names the release and the part that will carry each test.
      - The locked wildcard rows are narrowed to explicit open rows as each
        part lands. The project keeps ``signoff/met`` from report.json at each
        release, and a test fails when ``signoff/pending`` names a met row.
-     - Partly in place. The project's ``signoff/pending`` replaces the locked
-       wildcard rows by explicit rows now, in the first issue of Release 1.
-       ``signoff/met`` and its test come with the mirror issue of Release 1,
-       where a copy with a met row added to ``signoff/pending`` must fail CI.
+     - In place. ``signoff/pending`` holds explicit rows only, and a test
+       refuses a wildcard in it. ``python -m dhara.pending --write-met``
+       writes ``signoff/met`` from the reports, and both the pending script in
+       ``make test`` and a test on the committed files fail when
+       ``signoff/pending`` names a met row. ``tests/test_pending.py`` adds a
+       met row to a copy's pending as the key, as a wildcard and as a
+       ``NAME:CHECK`` prefix, and each must fail, while the clean copy
+       passes.
    * - DR7
      - Against a 72 dB design and a 60 dB row, the second-stage PMOS loses
        4.5 to 4.7 dB at a quarter of its width, 7.8 dB at a tenth and 8 to
@@ -158,9 +163,14 @@ coverage column names the release and the part that will carry each test.
      - medium
      - The expected rings and shields are taken from the generator's
        parameters, and any one that is missing fails.
-     - Release 1, with the guard ring and the rings check. The canonical pair
-       must fail with its ring deleted and with one tap segment cut, and the
-       clean cell must pass.
+     - In place. Each generator declares its rings (and shields) from its
+       parameters, and the check fails a declared ring that it can't find.
+       ``tests/test_guardring.py`` deletes the ring of the built canonical
+       pair and cuts one tap segment of it, and both must fail while the clean
+       cell passes. ``guard_ring_removed`` is a fault in
+       ``signoff/primitives.toml`` that runs the check on the patched copy.
+       The shield half is tested on drawn cases only, since no primitive has
+       a shield yet.
    * - DR10
      - In the kit the ``cap_cmim`` mismatch is 1 percent divided by the
        square root of the area in um2, independent of the unit size. For

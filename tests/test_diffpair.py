@@ -1,12 +1,10 @@
-from collections import Counter
-
-import klayout.db as db
 import pytest
 
 from dhara import build, pdk
 from dhara.cells import common, diffpair
 from dhara.cells.diffpair import DiffPairParams
 from dhara.pdk import ParameterError
+from devices import labels, layout_devices, schematic_devices
 
 
 def test_name():
@@ -53,45 +51,16 @@ def test_pattern_is_common_centroid(fingers, rows):
         assert sum(p[axis] for p in places["A"]) == sum(p[axis] for p in places["B"])
 
 
-def _schematic_devices(module):
-    devices = Counter()
-    for instance in module.instances.values():
-        params = instance.of.params
-        model = instance.of.module.name
-        devices[(model, round(float(params.w) * 1e6, 4), round(float(params.l) * 1e6, 4))] += 1
-    return devices
-
-
-def _layout_devices(drawing):
-    devices = Counter()
-    for instance in drawing.cell.each_inst():
-        if not instance.is_pcell():
-            continue
-        values = instance.pcell_parameters_by_name()
-        if "model" not in values:
-            continue
-        devices[(values["model"], round(float(values["w"].rstrip("u")), 4),
-                 round(float(values["l"].rstrip("u")), 4))] += 1
-    return devices
-
-
 @pytest.mark.parametrize("params", build.grid()["diffpair"], ids=lambda p: p.name)
 def test_netlist_and_layout_hold_the_same_devices(params):
-    schematic = _schematic_devices(diffpair.netlist(params))
-    drawn = _layout_devices(diffpair.layout(params))
+    schematic = schematic_devices(diffpair.netlist(params))
+    drawn = layout_devices(diffpair.layout(params))
     assert schematic == drawn
     assert sum(schematic.values()) == 2 * params.fingers + 2 * params.rows
 
 
 def test_ports_are_labelled_on_metal():
-    drawing = diffpair.layout(DiffPairParams())
-    labels = set()
-    for layer in ("Metal1", "Metal2"):
-        index = drawing.index(layer, "pin")
-        for shape in drawing.cell.shapes(index).each():
-            if shape.is_text():
-                labels.add(shape.text_string)
-    assert labels == set(diffpair.PORTS)
+    assert labels(diffpair.layout(DiffPairParams())) == set(diffpair.PORTS)
 
 
 def test_spice_has_ports_in_order():

@@ -1,12 +1,10 @@
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from dhara.cells import common, diffpair
+from devices import bench_at_tt, ngspice, value
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "primitives" / "pair.sp"
@@ -15,46 +13,27 @@ CANONICAL = diffpair.DiffPairParams("n", 4.0, 1.0, 4)
 
 def _circuit(widen_a):
     """Bench circuit at tt with the canonical schematic; side A widened by a factor."""
-    text = BENCH.read_text().replace("{vdd}", "1.2")
     subckt = common.spice(diffpair.netlist(CANONICAL))
     if widen_a != 1:
         subckt = re.sub(r"(xma\d+\n\+ [^\n]*\n\+ sg13_lv_nmos\n\+ w=')4u'",
                         lambda m: m.group(1) + f"{4 * widen_a:.6g}u'", subckt)
-    circuit, control = text.split(".control", 1)
-    model = ".lib cornerMOSlv.lib mos_tt\n"
-    return circuit + model + subckt, ".control" + control
-
-
-def _ngspice(deck, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
-    (folder / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            env={**os.environ, "PDK": "ihp-sg13g2"}, timeout=120)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return result.stdout
-
-
-def _value(text, name):
-    match = re.search(rf"^{name} = (\S+)", text, re.M)
-    assert match, f"{name} missing from ngspice output"
-    return float(match.group(1))
+    return bench_at_tt(BENCH, subckt)
 
 
 def test_offset_sign_and_size_match_the_small_signal_estimate(tmp_path):
     # side A 2 percent wider: its current is larger at zero input, so G1 must sit below G2
     circuit, control = _circuit(1.02)
-    offset_mv = _value(_ngspice(circuit + control, tmp_path / "bench"), "offset_mv")
+    offset_mv = value(ngspice(circuit + control, tmp_path / "bench"), "offset_mv")
 
     probe = "\n".join([
         ".control", "op", "let imbalance = i(vd1) - i(vd2)", "print imbalance", ".endc", ".end", ""])
-    imbalance = _value(_ngspice(circuit + probe, tmp_path / "imbalance"), "imbalance")
+    imbalance = value(ngspice(circuit + probe, tmp_path / "imbalance"), "imbalance")
 
     nominal, _ = _circuit(1)
     slope = "\n".join([
         ".control", "dc vid -1m 1m 1m", "let idiff = i(vd1) - i(vd2)",
         "let gm = (idiff[2] - idiff[0]) / 2m", "print gm", ".endc", ".end", ""])
-    gm = _value(_ngspice(nominal + slope, tmp_path / "gm"), "gm")
+    gm = value(ngspice(nominal + slope, tmp_path / "gm"), "gm")
 
     estimate_mv = -imbalance / gm * 1000
     assert offset_mv < 0
@@ -63,4 +42,4 @@ def test_offset_sign_and_size_match_the_small_signal_estimate(tmp_path):
 
 def test_balanced_schematic_has_no_offset(tmp_path):
     circuit, control = _circuit(1)
-    assert abs(_value(_ngspice(circuit + control, tmp_path), "offset_mv")) < 1e-3
+    assert abs(value(ngspice(circuit + control, tmp_path), "offset_mv")) < 1e-3

@@ -150,9 +150,10 @@ def test_missed_note_without_figure_fails(tmp_path):
     assert len(found) == 1 and "no figure" in found[0]
 
 
-def test_missing_pending_fails(tmp_path):
+@pytest.mark.parametrize("name", ["pending", "met"])
+def test_missing_list_fails(tmp_path, name):
     root = project(tmp_path)
-    (root / "signoff" / "pending").unlink()
+    (root / "signoff" / name).unlink()
     assert pending.main(["--root", str(root), "demo"]) == 1
 
 
@@ -160,3 +161,64 @@ def test_row_without_reason_fails(tmp_path):
     with pytest.raises(pending.PendingError, match="no reason"):
         faults(tmp_path, rows=["stretch:demo:offset_mc"])
 
+
+
+MET = (CASES / "signoff" / "met").read_text()
+
+
+@pytest.mark.parametrize("row, keys", [
+    ("demo:lvs:pair_a", ["demo:lvs:pair_a"]),
+    ("demo:spec:*", ["demo:spec:gain/schematic"]),
+    ("*:drc:pair_?", ["demo:drc:pair_a"]),
+    ("demo:lvs", ["demo:lvs:pair_a", "demo:lvs:pair_c"]),
+])
+def test_met_row_in_pending_fails(tmp_path, row, keys):
+    found = faults(tmp_path, rows=[f"{row}  listed again", LISTED, UNBUILT])
+    assert found == [f"{row} is pending, but it names {key}, which signoff/met holds as met" for key in keys]
+
+
+def test_rows_next_to_met_rows_pass(tmp_path):
+    rows = ["demo:lvs:pair_b  open", "demo:spec:gain  open", "demo:pex  open", "demo:spec:offset  open"]
+    assert faults(tmp_path, rows=rows + [LISTED, UNBUILT]) == []
+
+
+def test_main_names_the_met_row(tmp_path, capsys):
+    root = project(tmp_path, rows=["demo:lvs:pair_a  listed again", LISTED, UNBUILT])
+    assert pending.main(["--root", str(root), "demo"]) == 1
+    assert "FAIL demo:lvs:pair_a is pending, but it names demo:lvs:pair_a" in capsys.readouterr().out
+
+
+def test_writer_keeps_old_rows_and_skips_stretch_rows_and_failed_items(tmp_path):
+    root = project(tmp_path)
+    assert pending.main(["--root", str(root), "--write-met", "demo"]) == 0
+    assert (root / "signoff" / "met").read_text().splitlines() == [
+        pending.MET_HEADER, "demo:drc:pair_a", "demo:drc:pair_b", "demo:faults:pair_abab", "demo:lvs:pair_a",
+        "demo:lvs:pair_c", "demo:spec:corners", "demo:spec:gain/schematic"]
+
+
+def test_writer_without_a_report_fails(tmp_path):
+    root = project(tmp_path)
+    (root / "build" / "signoff" / "demo" / "report.json").unlink()
+    assert pending.main(["--root", str(root), "--write-met", "demo"]) == 1
+    assert (root / "signoff" / "met").read_text() == MET
+
+
+@pytest.mark.parametrize("report, message", [
+    ('{"checks": {"drc": ', "cannot read"),
+    ('{"checks": {"drc": {"status": "pass", "items": {"pair_a": "pass"}}}}', "not a list"),
+    ('{"checks": {"lvs": {"status": "pass", "items": [{"name": "pair_a"}]}}}', "not a list"),
+    ('{"checks": {"spec": {"status": "pass", "items": [{"name": "a b", "status": "pass"}]}}}', "met key"),
+])
+def test_garbled_report_for_met_fails(tmp_path, report, message):
+    (tmp_path / "report.json").write_text(report)
+    with pytest.raises(pending.PendingError, match=message):
+        pending.met_in_report(tmp_path / "report.json", "demo")
+
+
+@pytest.mark.parametrize("line", ["demo:drc:pair a", "demo:drc:*", "demo:drc", "demo:lock:files"])
+def test_garbled_met_line_fails(tmp_path, line):
+    root = project(tmp_path)
+    (root / "signoff" / "met").write_text(MET + line + "\n")
+    with pytest.raises(pending.PendingError, match="met:6: .* is not a NAME:CHECK:ITEM key"):
+        pending.check(root, designs=["demo"])
+    assert pending.main(["--root", str(root), "--write-met", "demo"]) == 1

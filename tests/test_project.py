@@ -2,7 +2,7 @@ import re
 import tomllib
 from pathlib import Path
 
-from dhara import build
+from dhara import build, pending
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -33,3 +33,8 @@ def test_pending_has_no_wildcard_and_no_built_part():
     rows = [line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines() if line.strip()]
     assert rows and not any("*" in row for row in rows)
     assert "unbuilt:cell:diffpair" not in rows
+
+
+def test_pending_names_no_met_row():
+    rows = pending.read_pending(ROOT / "signoff" / "pending")
+    assert pending.covering_rows(rows, pending.read_met(ROOT / "signoff" / "met")) == []

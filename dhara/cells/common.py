@@ -26,6 +26,28 @@ class Grouping:
     spread: int = 1
 
 
+@dataclass(frozen=True)
+class Ring:
+    """A guard ring that a cell must hold, for the rings check.
+
+    kind "p" is a ptap ring on the substrate and "n" an ntap ring in NWell. The ring carries
+    the label net, and its hole holds exactly `devices` transistors."""
+
+    kind: str
+    net: str
+    devices: int
+
+
+@dataclass(frozen=True)
+class Shield:
+    """A plate on `layer` carrying `net` that must lie over every shape of `protects` on `under`."""
+
+    net: str
+    layer: str
+    protects: str
+    under: str
+
+
 def token(value):
     """Size for a cell name: 4 -> '4', 0.15 -> '0p15'."""
     text = f"{value:.3f}".rstrip("0").rstrip(".")
@@ -91,3 +113,10 @@ def write_views(name, netlist_text, drawing, out_dir):
     spice_path.write_text(f"* {name}: written by dhara from its Hdl21 generator\n" + netlist_text)
     gds_path = drawing.write(out_dir / "gds" / f"{name}.gds")
     return spice_path, gds_path
+
+
+def build(params, netlist, layout, out_dir):
+    """Netlist and layout of one cell, written only when both succeed."""
+    module = netlist(params)
+    drawing = layout(params)
+    return write_views(params.name, spice(module), drawing, out_dir)

@@ -1,16 +1,15 @@
 """Common-centroid check of the drawn transistor groups, from the GDS."""
 
-import argparse
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
-from dhara import build, pdk
+from dhara import build, checks, pdk
 from dhara.cells.common import Grouping
 
-ROOT = Path(__file__).resolve().parent.parent.parent
+ROOT = checks.ROOT
 REPORT = ROOT / "build" / "checks" / "centroid.txt"
 MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 
@@ -218,11 +217,7 @@ def format_result(result):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--grid", default=str(build.GRID))
-    parser.add_argument("--build", default=str(ROOT / "build" / "primitives"))
-    parser.add_argument("--report", default=str(REPORT))
-    args = parser.parse_args(argv)
+    args = checks.arguments(__doc__, REPORT, argv)
 
     lines, failed = [], 0
     cells = grid_cells(args.grid, args.build)
@@ -239,13 +234,7 @@ def main(argv=None):
         for result in results:
             lines += format_result(result)
             failed += not result.passed
-    lines.append(f"centroid: {len(cells)} cells, {failed} failures: {'FAIL' if failed else 'PASS'}")
-
-    report = Path(args.report)
-    report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text("\n".join(lines) + "\n")
-    print("\n".join(line for line in lines if "FAIL" in line or line.startswith("centroid:")))
-    return 1 if failed else 0
+    return checks.finish("centroid", lines, len(cells), failed, args.report)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 # Sizes built and signed off; signoff/primitives.toml lists the same cells.
 
-canonical = { diffpair = "dpair_n_w4_l1_f4" }
+canonical = { diffpair = "dpair_n_w4_l1_f4", mirror = "mirror_n_w2_l1_1to4" }
 
 [[diffpair]]
 type = "n"
@@ -82,3 +82,93 @@ w = 10.0
 l = 2.0
 fingers = 8
 rows = 2
+
+[[mirror]]
+type = "n"
+w = 2.0
+l = 1.0
+ratios = [1, 4]
+
+[[mirror]]
+type = "n"
+w = 2.0
+l = 1.0
+ratios = [1, 1]
+
+[[mirror]]
+type = "p"
+w = 2.0
+l = 1.0
+ratios = [1, 1]
+
+[[mirror]]
+type = "n"
+w = 0.15
+l = 0.13
+ratios = [2, 3]
+
+[[mirror]]
+type = "p"
+w = 10.0
+l = 2.0
+ratios = [1, 1, 1]
+
+[[mirror]]
+type = "n"
+w = 10.0
+l = 0.13
+ratios = [1, 1, 1]
+
+[[mirror]]
+type = "p"
+w = 0.15
+l = 2.0
+ratios = [1, 4]
+
+[[mirror]]
+type = "n"
+w = 1.0
+l = 0.5
+ratios = [3, 5]
+
+[[mirror]]
+type = "p"
+w = 4.0
+l = 0.5
+ratios = [2, 3]
+
+[[mirror]]
+type = "n"
+w = 0.5
+l = 2.0
+ratios = [1, 2, 8]
+
+[[guardring]]
+type = "p"
+width = 5.0
+height = 5.0
+ring = 0.5
+
+[[guardring]]
+type = "p"
+width = 0.6
+height = 0.6
+ring = 0.3
+
+[[guardring]]
+type = "n"
+width = 2.0
+height = 2.0
+ring = 0.3
+
+[[guardring]]
+type = "n"
+width = 20.0
+height = 4.0
+ring = 1.0
+
+[[guardring]]
+type = "p"
+width = 40.0
+height = 30.0
+ring = 2.0

@@ -1,0 +1,134 @@
+"""Interdigitated current mirror with end dummies, inside its guard ring."""
+
+from dataclasses import dataclass
+
+import hdl21 as h
+
+from dhara import pdk
+from dhara.cells import common, row
+from dhara.cells.row import BULK, DEVICE_GAP, RING_KIND, Row
+from dhara.layout import Drawing, via2
+from dhara.pdk import RULES
+
+UNITS_MAX = 64
+
+
+@dataclass(frozen=True)
+class MirrorParams:
+    type: str = "n"
+    w: float = 2.0
+    l: float = 1.0
+    ratios: tuple = (1, 1)
+    kit: str = pdk.KIT
+
+    def __post_init__(self):
+        if isinstance(self.ratios, list):
+            object.__setattr__(self, "ratios", tuple(self.ratios))
+
+    def check(self):
+        common.check_kit(self.kit)
+        common.check_type(self.type)
+        common.check_mos_size(self.w, self.l)
+        if not isinstance(self.ratios, tuple) or len(self.ratios) < 2:
+            raise pdk.ParameterError(f"ratios: need the input and at least one output, got {self.ratios!r}")
+        for count in self.ratios:
+            common.check_count("ratios", count)
+        if sum(units(self.ratios)) > UNITS_MAX:
+            raise pdk.ParameterError(
+                f"ratios: {sum(units(self.ratios))} unit devices in one row, more than {UNITS_MAX}")
+
+    @property
+    def name(self):
+        ratio = "to".join(str(count) for count in self.ratios)
+        return f"mirror_{self.type}_w{common.token(self.w)}_l{common.token(self.l)}_{ratio}"
+
+    @property
+    def ports(self):
+        return ("IN", *outputs(self.ratios), "S", "B")
+
+
+def outputs(ratios):
+    return [f"OUT{index}" for index in range(1, len(ratios))]
+
+
+def units(ratios):
+    """Unit devices of each branch; with more than one odd count every count is doubled."""
+    odd = sum(count % 2 for count in ratios)
+    return [2 * count for count in ratios] if odd > 1 else list(ratios)
+
+
+def pattern(ratios):
+    """Device order along the row: mirror-symmetric about its centre, with a dummy at each end.
+
+    Each half takes half of every branch, spread by largest deficit; the one odd branch,
+    if any, takes the middle slot."""
+    names = ["IN", *outputs(ratios)]
+    counts = units(ratios)
+    halves = [count // 2 for count in counts]
+    total = sum(halves)
+    half, placed = [], [0] * len(names)
+    for slot in range(total):
+        deficit = [(slot + 1) * share / total - placed[index] for index, share in enumerate(halves)]
+        pick = max(range(len(names)), key=lambda index: (deficit[index], -index))
+        placed[pick] += 1
+        half.append(names[pick])
+    middle = [name for name, count in zip(names, counts) if count % 2]
+    return ["dummy"] + half[::-1] + middle + half + ["dummy"]
+
+
+def netlist(params):
+    params.check()
+    module = h.Module(name=params.name)
+    for port in params.ports:
+        module.add(h.Inout(name=port))
+    counts = {}
+    for role in pattern(params.ratios):
+        device = common.mos(params.type, params.w, params.l)
+        if role == "dummy":
+            conns = dict(d=module.B, g=module.B, s=module.B, b=module.B)
+        else:
+            conns = dict(d=getattr(module, role), g=module.IN, s=module.S, b=module.B)
+        index = counts.get(role, 0)
+        counts[role] = index + 1
+        module.add(device(**conns), name=f"m{'dum' if role == 'dummy' else role.lower()}_{index}")
+    return module
+
+
+def layout(params):
+    params.check()
+    drawing = Drawing(params.name)
+    drains = ["IN", *outputs(params.ratios)]
+    devices = Row(drawing, params.type, params.w, params.l, ("S", *drains, "S", BULK), (BULK, "IN"))
+    roles = pattern(params.ratios)
+    _, _, at = devices.draw(drawing, roles, {name: (name, "IN") for name in drains})
+    tracks = devices.tracks(at)
+    row_left = -0.3
+    row_right = len(roles) * devices.pitch - DEVICE_GAP + 0.3
+
+    # diode: Metal3 risers at both ends join the IN drain track to the IN gate track
+    riser = 0.30
+    end = RULES["via2_size"] / 2 + RULES["via2_in_metal_end"]
+    centres = [sum(span) / 2 for net, span in tracks if net == "IN"]
+    offset = 0.5 + riser
+    for x in (row_left - offset, row_right + offset):
+        drawing.box("Metal3", x - riser / 2, min(centres) - end, x + riser / 2, max(centres) + end)
+        for y in centres:
+            via2(drawing, x, y)
+    signal_left = row_left - offset - riser
+    signal_right = row_right + offset + riser
+
+    return row.finish(drawing, params.type, [tracks], (row_left, row_right), (signal_left, signal_right))
+
+
+def build(params, out_dir):
+    return common.build(params, netlist, layout, out_dir)
+
+
+def rings(params):
+    """The bulk ring around every device of the mirror, dummies included."""
+    return [common.Ring(RING_KIND[params.type], BULK, len(pattern(params.ratios)))]
+
+
+def centroid_groups(params):
+    """Every branch, by drain, shares the centroid of the row."""
+    return [common.Grouping("D", ("IN", *outputs(params.ratios)))]

@@ -1,0 +1,63 @@
+import os
+import re
+import shutil
+import subprocess
+from collections import Counter
+from pathlib import Path
+
+
+def schematic_devices(module):
+    """Kit transistors of an Hdl21 module, counted by (model, w, l) in um."""
+    devices = Counter()
+    for instance in module.instances.values():
+        params = instance.of.params
+        model = instance.of.module.name
+        devices[(model, round(float(params.w) * 1e6, 4), round(float(params.l) * 1e6, 4))] += 1
+    return devices
+
+
+def layout_devices(drawing):
+    """Transistor PCells placed in a drawing, counted the same way."""
+    devices = Counter()
+    for instance in drawing.cell.each_inst():
+        if not instance.is_pcell():
+            continue
+        values = instance.pcell_parameters_by_name()
+        if "model" not in values:
+            continue
+        devices[(values["model"], round(float(values["w"].rstrip("u")), 4),
+                 round(float(values["l"].rstrip("u")), 4))] += 1
+    return devices
+
+
+def labels(drawing, layers=("Metal1", "Metal2")):
+    found = set()
+    for layer in layers:
+        for shape in drawing.cell.shapes(drawing.index(layer, "pin")).each():
+            if shape.is_text():
+                found.add(shape.text_string)
+    return found
+
+
+def bench_at_tt(bench_path, subckt):
+    """A bench deck at 1.2 V and tt with a schematic subcircuit, split before its .control block."""
+    text = Path(bench_path).read_text().replace("{vdd}", "1.2")
+    circuit, control = text.split(".control", 1)
+    return circuit + ".lib cornerMOSlv.lib mos_tt\n" + subckt, ".control" + control
+
+
+def ngspice(deck, folder):
+    """Run a deck in batch mode with the kit's .spiceinit; returns its output."""
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
+    (folder / "deck.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                            env={**os.environ, "PDK": "ihp-sg13g2"}, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return result.stdout
+
+
+def value(text, name):
+    match = re.search(rf"^{name} = (\S+)", text, re.M)
+    assert match, f"{name} missing from ngspice output"
+    return float(match.group(1))
