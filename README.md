@@ -88,14 +88,21 @@ The ring must be at least 0.3 um wide, so that a contact fits with its enclosure
 
 ## Results
 
-From `signoff run signoff/primitives.toml` (signoff 1.6c) in `.ci/run` on a clean clone of commit 7af0098, on the netlists that Magic extracts with wire resistance and capacitance (`parasitics = "rc"`):
+From `signoff run signoff/primitives.toml` (signoff 1.6c) in `.ci/run` on a clean clone of commit 9618c1b, on the netlists that Magic extracts with wire resistance and capacitance (`parasitics = "rc"`):
 
 | Item | Result |
 |---|---|
-| drc, lvs, pex | pass on all 13 diff-pair cells (the canonical pair extracts with 29.2 fF and 121 resistors of wiring) |
+| drc, pex | pass on all 28 grid cells: 13 pairs, 10 mirrors and 5 standalone rings |
+| lvs | pass on the 13 pairs and 10 mirrors; not run on the 5 standalone rings (see below) |
+| wiring of the canonical cells | `dpair_n_w4_l1_f4` 29.3 fF and 137 resistors, `mirror_n_w2_l1_1to4` 21.6 fF and 90 resistors |
 | pair_offset (binding, 0.5 mV) | met at tt, ss_hot and ff_cold, from -0.32 to -0.37 uV, worst at ss_hot |
+| mirror_ratio_error (binding, 0.5 %) | met at tt, ss_hot and ff_cold: -0.0054, -0.0041 and -0.0066 %, worst at ff_cold |
 | pair_offset_mc (stretch, 3 mV at 3 sigma) | missed, 4.64 mV at 3 sigma over 30 samples at tt (mean plus and minus 3 sigma at 4.64 and -4.21 mV, so sigma is 1.48 mV) |
-| centroid check | all 13 cells pass, with every group's centroid offset at 0.0000 um in x and y |
+| fault guard_ring_removed | caught: the rings check on the patched copy exits 1 and prints `no closed p ring` |
+| centroid check | all 23 pairs and mirrors pass, with every group's centroid offset at 0.0000 um in x and y |
+| rings check | all 28 cells pass, each with one closed ring of one hole holding every device of the cell |
+
+signoff's lvs refuses a schematic that holds no device, and a standalone guard ring has none. The five `primitives:lvs:gring_*` items are therefore listed in `signoff/pending` with reasons that start with `tool:`. The rings check stands in for them, proving that each ring is one closed loop of tap and Metal1 on net B. The same ring is also compared by lvs as the bulk tie of every pair and mirror.
 
 The Monte Carlo figure follows from the kit's mismatch on 16 um2 of gate per side. The miss is listed in `signoff/pending` as `stretch:primitives:pair_offset_mc`, and the OTA's input pair will be sized for the row. Until then the row stays on the list that CI prints.
 
@@ -103,7 +110,7 @@ A stretch row gates nothing, and signoff accepts no `NAME:spec:ROW` pending row 
 
 ## Centroid check
 
-`python -m dhara.checks.centroid` reads each built GDS with klayout.db, flattens it and extracts the transistors (the gate is Activ under GatPoly, NMOS outside pSD and PMOS inside it). It follows their nets through Cont, Metal1, Via1, Metal2, Via2 and Metal3 to the pin labels. Each generator declares its groupings, and the pair declares two, by the drain (D1, D2) and by the gate (G1, G2). The devices of a grouping are grouped by the pin that the terminal reaches. The check fails when two group centroids are more than the allowed spread apart in x or y (1 dbu for the pair), when a group's count differs from the schematic netlist, and when a layout or netlist is missing or cannot be read. The report `build/checks/centroid.txt` gives each group's device count and its centroid offset from the mean of all grouped devices.
+`python -m dhara.checks.centroid` reads each built GDS with klayout.db, flattens it and extracts the transistors (the gate is Activ under GatPoly, NMOS outside pSD and PMOS inside it). It follows their nets through Cont, Metal1, Via1, Metal2, Via2 and Metal3 to the pin labels. Each generator declares its groupings. The pair declares two, by the drain (D1, D2) and by the gate (G1, G2), and the mirror one, by the drain (IN and every output). The devices of a grouping are grouped by the pin that the terminal reaches. The check fails when two group centroids are more than the allowed spread apart in x or y (1 dbu for the pair and the mirror), when a group's count differs from the schematic netlist, and when a layout or netlist is missing or cannot be read. The report `build/checks/centroid.txt` gives each group's device count and its centroid offset from the mean of all grouped devices.
 
 ## Rings check
 
@@ -123,28 +130,28 @@ The pending script then fails when a row of `signoff/pending` names a met key, a
 
 `make test` runs pytest, the centroid and rings checks on every grid cell, `signoff run` on `signoff/primitives.toml`, `signoff/ota.toml` and `signoff/integrator.toml`, and `python -m dhara.pending`, and then prints `signoff/pending`. `.ci/run` checks that the tools are present and calls `make test`, which prints the time of each stage.
 
-pytest covers the bad parameters, the device lists of schematic and layout and the grid against the sign-off configuration. It also runs the pair bench in ngspice on the schematic at tt with side A made 2 percent wider, and compares the offset with the imbalance current over the pair's transconductance from two more runs (-1.34 mV against -1.34 mV), so a wrong sign or a factor of 2 in the bench fails.
+pytest covers the bad parameters of every generator (each raises `ParameterError` and writes nothing), the device lists of schematic and layout, the mirror's row patterns (symmetric, with every ratio kept and the doubling rule) and the grid against the sign-off configuration. It also runs the pair bench in ngspice on the schematic at tt with side A made 2 percent wider, and compares the offset with the imbalance current over the pair's transconductance from two more runs (-1.34 mV against -1.34 mV), so a wrong sign or a factor of 2 in the bench fails.
 
 The centroid check is tested on small layouts that `tests/cases/centroid/layouts.py` draws without PCells. A group 1 dbu off passes and 2 dbu off fails, a declared spread of 500 dbu passes at 499 and fails at 502, and an offset in y fails. Three groups with unequal offsets in three orders must name the same two extremes, and two groups in both orders must name the offset one. A count that differs from the schematic, a group that no device reaches, a missing, truncated or empty GDS, a wrong cell name, an unreadable netlist and a cell with no grouping each fail. `tests/faults/pair_abab.patch` is applied to a copy of the tree, and the check must then fail on exactly the ten one-row cells, by the device pitch that the clean layout shows (2.03 um on the canonical pair).
 
-pytest also runs the mirror bench on the schematic at tt with the four output devices made 1 percent wider. The ratio error must come out at 1 percent within 20 percent. The kit's effective width is about 0.2 um less than the drawn 2 um, so the run gives 1.12 percent, and a wrong sign or a factor of 2 fails. With equal devices the error must be under 0.001 percent.
+pytest also runs the mirror bench on the schematic at tt with the four output devices made 1 percent wider. The ratio error must come out at 1 percent within 20 percent. The kit's effective width is about 0.2 um less than the drawn 2 um, so the test gives 1.117 percent (pytest at 9618c1b), and a wrong sign or a factor of 2 fails. With equal devices the error must be under 0.001 percent.
 
 The rings check is tested on small layouts that `tests/cases/rings/layouts.py` draws without PCells. A clean p ring, a clean n ring, a ring that holds no device and two rings on two nets pass. The ring deleted, a cut in its Activ or in its Metal1, its contacts removed, its label on another net, the ring beside the devices, one gate outside it, a bar across it (two holes), a p ring declared where an n ring is drawn and one ring declared twice each fail. A missing, garbled or empty GDS, a wrong cell, a wrong database unit, a cell with no ring declared, and a missing, garbled or wrong grid file each fail. The shield cases pass a plate over its route and fail the plate removed, the plate 0.1 um short (the uncovered 0.04 um2 is checked to 1 percent), a plate on another net and a protected net that is not drawn. Two shields with unequal uncovered areas, in both orders, each report their own area. `tests/test_guardring.py` does the same on the built canonical pair, whose ring deleted and one tap segment cut must fail while the clean cell passes.
 
 `tests/test_pending.py` runs the pending script on a small project in `tests/cases/pending/`. A missed row that is not listed fails and a listed row that was met fails, each with two stretch rows in both orders. A reason without the last figure, a row not measured and not named by an `unbuilt:` row, a listed row that is no stretch row, a missing, garbled or spec-less report, and a missing `signoff/pending` each fail. A met row added to pending fails as the key, as a wildcard and as a `NAME:CHECK` prefix, and the clean list passes. The writer keeps an old met row that the new report lacks and leaves out stretch rows and failed items, and a missing or garbled report or `signoff/met` line fails.
 
-Stage times of `.ci/run` on a clean clone of commit 7af0098, with an empty HOME on 8 cores:
+Stage times of `.ci/run` on a clean clone of commit 9618c1b, with an empty HOME, on 8 cores and pinned to 2 cores (`taskset -c 0,1`):
 
-| Stage | Seconds |
-|---|---|
-| venv | 39 |
-| build | 1 |
-| pytest | 6 |
-| checks | 1 |
-| signoff primitives | 7 |
-| signoff ota | 1 |
-| signoff integrator | 1 |
-| total | 56 |
+| Stage | 8 cores, s | 2 cores, s |
+|---|---|---|
+| venv | 36 | 36 |
+| build | 1 | 2 |
+| pytest | 7 | 7 |
+| checks | 3 | 2 |
+| signoff primitives | 19 | 32 |
+| signoff ota | 1 | 0 |
+| signoff integrator | 1 | 1 |
+| total | 69 | 80 |
 
 ## Repository
 
