@@ -164,7 +164,7 @@ def write_met(root=ROOT, designs=DESIGNS, build=None, met_path=None):
         stretch = stretch_rows(root / "signoff" / f"{design}.toml", root)
         new |= met_in_report(build / design / "report.json", design, stretch)
 
-    # A key once met stays even when the last run lacks it; only a person drops one.
+    # Keep every old key, even one the last run lacks, so that a later miss stays visible.
     met_path.write_text("\n".join([MET_HEADER, *sorted(old | new)]) + "\n")
     return len(new - old)
 

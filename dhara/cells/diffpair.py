@@ -6,9 +6,8 @@ import hdl21 as h
 
 from dhara import pdk
 from dhara.cells import common, row
-from dhara.cells.row import BULK, DEVICE_GAP, RING_KIND, Row
-from dhara.layout import Drawing, via2
-from dhara.pdk import RULES
+from dhara.cells.row import BULK, RING_KIND, Row
+from dhara.layout import Drawing
 
 PORTS = ("D1", "D2", "G1", "G2", "S", "B")
 
@@ -87,24 +86,19 @@ def layout(params):
     drawn = [devices.draw(drawing, roles, SIDES, flip=index == 1) for index, roles in enumerate(patterns)]
     tracks = [devices.tracks(at) for _, _, at in drawn]
     signal_left, signal_right = drawn[0][0], drawn[0][1]
-    row_left = -0.3
-    row_right = len(patterns[0]) * devices.pitch - DEVICE_GAP + 0.3
+    row_left, row_right = devices.bulk_span(len(patterns[0]))
 
     # two rows: Metal3 risers at both ends join each net's upper and lower track
     if len(tracks) == 2:
         nets = ("D1", "D2", "S", "G1", "G2")
-        riser = 0.30
-        riser_pitch = riser + 0.30
-        end = RULES["via2_size"] / 2 + RULES["via2_in_metal_end"]
+        riser_pitch = row.RISER + 0.30
         signal_left = row_left - 0.5 - len(nets) * riser_pitch
         signal_right = row_right + 0.5 + len(nets) * riser_pitch
         for index, net in enumerate(nets):
             offset = 0.5 + (index + 0.5) * riser_pitch
             centres = [sum(_span(track, net)) / 2 for track in tracks]
             for x in (row_left - offset, row_right + offset):
-                drawing.box("Metal3", x - riser / 2, min(centres) - end, x + riser / 2, max(centres) + end)
-                for y in centres:
-                    via2(drawing, x, y)
+                row.riser(drawing, x, centres)
 
     return row.finish(drawing, params.type, tracks, (row_left, row_right), (signal_left, signal_right))
 

@@ -79,11 +79,7 @@ def draw(drawing, kind, inner, ring, net=None):
     # the side contacts stop short of the corners, which the top and bottom arrays fill
     enclosure = RULES["cont_in_activ"]
     for index, side in enumerate(sides):
-        along = enclosure if index < 2 else CONT_SPACE
-        if index < 2:
-            _contacts(drawing, *side, along, enclosure)
-        else:
-            _contacts(drawing, *side, enclosure, along)
+        _contacts(drawing, *side, enclosure, enclosure if index < 2 else CONT_SPACE)
 
     if kind == "p":
         implant = outer.enlarged(PSD_OVER_TAP, PSD_OVER_TAP)

@@ -6,9 +6,8 @@ import hdl21 as h
 
 from dhara import pdk
 from dhara.cells import common, row
-from dhara.cells.row import BULK, DEVICE_GAP, RING_KIND, Row
-from dhara.layout import Drawing, via2
-from dhara.pdk import RULES
+from dhara.cells.row import BULK, RING_KIND, Row
+from dhara.layout import Drawing
 
 UNITS_MAX = 64
 
@@ -102,20 +101,15 @@ def layout(params):
     roles = pattern(params.ratios)
     _, _, at = devices.draw(drawing, roles, {name: (name, "IN") for name in drains})
     tracks = devices.tracks(at)
-    row_left = -0.3
-    row_right = len(roles) * devices.pitch - DEVICE_GAP + 0.3
+    row_left, row_right = devices.bulk_span(len(roles))
 
     # diode: Metal3 risers at both ends join the IN drain track to the IN gate track
-    riser = 0.30
-    end = RULES["via2_size"] / 2 + RULES["via2_in_metal_end"]
     centres = [sum(span) / 2 for net, span in tracks if net == "IN"]
-    offset = 0.5 + riser
+    offset = 0.5 + row.RISER
     for x in (row_left - offset, row_right + offset):
-        drawing.box("Metal3", x - riser / 2, min(centres) - end, x + riser / 2, max(centres) + end)
-        for y in centres:
-            via2(drawing, x, y)
-    signal_left = row_left - offset - riser
-    signal_right = row_right + offset + riser
+        row.riser(drawing, x, centres)
+    signal_left = row_left - offset - row.RISER
+    signal_right = row_right + offset + row.RISER
 
     return row.finish(drawing, params.type, [tracks], (row_left, row_right), (signal_left, signal_right))
 

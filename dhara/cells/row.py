@@ -4,7 +4,7 @@ import klayout.db as db
 
 from dhara import pdk
 from dhara.cells import guardring
-from dhara.layout import poly_contact, via1
+from dhara.layout import poly_contact, via1, via2
 from dhara.pdk import RULES
 
 TRACK = 0.40
@@ -13,6 +13,7 @@ DEVICE_GAP = 0.35
 BULK = "B"
 RING = 0.50
 RING_KIND = {"n": "p", "p": "n"}
+RISER = 0.30
 
 
 def shape_boxes(layout, cell, layer):
@@ -114,9 +115,17 @@ class Row:
         """Every Metal2 track of the row as (net, (bottom, top)), in the placed frame."""
         return [(net, tuple(sorted((at(bottom), at(top))))) for net, (bottom, top) in self.above + self.below]
 
-    def span(self, slots):
-        """Left and right edge of the device Activ over a row of this many slots."""
-        return 0.0, slots * self.pitch - DEVICE_GAP
+    def bulk_span(self, slots):
+        """x span of the bulk tracks over a row of this many slots."""
+        return -0.3, slots * self.pitch - DEVICE_GAP + 0.3
+
+
+def riser(drawing, x, centres):
+    """Metal3 riser at x joining the Metal2 tracks centred at centres."""
+    end = RULES["via2_size"] / 2 + RULES["via2_in_metal_end"]
+    drawing.box("Metal3", x - RISER / 2, min(centres) - end, x + RISER / 2, max(centres) + end)
+    for y in centres:
+        via2(drawing, x, y)
 
 
 def finish(drawing, kind, rows, row_span, signal_span):

@@ -124,7 +124,7 @@ The fault `guard_ring_removed` (`tests/faults/guard_ring_removed.patch`) leaves 
 
 `signoff/met` lists every item that has passed in a sign-off run so far, by its key (for example `primitives:spec:mirror_ratio_error` or `primitives:lvs:mirror_n_w2_l1_1to4`). It is written by `python -m dhara.pending --write-met` from the three `build/signoff/NAME/report.json`, which adds what the last runs met to what the file held. Stretch rows stay out of it, because the pending script handles them. A key once met stays in the file, so that a later miss can't be hidden by listing the row again.
 
-The pending script then fails when a row of `signoff/pending` names a met key, as the key itself, a wildcard that matches it or a `NAME:CHECK` prefix. A test on the committed files holds the same rule. `--write-met` is run by hand after a sign-off run that meets new rows, and its result is committed. CI never writes the file.
+The pending script then fails when a row of `signoff/pending` names a met key, as the key itself, a wildcard that matches it or a `NAME:CHECK` prefix. A test on the committed files holds the same rule. `make test` does not run `--write-met`, so CI never writes the file. It is run after a sign-off run that meets new rows, and the file is committed with the change. Dropping a key means editing the file.
 
 ## Tests
 
