@@ -43,6 +43,7 @@ checks: venv
 	@start=$$(date +%s); status=0; \
 	$(PY) -m dhara.checks.centroid || status=1; \
 	$(PY) -m dhara.checks.rings || status=1; \
+	$(PY) -m dhara.checks.plates || status=1; \
 	echo "stage checks: $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 

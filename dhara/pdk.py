@@ -1,5 +1,6 @@
 """IHP SG13G2 layers, drawing rules and PCell access for the dhara generators."""
 
+import json
 import os
 import sys
 from dataclasses import dataclass
@@ -35,6 +36,16 @@ LAYERS = {
         Layer("Via1", 19),
         Layer("Via2", 29),
         Layer("Metal3", 30, 0, 2, 25),
+        Layer("Via3", 49),
+        Layer("Metal4", 50, 0, 2, 25),
+        Layer("Via4", 66),
+        Layer("Metal5", 67, 0, 2, 25),
+        Layer("MIM", 36),
+        Layer("Vmim", 129),
+        Layer("TopVia1", 125),
+        Layer("TopMetal1", 126, 0, 2, 25),
+        Layer("TopVia2", 133),
+        Layer("TopMetal2", 134, 0, 2, 25),
         Layer("NWell", 31, 0, 2, 25),
         Layer("nBuLay", 32),
         Layer("Substrate", 40, 0, None, 25),
@@ -79,10 +90,28 @@ RULES = {
     "nwell_to_nactiv": 0.31,
     "nwell_to_ptap": 0.24,
     "tap_width": 1.0,
+    "via4_size": 0.19,
+    "via4_space": 0.22,
+    "via4_in_metal_end": 0.05,
+    "via4_to_mim": 0.81,
+    "m5_space": 0.24,
+    "mim_space": 0.60,
+    "m5_over_mim": 0.60,
+    "topvia1_size": 0.42,
+    "topvia1_space": 0.42,
+    "topvia1_in_m5": 0.10,
+    "topvia1_in_tm1": 0.42,
+    "tm1_width": 1.64,
+    "tm1_space": 1.64,
+    "topvia2_size": 0.90,
+    "topvia2_space": 1.06,
+    "topvia2_in_metal": 0.50,
+    "tm2_width": 2.00,
+    "tm2_space": 2.00,
 }
 
 MODELS = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}
-PCELLS = {"n": "nmos", "p": "pmos"}
+PCELLS = {"n": "nmos", "p": "pmos", "cap": "cmim"}
 
 
 def pdk_root(kit=KIT):
@@ -118,6 +147,22 @@ def pcell_library():
         if _library is None:
             raise RuntimeError("SG13_dev PCell library did not register")
     return _library
+
+
+_SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def _si(text):
+    text = str(text).strip()
+    suffix = text[-1] if text and text[-1] in _SI and not text[-1].isdigit() else ""
+    return float(text[:len(text) - len(suffix)]) * _SI[suffix]
+
+
+def cmim_density():
+    """Area (fF/um2) and perimeter (fF/um) capacitance of cap_cmim, from the kit's PCell tech file."""
+    path = pdk_root() / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"
+    params = json.loads(path.read_text())["techParams"]
+    return _si(params["cmim_caspec"]) * 1e3, _si(params["cmim_cpspec"]) * 1e9
 
 
 def grid(value):

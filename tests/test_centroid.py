@@ -154,14 +154,16 @@ def test_no_grouping_fails(tmp_path):
         centroid.check_cell(gds, spice, "case", [])
 
 
-def test_every_grid_pair_and_mirror_declares_its_groups():
+def test_every_grid_pair_mirror_and_array_declares_its_groups():
     # make test runs the check itself on every built grid cell
     grid = build.grid()
     cells = {name: groupings for name, _, _, groupings in centroid.grid_cells()}
-    assert set(cells) == {params.name for params in grid["diffpair"] + grid["mirror"]}
+    assert set(cells) == {params.name for params in grid["diffpair"] + grid["mirror"] + grid["caparray"]}
     assert all(cells[params.name] == PAIR for params in grid["diffpair"])
     for params in grid["mirror"]:
         assert cells[params.name] == [Grouping("D", params.ports[:-2])]
+    for params in grid["caparray"]:
+        assert cells[params.name] == [Grouping("T", params.ports[:-1:2], reference="array")]
 
 
 def test_abab_probe_fails_the_check(tmp_path):

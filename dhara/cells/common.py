@@ -17,13 +17,17 @@ DEVICES = {"n": LV_NMOS, "p": LV_PMOS}
 
 @dataclass(frozen=True)
 class Grouping:
-    """Devices grouped by the pin that a terminal (D or G) reaches, for the centroid check.
+    """Devices grouped by the pin that a terminal (D or G of a transistor, T of a capacitor) reaches,
+    for the centroid check.
 
-    spread is the allowed distance between group centroids, in database units."""
+    spread is the allowed distance, in database units, between the group centroids (reference
+    "groups") or from each group centroid to the centre of the whole array, dummies included
+    (reference "array")."""
 
     terminal: str
     pins: tuple
     spread: int = 1
+    reference: str = "groups"
 
 
 @dataclass(frozen=True)
@@ -90,6 +94,31 @@ def check_count(name, value, minimum=1, even=False):
         raise ParameterError(f"{name}: must be at least {minimum}, got {value}")
     if even and value % 2:
         raise ParameterError(f"{name}: must be even, got {value}")
+
+
+def doubled(counts):
+    """Unit counts of each group; with more than one odd count every count is doubled."""
+    odd = sum(count % 2 for count in counts)
+    return [2 * count for count in counts] if odd > 1 else list(counts)
+
+
+def symmetric(names, counts):
+    """Mirror-symmetric order of names, counts[i] of each; at most one count may be odd.
+
+    Each half takes half of every group, spread by largest deficit, and the one odd group,
+    if any, takes the middle."""
+    halves = [count // 2 for count in counts]
+    total = sum(halves)
+    half, placed = [], [0] * len(names)
+    for slot in range(total):
+        deficit = [(slot + 1) * share / total - placed[index] for index, share in enumerate(halves)]
+        pick = max(range(len(names)), key=lambda index: (deficit[index], -index))
+        placed[pick] += 1
+        half.append(names[pick])
+    middle = [name for name, count in zip(names, counts) if count % 2]
+    if len(middle) > 1:
+        raise ParameterError(f"counts: {len(middle)} odd counts cannot share one middle")
+    return half[::-1] + middle + half
 
 
 def mos(kind, width, length):

@@ -51,28 +51,13 @@ def outputs(ratios):
 
 
 def units(ratios):
-    """Unit devices of each branch; with more than one odd count every count is doubled."""
-    odd = sum(count % 2 for count in ratios)
-    return [2 * count for count in ratios] if odd > 1 else list(ratios)
+    """Unit devices of each branch, doubled where more than one count is odd."""
+    return common.doubled(ratios)
 
 
 def pattern(ratios):
-    """Device order along the row: mirror-symmetric about its centre, with a dummy at each end.
-
-    Each half takes half of every branch, spread by largest deficit; the one odd branch,
-    if any, takes the middle slot."""
-    names = ["IN", *outputs(ratios)]
-    counts = units(ratios)
-    halves = [count // 2 for count in counts]
-    total = sum(halves)
-    half, placed = [], [0] * len(names)
-    for slot in range(total):
-        deficit = [(slot + 1) * share / total - placed[index] for index, share in enumerate(halves)]
-        pick = max(range(len(names)), key=lambda index: (deficit[index], -index))
-        placed[pick] += 1
-        half.append(names[pick])
-    middle = [name for name, count in zip(names, counts) if count % 2]
-    return ["dummy"] + half[::-1] + middle + half + ["dummy"]
+    """Device order along the row: mirror-symmetric about its centre, with a dummy at each end."""
+    return ["dummy"] + common.symmetric(["IN", *outputs(ratios)], units(ratios)) + ["dummy"]
 
 
 def netlist(params):

@@ -1,4 +1,4 @@
-"""Common-centroid check of the drawn transistor groups, from the GDS."""
+"""Common-centroid check of the drawn transistor and capacitor groups, from the GDS."""
 
 import sys
 from dataclasses import dataclass
@@ -8,10 +8,13 @@ import klayout.db as db
 
 from dhara import build, checks, pdk
 from dhara.cells.common import Grouping
+from dhara.checks import mim
 
 ROOT = checks.ROOT
 REPORT = ROOT / "build" / "checks" / "centroid.txt"
 MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+CAPACITORS = {"cap_cmim"}
+PLATES = {"T", "B"}
 
 
 class CentroidError(Exception):
@@ -98,8 +101,25 @@ def read_devices(gds_path, cell_name):
     return devices
 
 
-def schematic_devices(spice_path):
-    """Every kit transistor of a subcircuit netlist, with its drain, gate and source nets and no position."""
+def read_capacitors(gds_path, cell_name):
+    """MIM units of the flattened cell at their centres in dbu, with their plate nets, and the centre
+    of the whole array (dummies included)."""
+    try:
+        array = mim.read(gds_path, cell_name)
+    except mim.ArrayError as error:
+        raise CentroidError(str(error)) from None
+    units = [Device((unit.box.left + unit.box.right) / 2, (unit.box.bottom + unit.box.top) / 2,
+                    dict(T=set(unit.top), B=set(unit.bottom))) for unit in array.units]
+    left = min(unit.box.left for unit in array.units)
+    right = max(unit.box.right for unit in array.units)
+    bottom = min(unit.box.bottom for unit in array.units)
+    top = max(unit.box.top for unit in array.units)
+    return units, ((left + right) / 2, (bottom + top) / 2)
+
+
+def schematic_devices(spice_path, models=MODELS):
+    """Every kit transistor (or, with models CAPACITORS, every cap_cmim) of a subcircuit netlist,
+    with its terminal nets and no position."""
     spice_path = Path(spice_path)
     if not spice_path.is_file():
         raise CentroidError(f"{spice_path}: no such netlist")
@@ -114,15 +134,22 @@ def schematic_devices(spice_path):
         words = line.split()
         if not words[0].lower().startswith("x"):
             continue
-        model = next((word for word in words if word.lower() in MODELS), None)
+        model = next((word for word in words if word.lower() in MODELS | CAPACITORS), None)
         if model is None:
             raise CentroidError(f"{spice_path}: cannot read the instance {line.strip()!r}")
+        if model.lower() not in models:
+            continue
         nodes = words[1:words.index(model)]
+        if model.lower() in CAPACITORS:
+            if len(nodes) != 2:
+                raise CentroidError(f"{spice_path}: {words[0]} has {len(nodes)} nodes, not 2")
+            devices.append(Device(0, 0, dict(T={nodes[0]}, B={nodes[1]})))
+            continue
         if len(nodes) != 4:
             raise CentroidError(f"{spice_path}: {words[0]} has {len(nodes)} nodes, not 4")
         devices.append(Device(0, 0, dict(D={nodes[0]}, G={nodes[1]}, S={nodes[2]})))
     if not devices:
-        raise CentroidError(f"{spice_path}: no kit transistor")
+        raise CentroidError(f"{spice_path}: no kit {'capacitor' if models == CAPACITORS else 'transistor'}")
     return devices
 
 
@@ -158,10 +185,22 @@ def check_cell(gds_path, spice_path, cell_name, groupings):
     """Counts and centroids of each declared grouping in one cell."""
     if not groupings:
         raise CentroidError(f"{cell_name}: no grouping declared, so there is nothing to check")
-    layout_devices = read_devices(gds_path, cell_name)
-    schematic = schematic_devices(spice_path)
+    plates = {grouping.terminal in PLATES for grouping in groupings}
+    if len(plates) > 1:
+        raise CentroidError(f"{cell_name}: transistor and capacitor groupings in one cell")
+    array_centre = None
+    if plates == {True}:
+        layout_devices, array_centre = read_capacitors(gds_path, cell_name)
+        schematic = schematic_devices(spice_path, CAPACITORS)
+    else:
+        layout_devices = read_devices(gds_path, cell_name)
+        schematic = schematic_devices(spice_path)
     results = []
     for grouping in groupings:
+        if grouping.reference not in ("groups", "array"):
+            raise CentroidError(f"{cell_name}: unknown centroid reference {grouping.reference!r}")
+        if grouping.reference == "array" and array_centre is None:
+            raise CentroidError(f"{cell_name}: only a capacitor array has an array centre")
         drawn = group(layout_devices, grouping, gds_path)
         expected = group(schematic, grouping, spice_path)
         faults, rows = [], []
@@ -175,20 +214,41 @@ def check_cell(gds_path, spice_path, cell_name, groupings):
         if placed:
             everyone = [device for members in placed.values() for device in members]
             middle = (sum(d.x for d in everyone) / len(everyone), sum(d.y for d in everyone) / len(everyone))
+            if array_centre is not None:
+                middle = array_centre
             centres = {pin: (sum(d.x for d in members) / len(members), sum(d.y for d in members) / len(members))
                        for pin, members in placed.items()}
             for pin, (x, y) in centres.items():
                 rows.append((pin, len(placed[pin]), x - middle[0], y - middle[1]))
-            for axis, word in ((0, "x"), (1, "y")):
-                values = [centre[axis] for centre in centres.values()]
-                spread = max(values) - min(values)
-                if spread > grouping.spread:
-                    low = min(centres, key=lambda pin: centres[pin][axis])
-                    high = max(centres, key=lambda pin: centres[pin][axis])
-                    faults.append(f"centroids of {low} and {high} are {spread:.1f} dbu apart in {word},"
-                                  f" above {grouping.spread} dbu")
+            if grouping.reference == "array":
+                faults += _off_centre(centres, middle, grouping.spread)
+            else:
+                faults += _spread(centres, grouping.spread)
         results.append(Result(cell_name, grouping, rows, faults))
     return results
+
+
+def _spread(centres, allowed):
+    faults = []
+    for axis, word in ((0, "x"), (1, "y")):
+        values = [centre[axis] for centre in centres.values()]
+        spread = max(values) - min(values)
+        if spread > allowed:
+            low = min(centres, key=lambda pin: centres[pin][axis])
+            high = max(centres, key=lambda pin: centres[pin][axis])
+            faults.append(f"centroids of {low} and {high} are {spread:.1f} dbu apart in {word}, above {allowed} dbu")
+    return faults
+
+
+def _off_centre(centres, middle, spread):
+    faults = []
+    for pin, centre in centres.items():
+        for axis, word in ((0, "x"), (1, "y")):
+            offset = centre[axis] - middle[axis]
+            if abs(offset) > spread:
+                faults.append(f"centroid of {pin} is {offset:+.1f} dbu from the array centre in {word},"
+                              f" beyond {spread} dbu")
+    return faults
 
 
 def grid_cells(grid_path=build.GRID, out_dir=ROOT / "build" / "primitives"):
@@ -208,7 +268,8 @@ def grid_cells(grid_path=build.GRID, out_dir=ROOT / "build" / "primitives"):
 
 def format_result(result):
     grouping = result.grouping
-    lines = [f"{result.cell} by {grouping.terminal} ({', '.join(grouping.pins)}), spread allowed"
+    against = "from the array centre" if grouping.reference == "array" else "spread"
+    lines = [f"{result.cell} by {grouping.terminal} ({', '.join(grouping.pins)}), {against} allowed"
              f" {grouping.spread} dbu: {'pass' if result.passed else 'FAIL'}"]
     for pin, count, dx, dy in result.rows:
         lines.append(f"  {pin:<6} {count:>3} devices  offset x {dx * pdk.DBU:+.4f} um  y {dy * pdk.DBU:+.4f} um")

@@ -1,6 +1,6 @@
 # Sizes built and signed off; signoff/primitives.toml lists the same cells.
 
-canonical = { diffpair = "dpair_n_w4_l1_f4", mirror = "mirror_n_w2_l1_1to4" }
+canonical = { diffpair = "dpair_n_w4_l1_f4", mirror = "mirror_n_w2_l1_1to4", caparray = "caps_u62p5_8to16to8" }
 
 [[diffpair]]
 type = "n"
@@ -172,3 +172,31 @@ type = "p"
 width = 40.0
 height = 30.0
 ring = 2.0
+
+[[caparray]]
+counts = [8, 16, 8]
+unit = 62.5
+
+[[caparray]]
+counts = [1, 1]
+unit = 62.5
+
+[[caparray]]
+counts = [1, 2]
+unit = 62.5
+
+[[caparray]]
+counts = [3, 5]
+unit = 30.0
+
+[[caparray]]
+counts = [4]
+unit = 100.0
+
+[[caparray]]
+counts = [1]
+unit = 14.0
+
+[[caparray]]
+counts = [1, 1]
+unit = 1200.0
