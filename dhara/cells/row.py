@@ -29,9 +29,11 @@ class Row:
     """Geometry of one device row in its own frame.
 
     above and below list the nets of the Metal2 tracks over the drains and under the gates,
-    from the devices outwards. A dummy has every terminal on B."""
+    from the devices outwards. A dummy has every terminal on the bulk net, B unless given. A
+    row with bulk=None has neither a bulk track nor dummies, so B can be a signal there."""
 
-    def __init__(self, drawing, kind, width, length, above, below):
+    def __init__(self, drawing, kind, width, length, above, below, bulk=BULK):
+        self.bulk = bulk
         self.device = drawing.pcell(pdk.PCELLS[kind], w=f"{width}u", l=f"{length}u", ng="1")
         cell = drawing.layout.cell(self.device)
         self.activ = shape_boxes(drawing.layout, cell, "Activ")[0]
@@ -57,23 +59,25 @@ class Row:
         # a second row is flipped about this line, so that the two rows face each other at the gates
         self.axis = pdk.grid(self.below[-1][1][0] - 0.25)
 
-    def draw(self, drawing, roles, nets, flip=False):
+    def draw(self, drawing, roles, nets, flip=False, origin=(0.0, 0.0)):
         """Devices, columns, gate contacts and via landings.
 
-        nets maps each role but "dummy" to its (drain, gate) nets; returns the x span of the
-        signal columns and the map from the row frame to the placed frame."""
+        nets maps each role but "dummy" to its (drain, gate) nets, or (drain, gate, source) where
+        the source is not S. The row frame is moved by origin after any flip. Returns the x span
+        of the signal columns and the map from the row frame to the placed frame."""
+        shift_x, shift_y = origin
 
         def at(y):
-            return 2 * self.axis - y if flip else y
+            return (2 * self.axis - y if flip else y) + shift_y
 
         activ = self.activ
         column_nets = []
         gates = []
         for slot, role in enumerate(roles):
-            x = slot * self.pitch
+            x = slot * self.pitch + shift_x
             mirror = slot % 2 == 1
             drawing.place(self.device, x + (self.width if mirror else 0) - activ.left,
-                          2 * self.axis if flip else 0, mirror=mirror, flip=flip)
+                          at(0), mirror=mirror, flip=flip)
             placed = []
             for column in self.columns:
                 left = x + (self.width - (column.right - activ.left) if mirror else column.left - activ.left)
@@ -82,17 +86,18 @@ class Row:
             centre_x = self.poly.center().x - activ.left
             gate_x = x + (self.width - centre_x if mirror else centre_x)
             if role == "dummy":
-                column_nets += [(BULK, c) for c in placed]
-                gates.append((BULK, gate_x))
+                column_nets += [(self.bulk, c) for c in placed]
+                gates.append((self.bulk, gate_x))
             else:
                 # source on the left of an unmirrored device, so the row is mirror-symmetric
                 source, drain = (placed[1], placed[0]) if mirror else (placed[0], placed[1])
-                column_nets += [("S", source), (nets[role][0], drain)]
+                source_net = nets[role][2] if len(nets[role]) > 2 else "S"
+                column_nets += [(source_net, source), (nets[role][0], drain)]
                 gates.append((nets[role][1], gate_x))
 
-        signal_top = self.above[-2][1][1]
+        signal_top = max(top for net, (bottom, top) in self.above if net != self.bulk)
         for net, (left, right, bottom) in column_nets:
-            top = self.above[-1][1][1] if net == BULK else signal_top
+            top = self.above[-1][1][1] if net == self.bulk else signal_top
             drawing.box("Metal1", left, at(bottom), right, at(top))
             for track_net, span in self.above:
                 if track_net == net:
@@ -108,7 +113,7 @@ class Row:
                 if track_net == net:
                     via1(drawing, x, at(sum(span) / 2))
 
-        signal = [c for net, c in column_nets if net != BULK]
+        signal = [c for net, c in column_nets if net != self.bulk]
         return min(c[0] for c in signal) - 0.2, max(c[1] for c in signal) + 0.2, at
 
     def tracks(self, at):
