@@ -5,7 +5,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from dhara.cells import diffpair, guardring, mirror
+from dhara.cells import diffpair, guardring, mirror, switch
 
 ROOT = Path(__file__).resolve().parent.parent
 GRID = ROOT / "tests" / "cases" / "primitives.toml"
@@ -14,6 +14,7 @@ GENERATORS = {
     "diffpair": (diffpair.DiffPairParams, diffpair.build),
     "mirror": (mirror.MirrorParams, mirror.build),
     "guardring": (guardring.GuardRingParams, guardring.build),
+    "switch": (switch.SwitchParams, switch.build),
 }
 
 

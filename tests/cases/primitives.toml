@@ -1,6 +1,6 @@
 # Sizes built and signed off; signoff/primitives.toml lists the same cells.
 
-canonical = { diffpair = "dpair_n_w4_l1_f4", mirror = "mirror_n_w2_l1_1to4" }
+canonical = { diffpair = "dpair_n_w4_l1_f4", mirror = "mirror_n_w2_l1_1to4", switch = "switch_wn36_wp72_l0p13" }
 
 [[diffpair]]
 type = "n"
@@ -172,3 +172,33 @@ type = "p"
 width = 40.0
 height = 30.0
 ring = 2.0
+
+[[switch]]
+wn = 36.0
+wp = 72.0
+l = 0.13
+
+[[switch]]
+wn = 0.3
+wp = 0.3
+l = 0.13
+
+[[switch]]
+wn = 2.0
+wp = 5.0
+l = 1.0
+
+[[switch]]
+wn = 6.0
+wp = 12.0
+l = 0.13
+
+[[switch]]
+wn = 6.0
+wp = 12.0
+l = 0.5
+
+[[switch]]
+wn = 12.0
+wp = 5.0
+l = 0.13
