@@ -1,6 +1,5 @@
 import os
 import re
-import shutil
 import subprocess
 from collections import Counter
 from pathlib import Path
@@ -47,9 +46,10 @@ def bench_at_tt(bench_path, subckt):
 
 
 def ngspice(deck, folder):
-    """Run a deck in batch mode with the kit's .spiceinit; returns its output."""
+    """Run a deck in batch mode on one thread with the kit's .spiceinit; returns its output."""
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
+    kit_init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    (folder / ".spiceinit").write_text("set num_threads=1\n" + kit_init.read_text())
     (folder / "deck.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                             env={**os.environ, "PDK": "ihp-sg13g2"}, timeout=120)
