@@ -128,9 +128,9 @@ def test_canonical_switch_is_on_the_grid_and_in_the_bench():
     assert names and set(names) == {CANONICAL.name}
 
 
-def _bench(tmp_path, subckt, control=None):
-    circuit, bench_control = bench_at_tt(BENCH, subckt)
-    return ngspice(circuit + (control or bench_control), tmp_path)
+def _bench(tmp_path, subckt):
+    circuit, control = bench_at_tt(BENCH, subckt)
+    return ngspice(circuit + control, tmp_path)
 
 
 @pytest.fixture(scope="module")
