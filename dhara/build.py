@@ -5,7 +5,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from dhara.cells import caparray, diffpair, guardring, mirror
+from dhara.cells import caparray, diffpair, guardring, mirror, switch
 
 ROOT = Path(__file__).resolve().parent.parent
 GRID = ROOT / "tests" / "cases" / "primitives.toml"
@@ -15,6 +15,7 @@ GENERATORS = {
     "mirror": (mirror.MirrorParams, mirror.build),
     "guardring": (guardring.GuardRingParams, guardring.build),
     "caparray": (caparray.CapArrayParams, caparray.build),
+    "switch": (switch.SwitchParams, switch.build),
 }
 
 
