@@ -1,6 +1,6 @@
 * dhara-cells switch bench: on-resistance and charge-injection pedestal of the canonical transmission gate
 
-.param vin=0.6 cload=0.5p tedge=100p topen=0.2n
+.param vin=0.6 cload=0.5p tedge=30p topen=0.2n
 
 vdd vdd 0 {vdd}
 va a 0 {vin}
@@ -10,7 +10,8 @@ vron bron a 1m
 xron a bron vdd 0 vdd 0 switch_wn36_wp72_l0p13
 
 * pedestal: A driven, 0.5 pF held on B
-* CK falls as CKB rises, each a 100 ps ramp (80 ps from 10 to 90 %), close to the 70 to 100 ps of a kit sg13g2_inv_8 driving this switch
+* CK falls as CKB rises, each a 30 ps ramp (24 ps from 10 to 90 %), the edge that the clock drivers of this
+* switch must deliver; an inverter of 32/64 um kit transistors gives 31 and 38 ps from 10 to 90 % into it at tt
 vck ck 0 pulse({vdd} 0 {topen} {tedge} {tedge} 1 2)
 vckb ckb 0 pulse(0 {vdd} {topen} {tedge} {tedge} 1 2)
 cb b 0 {cload}
