@@ -1,7 +1,10 @@
 import argparse
+import sys
 from pathlib import Path
 
-from dhara import build
+import klayout.db as db
+
+from dhara import build, pdk
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 
@@ -23,3 +26,35 @@ def finish(check, lines, cells, failed, report):
     report.write_text("\n".join(lines) + "\n")
     print("\n".join(line for line in lines if "FAIL" in line or line.startswith(f"{check}:")))
     return 1 if failed else 0
+
+
+def read_flat(gds_path, cell_name, error):
+    """The layout and its flattened top cell; raises error for a missing, empty or unreadable
+    file, a missing cell or a foreign database unit."""
+    gds_path = Path(gds_path)
+    if not gds_path.is_file():
+        raise error(f"{gds_path}: no such layout")
+    if gds_path.stat().st_size == 0:
+        raise error(f"{gds_path}: the file is empty")
+    layout = db.Layout()
+    try:
+        layout.read(str(gds_path))
+    except RuntimeError as failure:
+        raise error(f"{gds_path}: cannot read it ({str(failure).splitlines()[0]})") from None
+    top = layout.cell(cell_name)
+    if top is None:
+        raise error(f"{gds_path}: no cell {cell_name}")
+    if abs(layout.dbu - pdk.DBU) > 1e-12:
+        raise error(f"{gds_path}: database unit {layout.dbu} um, not {pdk.DBU} um")
+    top.flatten(-1, True)
+    return layout, top
+
+
+def declared(grid_path, attribute):
+    """(params, what the generator declares) for every grid cell whose generator has attribute."""
+    cells = []
+    for kind, entries in build.grid(grid_path).items():
+        declare = getattr(sys.modules[build.GENERATORS[kind][1].__module__], attribute, None)
+        if declare is not None:
+            cells += [(params, declare(params)) for params in entries]
+    return cells

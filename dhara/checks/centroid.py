@@ -34,21 +34,7 @@ def _names(net):
 
 def read_devices(gds_path, cell_name):
     """Transistors of the flattened cell, at their gate centres in dbu, with their terminal nets."""
-    gds_path = Path(gds_path)
-    if not gds_path.is_file():
-        raise CentroidError(f"{gds_path}: no such layout")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds_path))
-    except RuntimeError as error:
-        raise CentroidError(f"{gds_path}: cannot read it ({str(error).splitlines()[0]})")
-    top = layout.cell(cell_name)
-    if top is None:
-        raise CentroidError(f"{gds_path}: no cell {cell_name}")
-    if abs(layout.dbu - pdk.DBU) > 1e-12:
-        raise CentroidError(f"{gds_path}: database unit {layout.dbu} um, not {pdk.DBU} um")
-    top.flatten(-1, True)
-
+    layout, top = checks.read_flat(gds_path, cell_name, CentroidError)
     extraction = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
 
     def drawn(name):
@@ -254,16 +240,8 @@ def _off_centre(centres, middle, spread):
 def grid_cells(grid_path=build.GRID, out_dir=ROOT / "build" / "primitives"):
     """(name, gds, spice, groupings) of every grid cell whose generator declares groupings."""
     out_dir = Path(out_dir)
-    cells = []
-    for kind, entries in build.grid(grid_path).items():
-        generator = sys.modules[build.GENERATORS[kind][1].__module__]
-        declare = getattr(generator, "centroid_groups", None)
-        if declare is None:
-            continue
-        for params in entries:
-            cells.append((params.name, out_dir / "gds" / f"{params.name}.gds",
-                          out_dir / "netlist" / f"{params.name}.spice", declare(params)))
-    return cells
+    return [(params.name, out_dir / "gds" / f"{params.name}.gds", out_dir / "netlist" / f"{params.name}.spice",
+             groupings) for params, groupings in checks.declared(grid_path, "centroid_groups")]
 
 
 def format_result(result):

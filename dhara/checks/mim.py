@@ -1,11 +1,10 @@
 """Nets of a cap_cmim array from its GDS: every unit with its plate nets, and every net's metal."""
 
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as db
 
-from dhara import pdk
+from dhara import checks, pdk
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 VIAS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
@@ -29,9 +28,6 @@ class Array:
     units: list
     metal: dict = field(default_factory=dict)
 
-    def nets(self):
-        return set(self.metal)
-
 
 def _names(net):
     return frozenset(net.name.split(",")) if net is not None and net.name else frozenset()
@@ -39,21 +35,7 @@ def _names(net):
 
 def read(gds_path, cell_name):
     """Units and per-net metal of the flattened cell; fails on a missing, unreadable or empty layout."""
-    gds_path = Path(gds_path)
-    if not gds_path.is_file():
-        raise ArrayError(f"{gds_path}: no such layout")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds_path))
-    except RuntimeError as error:
-        raise ArrayError(f"{gds_path}: cannot read it ({str(error).splitlines()[0]})")
-    top = layout.cell(cell_name)
-    if top is None:
-        raise ArrayError(f"{gds_path}: no cell {cell_name}")
-    if abs(layout.dbu - pdk.DBU) > 1e-12:
-        raise ArrayError(f"{gds_path}: database unit {layout.dbu} um, not {pdk.DBU} um")
-    top.flatten(-1, True)
-
+    layout, top = checks.read_flat(gds_path, cell_name, ArrayError)
     extraction = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
 
     def drawn(name):

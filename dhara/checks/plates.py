@@ -80,18 +80,11 @@ def _net(names):
 def grid_cells(grid_path=build.GRID, out_dir=ROOT / "build" / "primitives"):
     """(name, gds, pairs) of every grid cell whose generator declares plate pairs."""
     out_dir = Path(out_dir)
-    cells = []
     try:
-        for kind, entries in build.grid(grid_path).items():
-            generator = sys.modules[build.GENERATORS[kind][1].__module__]
-            declare = getattr(generator, "plates", None)
-            if declare is None:
-                continue
-            for params in entries:
-                cells.append((params.name, out_dir / "gds" / f"{params.name}.gds", declare(params)))
+        return [(params.name, out_dir / "gds" / f"{params.name}.gds", pairs)
+                for params, pairs in checks.declared(grid_path, "plates")]
     except (OSError, tomllib.TOMLDecodeError, TypeError, ValueError) as error:
         raise PlatesError(f"{grid_path}: cannot read the grid ({error})") from None
-    return cells
 
 
 def format_result(result):

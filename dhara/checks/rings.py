@@ -61,22 +61,7 @@ class Drawn:
     """Ring candidates of a flattened cell and the nets of its taps and metal."""
 
     def __init__(self, gds_path, cell_name):
-        gds_path = Path(gds_path)
-        if not gds_path.is_file():
-            raise RingsError(f"{gds_path}: no such layout")
-        if gds_path.stat().st_size == 0:
-            raise RingsError(f"{gds_path}: the file is empty")
-        layout = db.Layout()
-        try:
-            layout.read(str(gds_path))
-        except RuntimeError as error:
-            raise RingsError(f"{gds_path}: cannot read it ({str(error).splitlines()[0]})") from None
-        top = layout.cell(cell_name)
-        if top is None:
-            raise RingsError(f"{gds_path}: no cell {cell_name}")
-        if abs(layout.dbu - pdk.DBU) > 1e-12:
-            raise RingsError(f"{gds_path}: database unit {layout.dbu} um, not {pdk.DBU} um")
-        top.flatten(-1, True)
+        layout, top = checks.read_flat(gds_path, cell_name, RingsError)
         self.cell_name = cell_name
         self.dbu = layout.dbu
 
