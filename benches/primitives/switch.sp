@@ -21,6 +21,7 @@ xdut a b ck ckb vdd 0 switch_wn36_wp72_l0p13
 dc va 0.2 1.0 0.01
 let ron = 1m / abs(i(vron))
 let ron_ohm = vecmax(ron)
+meas dc ron_vcm_ohm find ron at=0.6
 print ron_ohm
 
 set worst = 0
