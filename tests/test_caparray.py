@@ -14,6 +14,7 @@ CANONICAL = CapArrayParams((8, 16, 8), 62.5)
 def test_name_and_ports():
     assert CANONICAL.name == "caps_u62p5_8to16to8"
     assert CapArrayParams([4], 100.0).name == "caps_u100_4"
+    assert CapArrayParams([8, 16, 8], 62.5, [3, 1]).name == "caps_u62p5_8to16to8_i13"
     assert CANONICAL.ports == ("T1", "B1", "T2", "B2", "T3", "B3", "D")
 
 
@@ -32,6 +33,11 @@ def test_name_and_ports():
         (dict(unit=1200.1), ["unit", "1200.0"]),
         (dict(unit=True), ["unit"]),
         (dict(unit="62.5"), ["unit"]),
+        (dict(isolate=(4,)), ["isolate", "1 to 3"]),
+        (dict(isolate=(1, 1)), ["isolate", "distinct"]),
+        (dict(isolate=(True,)), ["isolate"]),
+        (dict(isolate=1), ["isolate"]),
+        (dict(counts=(1, 2), isolate=(2,)), ["isolate", "odd count must be isolated"]),
     ],
 )
 def test_bad_parameters_raise_and_write_nothing(tmp_path, params, words):
@@ -64,6 +70,21 @@ def test_columns_hold_the_doubled_counts_and_are_symmetric(counts, doubled):
     active = [group for group in order if group]
     assert tuple(rows * active.count(group) for group in range(1, len(counts) + 1)) == doubled
     assert order == order[::-1]
+
+
+def test_isolated_group_has_only_dummy_neighbours():
+    rows, order = caparray.shape((8, 16, 8), (1,))
+    assert (rows, order) == (4, [2, 3, 2, 0, 1, 0, 1, 0, 2, 3, 2])
+    for counts, isolate in (((8, 16, 8), (1,)), ((1, 2), (1,)), ((2, 2, 3), (3,)), ((8, 16, 8), (1, 3))):
+        order = [0, *caparray.shape(counts, isolate)[1], 0]
+        for index, group in enumerate(order):
+            if group in isolate:
+                assert order[index - 1] == order[index + 1] == 0, (counts, isolate, order)
+
+
+def test_canonical_on_the_grid_is_isolated():
+    canonical = build.grid()["caparray"][0]
+    assert canonical.name == "caps_u62p5_8to16to8_i1" and canonical.isolate == (1,)
 
 
 def test_canonical_shape_and_middle_dummy():

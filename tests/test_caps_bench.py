@@ -13,7 +13,7 @@ from devices import ngspice, value
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "primitives" / "caps.sp"
 HAND = ROOT / "benches" / "primitives" / "caps_hand.py"
-CANONICAL = CapArrayParams((8, 16, 8), 62.5)
+CANONICAL = CapArrayParams((8, 16, 8), 62.5, isolate=(1,))
 
 sys.path.insert(0, str(HAND.parent))
 import caps_hand  # noqa: E402

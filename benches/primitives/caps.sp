@@ -9,7 +9,7 @@ vt3 t3 0 0
 vb3 b3 0 0
 vd d 0 0
 
-xdut t1 b1 t2 b2 t3 b3 d caps_u62p5_8to16to8
+xdut t1 b1 t2 b2 t3 b3 d caps_u62p5_8to16to8_i1
 
 .control
 ac lin 1 1k 1k

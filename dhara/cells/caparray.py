@@ -35,11 +35,13 @@ OVERLAP = 0.1
 class CapArrayParams:
     counts: tuple = (8, 16, 8)
     unit: float = 62.5
+    isolate: tuple = ()
     kit: str = pdk.KIT
 
     def __post_init__(self):
-        if isinstance(self.counts, list):
-            object.__setattr__(self, "counts", tuple(self.counts))
+        for name in ("counts", "isolate"):
+            if isinstance(getattr(self, name), list):
+                object.__setattr__(self, name, tuple(getattr(self, name)))
 
     def check(self):
         common.check_kit(self.kit)
@@ -53,10 +55,16 @@ class CapArrayParams:
         if isinstance(self.unit, bool) or not isinstance(self.unit, (int, float)) \
                 or not UNIT_MIN <= self.unit <= UNIT_MAX:
             raise pdk.ParameterError(f"unit: must be {UNIT_MIN} to {UNIT_MAX} fF, got {self.unit!r}")
+        if not isinstance(self.isolate, tuple) or len(set(self.isolate)) != len(self.isolate) or any(
+                isinstance(group, bool) or group not in range(1, len(self.counts) + 1) for group in self.isolate):
+            raise pdk.ParameterError(
+                f"isolate: must name distinct groups from 1 to {len(self.counts)}, got {self.isolate!r}")
+        shape(self.counts, self.isolate)
 
     @property
     def name(self):
-        return f"caps_u{common.token(self.unit)}_{'to'.join(str(count) for count in self.counts)}"
+        isolated = f"_i{''.join(str(group) for group in sorted(self.isolate))}" if self.isolate else ""
+        return f"caps_u{common.token(self.unit)}_{'to'.join(str(count) for count in self.counts)}{isolated}"
 
     @property
     def groups(self):
@@ -74,31 +82,44 @@ def side(unit):
     return round(exact, 2)
 
 
-def shape(counts):
-    """Rows and the column order of the active units.
+def shape(counts, isolate=()):
+    """Rows and the column order of the active units, 0 marking a column of dummies.
 
     Each column holds units of one group only, so that its plates need no foreign route. The rows
     divide every count and leave at most one group with an odd number of columns; of those, the
-    squarest array is taken."""
+    squarest array is taken. The columns of an isolated group sit in the middle with a dummy
+    column on each side, so that no other group's plate lies next to theirs."""
     units = common.doubled(counts)
-    names = list(range(1, len(units) + 1))
     best = None
     for rows in range(1, max(units) + 1):
         if any(count % rows for count in units):
             continue
-        columns = [count // rows for count in units]
-        if sum(column % 2 for column in columns) > 1:
+        columns = {group: count // rows for group, count in enumerate(units, 1)}
+        odd = [group for group, count in columns.items() if count % 2]
+        if len(odd) > 1 or (isolate and odd and odd[0] not in isolate):
             continue
-        aspect = abs(math.log((sum(columns) + 2) / (rows + 2)))
+        order = _order(columns, isolate)
+        aspect = abs(math.log((len(order) + 2) / (rows + 2)))
         if best is None or aspect < best[0] - 1e-9:
-            best = (aspect, rows, columns)
-    _, rows, columns = best
-    order = common.symmetric(names, columns)
+            best = (aspect, rows, order)
+    if best is None:
+        raise pdk.ParameterError(f"isolate: the group with an odd count must be isolated too, got {tuple(isolate)!r}")
+    return best[1], best[2]
+
+
+def _order(columns, isolate):
+    others = [group for group in columns if group not in isolate]
+    order = common.symmetric(others, [columns[group] for group in others])
+    if isolate:
+        inner = common.symmetric(list(isolate), [columns[group] for group in isolate])
+        block = [0] + [column for group in inner for column in (group, 0)]
+        middle = len(order) // 2
+        order = order[:middle] + block + order[middle:] if order else block[1:-1]
     middle = len(order) // 2
-    if len(order) % 2 == 0 and order[middle - 1] == order[middle]:
+    if len(order) % 2 == 0 and order and order[middle - 1] == order[middle]:
         # a dummy column splits the two middle columns, which would otherwise couple into one group only
         order.insert(middle, 0)
-    return rows, order
+    return order
 
 
 def netlist(params):
@@ -106,7 +127,7 @@ def netlist(params):
     module = h.Module(name=params.name)
     for port in params.ports:
         module.add(h.Inout(name=port))
-    rows, order = shape(params.counts)
+    rows, order = shape(params.counts, params.isolate)
     width = side(params.unit)
     unit = CAP_CMIM(IhpCapParams(w=width * µ, l=width * µ))
     counts = {}
@@ -158,7 +179,7 @@ class Grid:
 def layout(params, order=None):
     """The array; order overrides the column order (for tests of the centroid check)."""
     params.check()
-    rows, columns = shape(params.counts)
+    rows, columns = shape(params.counts, params.isolate)
     if order is not None:
         columns = list(order)
     width = side(params.unit)

@@ -28,6 +28,25 @@ def finish(check, lines, cells, failed, report):
     return 1 if failed else 0
 
 
+def judge_cells(cells, judge, describe, error):
+    """Report lines and the failure count of judge over cells, each (name, inputs...).
+
+    judge returns a list of results with a passed flag; error is the exception class of a cell
+    that can't be judged, which counts as a failure."""
+    lines, failed = [], 0
+    for name, *inputs in cells:
+        try:
+            results = judge(name, *inputs)
+        except error as failure:
+            lines.append(f"{name}: FAIL {failure}")
+            failed += 1
+            continue
+        for result in results:
+            lines += describe(result)
+            failed += not result.passed
+    return lines, failed
+
+
 def read_flat(gds_path, cell_name, error):
     """The layout and its flattened top cell; raises error for a missing, empty or unreadable
     file, a missing cell or a foreign database unit."""

@@ -263,16 +263,10 @@ def main(argv=None):
     if not cells:
         lines.append("FAIL no grid cell declares centroid groups")
         failed += 1
-    for name, gds, spice, groupings in cells:
-        try:
-            results = check_cell(gds, spice, name, groupings)
-        except CentroidError as error:
-            lines.append(f"{name}: FAIL {error}")
-            failed += 1
-            continue
-        for result in results:
-            lines += format_result(result)
-            failed += not result.passed
+    judged, count = checks.judge_cells(
+        cells, lambda name, gds, spice, groupings: check_cell(gds, spice, name, groupings), format_result, CentroidError)
+    lines += judged
+    failed += count
     return checks.finish("centroid", lines, len(cells), failed, args.report)
 
 

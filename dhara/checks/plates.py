@@ -107,15 +107,10 @@ def main(argv=None):
     if not cells:
         lines.append("FAIL no grid cell declares plate pairs")
         failed += 1
-    for name, gds, pairs in cells:
-        try:
-            result = check_cell(gds, name, pairs)
-        except PlatesError as error:
-            lines.append(f"{name}: FAIL {error}")
-            failed += 1
-            continue
-        lines += format_result(result)
-        failed += not result.passed
+    judged, count = checks.judge_cells(cells, lambda name, gds, pairs: [check_cell(gds, name, pairs)],
+                                       format_result, PlatesError)
+    lines += judged
+    failed += count
     return checks.finish("plates", lines, len(cells), failed, args.report)
 
 

@@ -332,16 +332,12 @@ def main(argv=None):
         if not any(rings for _, _, rings, _ in cells):
             lines.append("FAIL no grid cell declares a ring")
             failed += 1
-    for name, gds, rings, shields in cells:
-        try:
-            results = check_declared(gds, name, rings, shields)
-        except RingsError as error:
-            lines.append(f"{name}: FAIL {error}")
-            failed += 1
-            continue
-        for result in results:
-            lines += format_shield_result(result) if isinstance(result, ShieldResult) else format_result(result)
-            failed += not result.passed
+    judged, count = checks.judge_cells(
+        cells, lambda name, gds, rings, shields: check_declared(gds, name, rings, shields),
+        lambda result: format_shield_result(result) if isinstance(result, ShieldResult) else format_result(result),
+        RingsError)
+    lines += judged
+    failed += count
     return checks.finish("rings", lines, len(cells), failed, args.report)
 
 

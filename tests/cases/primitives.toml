@@ -1,6 +1,6 @@
 # Sizes built and signed off; signoff/primitives.toml lists the same cells.
 
-canonical = { diffpair = "dpair_n_w4_l1_f4", mirror = "mirror_n_w2_l1_1to4", caparray = "caps_u62p5_8to16to8", switch = "switch_wn36_wp72_l0p13" }
+canonical = { diffpair = "dpair_n_w4_l1_f4", mirror = "mirror_n_w2_l1_1to4", caparray = "caps_u62p5_8to16to8_i1", switch = "switch_wn36_wp72_l0p13" }
 
 [[diffpair]]
 type = "n"
@@ -172,6 +172,11 @@ type = "p"
 width = 40.0
 height = 30.0
 ring = 2.0
+
+[[caparray]]
+counts = [8, 16, 8]
+unit = 62.5
+isolate = [1]
 
 [[caparray]]
 counts = [8, 16, 8]
