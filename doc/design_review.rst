@@ -7,10 +7,11 @@ a second review, with the test or run that covers each one.
 Findings of the design review
 -----------------------------
 
-The repository holds the differential pair, the current mirror and the guard
-ring with their testbenches so far, so DR6 and DR9 are covered. For the other
-findings the coverage column names the release and the part that will carry
-each test.
+The repository holds the differential pair, the current mirror, the guard
+ring, the switch and the capacitor array with their testbenches so far, so DR6
+and DR9 are covered, and DR4, DR10 and DR11 are covered as far as the
+primitives go. For the other findings the coverage column names the release
+and the part that will carry each test.
 
 .. list-table:: Releases
    :header-rows: 1
@@ -93,8 +94,15 @@ each test.
        0.02 percent. The VIN-side and VOUT nets are kept from crossing the
        virtual ground inside the array, and the integrator reports its own
        extracted ratio.
-     - Release 1, with the caps testbench judged against both rows. Release 3,
-       with the integrator step testbench at both signs.
+     - Release 1 in place. Each column of the array holds one group, with its
+       plates joined and its exits on opposite sides, and the plates check
+       fails any other net over or under a plate. Neighbouring columns still
+       couple sideways (0.32 fF from B1 to T2 in the plain 8:16:8 array, or
+       0.06 percent of C1), so the canonical array isolates C1 between dummy
+       columns, and its C1 plates then couple to no other group. The caps
+       testbench meets both rows, below 1e-12 percent at commit cd52eb4.
+       Release 3, with the integrator step testbench at both signs and the
+       integrator's own extracted ratio.
    * - DR5
      - The plan's own stage table summed to 48 minutes on 8 cores, with
        39 minutes of single-thread simulation. A schematic integrator with
@@ -182,8 +190,9 @@ each test.
        row is there to show that the array matches as well as the kit model
        predicts. ``gain_error`` keeps its limit, and a miss is recorded with
        its analysis.
-     - Release 1, with the caps Monte Carlo row. Release 3, with the
-       integrator ``gain_error`` row over 40 Monte Carlo samples.
+     - Release 1 in place: ``cap_ratio_mc`` is met at -0.174 percent at 3 sigma
+       over 30 samples (commit cd52eb4). Release 3, with the integrator
+       ``gain_error`` row over 40 Monte Carlo samples.
    * - DR11
      - A 6/12 um transmission gate passes ``switch_ron`` at 0.6 V at tt,
        ss_hot and ff_cold (782, 916 and 561 Ohm), yet rises to 3.4 kOhm at ss
@@ -196,8 +205,11 @@ each test.
        0.6 V at ss, -40 C and 1.08 V, which takes about 36/72 um. The added Cm
        and clock-driver current go into the budgets, and the crossing becomes
        a row once it has run.
-     - Release 1, with the switch testbench at ss, -40 C and 1.08 V.
-       Release 3, with the step testbench on the extracted integrator.
+     - Release 1 in place: the canonical switch is 36/72 um, and the switch
+       testbench run once at ss, -40 C and 1.08 V gives 928 Ohm at 0.6 V
+       (commit cd52eb4). Its largest value over 0.2 to 1.0 V is 2052 Ohm
+       there, which the switch on VIN will see. Release 3, with the step
+       testbench on the extracted integrator.
    * - DR12
      - Past the dominant pole, Cc ties the PMOS second stage to VDD and the
        output tracks the supply with a gain of about 1.05 to 1.26, which

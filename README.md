@@ -2,7 +2,7 @@
 
 dhara-cells is a library of analog layout primitives for the IHP SG13G2 process, with a Miller-compensated two-stage OTA and a parasitic-insensitive switched-capacitor integrator built from them. Every cell is generated from Python. Hdl21 with ihp-hdl21 writes the schematic netlist and klayout.db draws the layout with the kit's SG13_dev PCells, both from one parameter set and under one cell name, so LVS compares like with like.
 
-So far the library holds the common-centroid differential pair, the interdigitated current mirror and the guard ring that each of them is drawn in. The OTA and the integrator are not built yet, and `signoff/pending` lists every row, cell, study, view and fault that is still open.
+So far the library holds the common-centroid differential pair, the interdigitated current mirror, the guard ring that each of them is drawn in, the CMOS switch with half-size dummies and the common-centroid capacitor array. The OTA and the integrator are not built yet, and `signoff/pending` lists every row, cell, study, view and fault that is still open.
 
 ## Set-up and use
 
@@ -10,7 +10,7 @@ Two commands do all the set-up on a fresh machine:
 
 ```
 make        # venv, every netlist and layout, sign-off of the integrator, its datasheet
-make test   # venv, build, pytest, the centroid and rings checks, the three sign-off runs, the pending script, then signoff/pending
+make test   # venv, build, pytest, the centroid, rings and plates checks, the three sign-off runs, the pending script, then signoff/pending
 ```
 
 The machine must provide:
@@ -86,31 +86,87 @@ The canonical mirror is `mirror_n_w2_l1_1to4`. Its bench `benches/primitives/mir
 
 The ring must be at least 0.3 um wide, so that a contact fits with its enclosure, and the inner box at least 0.6 um on a side. The second limit comes from the p ring, whose pSD stops 0.03 um inside the ring and must leave a hole of at least 0.25 um2 (rule pSD.l).
 
+## Switch
+
+`dhara/cells/switch.py` builds a CMOS transmission gate from `SwitchParams`: NMOS width `wn`, PMOS width `wp` and length `l`, in um. The NMOS gate is on CK and the PMOS gate on CKB. Each width is split into the fewest even number of equal single fingers of at most 5 um on the 10 nm grid, so 36 um becomes 8 fingers of 4.5 um. Half that finger count is placed as a dummy on each terminal, which makes each dummy exactly half the main width. A dummy has its source and drain on its terminal and its gate on the opposite clock. When the switch opens, it takes up the channel charge that its main device leaves on that side. The canonical switch is `switch_wn36_wp72_l0p13`, the size that the switches in series with C1 and C3 need (finding DR11).
+
+| Port | Description |
+|---|---|
+| A, B | switched terminals |
+| CK | NMOS gates and PMOS dummy gates; high closes the switch |
+| CKB | PMOS gates and NMOS dummy gates |
+| VDD | ntap ring and PMOS bulk |
+| VSS | ptap ring and NMOS bulk |
+
+Each row reads A dummies, main fingers, B dummies. The main fingers alternate their source side, so the row reads A B A B and maps onto itself, with A and B swapped, when it is reflected. The NMOS row sits in a ptap ring on VSS. The PMOS row is flipped above it, in an ntap ring in NWell on VDD, so that the A and B tracks of the two rows face each other, and Metal3 risers that alternate between A and B join them. Under each row's gates the tracks are, from the devices outwards, a shield on the ring's net, then CK, then CKB. Without the shield the nearer clock track couples more to A and B than the outer one. The clock risers sit at both ends of the rows, in swapped order at the two ends. The A, B, CK and CKB pins are on the NMOS row's Metal2 tracks, VSS on the p ring's bottom side and VDD on the n ring's top side.
+
+Both widths must be at least 0.3 um, on the 10 nm grid, and must split into at most 64 fingers. The length must be at least 0.13 um and on the 10 nm grid. A bad parameter raises `ParameterError` before any file is written. The grid holds 0.3/0.3, 2/5 (l = 1 um), 6/12 (l = 0.13 and 0.5 um), 12/5 and 36/72 um.
+
+The bench `benches/primitives/switch.sp` measures the on-resistance with B held 1 mV above A and the clocks static, over inputs from 0.2 to 1.0 V in 10 mV steps. `ron_ohm` is the largest value and `ron_vcm_ohm` the value at 0.6 V. For the pedestal it drives A, holds 0.5 pF on B and opens the switch, with CK falling and CKB rising as simultaneous 30 ps ramps, at inputs from 0.2 to 1.0 V in 0.1 V steps. `pedestal_mv` is the held value 1.8 ns after the edge minus the tracked value, at the input with the largest magnitude, with its sign kept. A positive figure means that B is left above its input.
+
+The pedestal depends on the edges that open the switch. With A on a source, less than half of each main device's channel charge reaches B, and the dummies, which draw all of theirs from B, take up too much. The error is largest at 0.2 V and 1.0 V, where only one device conducts. Slower edges make it worse, and so does skew between CK and CKB. The clock drivers of the 36/72 um switches must therefore give complementary edges of 30 ps (0 to 100 %) that cross together, and the clock generator's row in `signoff/pending` carries this requirement. `benches/primitives/switch_drivers.sp` shows what happens otherwise. It drives CK and CKB through one inverter each, of 32/64 um kit transistors, from 100 ps ramps. Their edges are then 29 to 42 ps from 10 to 90 %, with CKB rising 5 to 6 ps slower than CK falls, and the pedestal reaches -2.9 mV at ff_cold. No row uses this bench, so signoff does not run it; it is run with `signoff sim signoff/primitives.toml switch_drivers`.
+
+## Capacitor array
+
+`dhara/cells/caparray.py` builds a common-centroid array of `cap_cmim` units from `CapArrayParams`: `counts`, the number of units in each group, `unit`, the capacitance of one unit in fF, and `isolate`, the groups whose plates must have no other group beside them. The canonical array is C1:C2:C3 = 8:16:8 units of 62.5 fF with C1 isolated, named `caps_u62p5_8to16to8_i1`.
+
+| Port | Description |
+|---|---|
+| T1, T2, ... | top plate (MIM and TopMetal1) of each group, in the order of `counts` |
+| B1, B2, ... | bottom plate (Metal5) of each group |
+| D | the dummy units, top and bottom plates tied |
+
+A unit is a square plate whose side gives `unit` at the kit's typical area and perimeter capacitance (1.5 fF/um2 and 0.04 fF/um, read from the PCell's tech file), rounded to 10 nm. For 62.5 fF the side is 6.40 um and the unit 62.46 fF. The units sit on one square pitch, the side plus 2.6 um, with a ring of dummy units around them.
+
+Each column of the array holds the units of one group only. Its bottom plates are joined into one Metal5 plate, and its top plates into one TopMetal1 sheet over it, so no net of another group runs over or under a plate. The bottom plate leaves downwards on Metal4 under the dummy row to a Metal5 bus per group, and the top plate leaves upwards on TopMetal2 over the dummy row to a TopMetal1 bus per group. The top and bottom buses lie on opposite sides of the array, so no top-plate route crosses a bottom-plate route anywhere (finding DR4). A Metal5 strip on D runs in every gap between columns.
+
+The rows divide every count, and the column order is mirror-symmetric, so every group's centroid falls on the array centre in both x and y. Where more than one group has an odd count, every count is doubled, as in the mirror (1:1 becomes 2:2 and 3:5 becomes 6:10). When the two middle columns would belong to the same group, a column of dummy units is put between them. Without it, their sideways coupling would add to that group alone and shift the ratio. In the 8:16:8 array no active column then has a neighbour of its own group, so every column's own wiring is the same and the extracted error is below 1e-12 % (see Results). The column order does not avoid such neighbours in general. The 3:5 array, drawn as 6:10 in one row, has C2 next to C2 inside each half, so its ratio is not exact, and no bench measures it.
+
+Neighbouring columns of two groups still couple sideways, even with no net over a plate. In the integrator, coupling from C1's bottom plate (the VIN side) to the virtual ground adds to C1, and coupling from C1's top plate to the output adds to C2 (finding DR4). The columns of an isolated group are therefore placed in the middle of the array, each with a column of dummy units on both sides, so that only dummies lie beside them. The group with an odd count, if any, must then be isolated too. The canonical array is four rows of eleven columns, C2 C3 C2 D C1 D C1 D C2 C3 C2, inside the dummy ring, and the plain 8:16:8 array (C2 C3 C1 C2 D C2 C1 C3 C2) is on the grid as well.
+
+`counts` must hold 1 to 8 groups of whole numbers of at least 1, and no more than 256 units after doubling. `unit` must lie between 14 fF (a 3 um plate, the smallest whose TopMetal1 takes a TopVia2) and 1200 fF (a 28.2 um plate, whose Metal5 stays under the 30 um slit limit). The groups named in `isolate` must be distinct and exist. The grid holds 8:16:8 with C1 isolated and without, 1:1 and 1:2 at 62.5 fF, 3:5 at 30 fF, one group of 4 at 100 fF, one unit of 14 fF and 1:1 at 1200 fF.
+
+The caps bench `benches/primitives/caps.sp` holds every plate net at 0 V through its own source, drives B1 and then B2 with 1 V AC at 1 kHz, and reads C1 and C2 from the current into T1 and T2. It prints `c1_ff`, `c2_ff` and `ratio_error_pct`, C1/C2 against 1/2, minus 1, in percent. A positive figure means that C1 is too large. The post step `benches/primitives/caps_hand.py` computes C1 from the kit's area and perimeter capacitance of the drawn units, with the area term scaled to the corner's `cap_carea` in `cornerCAP.lib`, and prints `c1_hand_error_pct`. Our own row `cap_c1_hand` in `signoff/primitives.toml` holds it within 5 %, so a factor of 2 in the bench or in the extraction fails.
+
 ## Results
 
-From `signoff run signoff/primitives.toml` (signoff 1.6c) in `.ci/run` on a clean clone of commit 9618c1b, on the netlists that Magic extracts with wire resistance and capacitance (`parasitics = "rc"`):
+From `signoff run signoff/primitives.toml` (signoff 1.6c) in `.ci/run` on a clean clone of commit cd52eb4, on the netlists that Magic extracts with wire resistance and capacitance (`parasitics = "rc"`):
 
 | Item | Result |
 |---|---|
-| drc, pex | pass on all 28 grid cells: 13 pairs, 10 mirrors and 5 standalone rings |
-| lvs | pass on the 13 pairs and 10 mirrors; not run on the 5 standalone rings (see below) |
-| wiring of the canonical cells | `dpair_n_w4_l1_f4` 29.3 fF and 137 resistors, `mirror_n_w2_l1_1to4` 21.6 fF and 90 resistors |
+| drc, pex | pass on all 42 grid cells: 13 pairs, 10 mirrors, 5 standalone rings, 8 capacitor arrays and 6 switches |
+| lvs | pass on the 37 cells with devices; not run on the 5 standalone rings (see below) |
+| wiring of the canonical cells | `dpair_n_w4_l1_f4` 29.3 fF, `mirror_n_w2_l1_1to4` 21.6 fF, `caps_u62p5_8to16to8_i1` 277 fF (8554 um2), `switch_wn36_wp72_l0p13` 109 fF (974 um2) |
 | pair_offset (binding, 0.5 mV) | met at tt, ss_hot and ff_cold, from -0.32 to -0.37 uV, worst at ss_hot |
 | mirror_ratio_error (binding, 0.5 %) | met at tt, ss_hot and ff_cold: -0.0054, -0.0041 and -0.0066 %, worst at ff_cold |
+| cap_ratio_error (binding, 0.1 %) | met at tt, ss_hot and ff_cold, below 1e-12 % (C1 507.4, 556.7 and 458.1 fF) |
+| cap_ratio_budget (stretch, 0.02 %) | met, the same figures |
+| cap_ratio_mc (stretch, 0.25 % at 3 sigma) | met, -0.174 % over 30 samples at tt (sigma 0.057 %) |
+| cap_c1_hand (own row, 5 %) | met: the extracted C1 lies 1.53, 1.43 and 1.68 % above the hand value at tt, ss_hot and ff_cold (499.7, 548.9 and 450.6 fF) |
+| switch_ron (binding, 1 kOhm) | met: 122.2, 143.7 and 89.0 Ohm at tt, ss_hot and ff_cold |
+| switch_pedestal (binding, 1 mV) | met: +0.68, +0.60 and +0.82 mV at tt, ss_hot and ff_cold, each at 0.2 V |
 | pair_offset_mc (stretch, 3 mV at 3 sigma) | missed, 4.64 mV at 3 sigma over 30 samples at tt (mean plus and minus 3 sigma at 4.64 and -4.21 mV, so sigma is 1.48 mV) |
 | fault guard_ring_removed | caught: the rings check on the patched copy exits 1 and prints `no closed p ring` |
-| centroid check | all 23 pairs and mirrors pass, with every group's centroid offset at 0.0000 um in x and y |
-| rings check | all 28 cells pass, each with one closed ring of one hole holding every device of the cell |
+| fault switch_terminal_open | caught by lvs on `switch_wn36_wp72_l0p13` (in the layout port A has 7 extra NMOS sources and drains and port B lacks one) |
+| centroid check | all 31 pairs, mirrors and arrays pass, with every group's centroid offset at 0.0000 um in x and y |
+| rings check | all 34 cells pass: one ring in each pair, mirror and standalone ring, and two in each switch |
+| plates check | all 8 arrays pass, with no foreign metal over or under any plate |
+
+The hand value of C1 is 8 units of a 6.40 um square, 8 x (1.5 fF/um2 x 40.96 um2 + 0.04 fF/um x 25.6 um) = 499.7 fF at tt, with the area term scaled by 1.1 at ss_hot and 0.9 at ff_cold. The 1.5 % above it is the wiring between each group's own plates, which is the same for every column of the array, so it leaves the ratio alone.
+
+The sideways coupling between groups was summed from the extracted netlists of the same run, as the capacitors between the pieces of each pair of nets. In the plain 8:16:8 array every pair of a bottom plate and another group's top plate is coupled by 0.32 fF, B1 to T2 among them, which in the integrator would add 0.06 % to C1, more than the 0.02 % that the settling budget gives the capacitor ratio and the switches. In the canonical array, with C1 isolated, C1's plates couple to no other group's plate. What is left between the groups is 0.63 fF from B2 to T3 and from B3 to T2, and from T2 to T1 and T3 5.3 and 14.8 fF, mostly along the top buses and between neighbouring TopMetal1 sheets. C1's top plate is joined to the virtual ground in the phase where that matters, so these add only to the stray capacitance of the virtual ground, as does T3 while DAMP is low. The caps bench reads each group's top plate alone and sees none of this, so the integrator's own extracted ratio must include it.
+
+The switch bench was also run once outside CI at ss, -40 C and 1.08 V, with `signoff sim signoff/primitives.toml switch --corner ss_hot --at temp=-40 --at vdd=1.08` at commit cd52eb4 (mos_ss, res_wcs and cap_wcs). It gave `ron_vcm_ohm` = 928 Ohm, so the 1 kOhm at 0.6 V of finding DR11 holds, and `ron_ohm` = 2052 Ohm, the largest value between 0.2 and 1.0 V, which is past the row's 1 kOhm at a corner that the row does not cover. `pedestal_mv` was +0.27 mV. `signoff sim signoff/primitives.toml switch_drivers` at the same commit gave -1.47, -0.84 and -2.90 mV at tt, ss_hot and ff_cold.
 
 signoff's lvs refuses a schematic that holds no device, and a standalone guard ring has none. The five `primitives:lvs:gring_*` items are therefore listed in `signoff/pending` with reasons that start with `tool:`. The rings check stands in for them, proving that each ring is one closed loop of tap and Metal1 on net B. The same ring is also compared by lvs as the bulk tie of every pair and mirror.
 
-The Monte Carlo figure follows from the kit's mismatch on 16 um2 of gate per side. The miss is listed in `signoff/pending` as `stretch:primitives:pair_offset_mc`, and the OTA's input pair will be sized for the row. Until then the row stays on the list that CI prints.
+The Monte Carlo figure of the pair follows from the kit's mismatch on 16 um2 of gate per side. The miss is listed in `signoff/pending` as `stretch:primitives:pair_offset_mc`, and the OTA's input pair will be sized for the row. Until then the row stays on the list that CI prints.
 
-A stretch row gates nothing, and signoff accepts no `NAME:spec:ROW` pending row for one. So `python -m dhara.pending` runs after the three sign-off runs and holds the list to `build/signoff/NAME/report.json`. It fails when a missed stretch row is not listed as `stretch:NAME:ROW`, when a listed one was met, when a listed reason does not give the figure of the last run to three significant digits, and when a stretch row that was not measured has no `unbuilt:` row naming it. The rows that are not measured yet are `cap_ratio_budget` and `cap_ratio_mc` (no capacitor array), `psrr_1mhz`, `noise_1mhz` and `slew_rate` (no OTA), and `snr` and `gain_error` (no integrator).
+A stretch row gates nothing, and signoff accepts no `NAME:spec:ROW` pending row for one. So `python -m dhara.pending` runs after the three sign-off runs and holds the list to `build/signoff/NAME/report.json`. It fails when a missed stretch row is not listed as `stretch:NAME:ROW`, when a listed one was met, when a listed reason does not give the figure of the last run to three significant digits, and when a stretch row that was not measured has no `unbuilt:` row naming it. The rows that are not measured yet are `psrr_1mhz`, `noise_1mhz` and `slew_rate` (no OTA), and `snr` and `gain_error` (no integrator).
 
 ## Centroid check
 
-`python -m dhara.checks.centroid` reads each built GDS with klayout.db, flattens it and extracts the transistors (the gate is Activ under GatPoly, NMOS outside pSD and PMOS inside it). It follows their nets through Cont, Metal1, Via1, Metal2, Via2 and Metal3 to the pin labels. Each generator declares its groupings. The pair declares two, by the drain (D1, D2) and by the gate (G1, G2), and the mirror one, by the drain (IN and every output). The devices of a grouping are grouped by the pin that the terminal reaches. The check fails when two group centroids are more than the allowed spread apart in x or y (1 dbu for the pair and the mirror), when a group's count differs from the schematic netlist, and when a layout or netlist is missing or cannot be read. The report `build/checks/centroid.txt` gives each group's device count and its centroid offset from the mean of all grouped devices.
+`python -m dhara.checks.centroid` reads each built GDS with klayout.db, flattens it and extracts the transistors (the gate is Activ under GatPoly, NMOS outside pSD and PMOS inside it). It follows their nets through Cont, Metal1, Via1, Metal2, Via2 and Metal3 to the pin labels. For a capacitor array it takes every MIM plate instead, with the nets of its top plate (through Vmim and TopMetal1) and of its bottom plate (Metal5), followed up to TopMetal2. Each generator declares its groupings. The pair declares two, by the drain (D1, D2) and by the gate (G1, G2), the mirror one, by the drain (IN and every output), and the capacitor array one, by the top plate (T1, T2 and so on). The devices of a grouping are grouped by the pin that the terminal reaches. For the pair and the mirror the check fails when two group centroids are more than the allowed spread apart in x or y (1 dbu). For the capacitor array it fails when any group's centroid lies more than 1 dbu from the centre of the whole array, dummies included, in x or y. It also fails when a group's count differs from the schematic netlist, and when a layout or netlist is missing or cannot be read. The report `build/checks/centroid.txt` gives each group's device count and its centroid offset, from the mean of all grouped devices or from the array centre.
 
 ## Rings check
 
@@ -120,6 +176,10 @@ A generator can also declare shields, each a plate on one metal carrying one net
 
 The fault `guard_ring_removed` (`tests/faults/guard_ring_removed.patch`) leaves the ring out of the pair's layout while the bulk tracks stay. signoff applies it to a copy, rebuilds the grid and runs the rings check there, which must fail with `no closed p ring`.
 
+## Plates check
+
+`python -m dhara.checks.plates` reads each built capacitor array with klayout.db and follows every net from the pin labels through Metal1 to TopMetal2, the vias and the MIM top plate. Each generator declares its plate pairs, (T1, B1) and so on. A unit's footprint is its MIM plate grown by the 0.6 um Metal5 enclosure, and the check fails when metal of any other net covers part of the footprint of a unit of a declared pair, on any layer. A unit whose two plates are on one net is a dummy and is not judged, and a unit whose plates form no declared pair, or a declared pair with no unit, also fails. The report `build/checks/plates.txt` gives the largest foreign overlap of each cell and where it lies.
+
 ## Met rows
 
 `signoff/met` lists every item that has passed in a sign-off run so far, by its key (for example `primitives:spec:mirror_ratio_error` or `primitives:lvs:mirror_n_w2_l1_1to4`). It is written by `python -m dhara.pending --write-met` from the three `build/signoff/NAME/report.json`, which adds what the last runs met to what the file held. Stretch rows stay out of it, because the pending script handles them. A key once met stays in the file, so that a later miss can't be hidden by listing the row again.
@@ -128,7 +188,7 @@ The pending script then fails when a row of `signoff/pending` names a met key, a
 
 ## Tests
 
-`make test` runs pytest, the centroid and rings checks on every grid cell, `signoff run` on `signoff/primitives.toml`, `signoff/ota.toml` and `signoff/integrator.toml`, and `python -m dhara.pending`, and then prints `signoff/pending`. `.ci/run` checks that the tools are present and calls `make test`, which prints the time of each stage.
+`make test` runs pytest, the centroid, rings and plates checks on every grid cell, `signoff run` on `signoff/primitives.toml`, `signoff/ota.toml` and `signoff/integrator.toml`, and `python -m dhara.pending`, and then prints `signoff/pending`. `.ci/run` checks that the tools are present and calls `make test`, which prints the time of each stage.
 
 pytest covers the bad parameters of every generator (each raises `ParameterError` and writes nothing), the device lists of schematic and layout, the mirror's row patterns (symmetric, with every ratio kept and the doubling rule) and the grid against the sign-off configuration. It also runs the pair bench in ngspice on the schematic at tt with side A made 2 percent wider, and compares the offset with the imbalance current over the pair's transconductance from two more runs (-1.34 mV against -1.34 mV), so a wrong sign or a factor of 2 in the bench fails.
 
@@ -137,6 +197,14 @@ The centroid check is tested on small layouts that `tests/cases/centroid/layouts
 pytest also runs the mirror bench on the schematic at tt with the four output devices made 1 percent wider. The ratio error must come out at 1 percent within 20 percent. The kit's effective width is about 0.2 um less than the drawn 2 um, so the test gives 1.117 percent (pytest at 9618c1b), and a wrong sign or a factor of 2 fails. With equal devices the error must be under 0.001 percent.
 
 The rings check is tested on small layouts that `tests/cases/rings/layouts.py` draws without PCells. A clean p ring, a clean n ring, a ring that holds no device and two rings on two nets pass. The ring deleted, a cut in its Activ or in its Metal1, its contacts removed, its label on another net, the ring beside the devices, one gate outside it, a bar across it (two holes), a p ring declared where an n ring is drawn and one ring declared twice each fail. A missing, garbled or empty GDS, a wrong cell, a wrong database unit, a cell with no ring declared, and a missing, garbled or wrong grid file each fail. The shield cases pass a plate over its route and fail the plate removed, the plate 0.1 um short (the uncovered 0.04 um2 is checked to 1 percent), a plate on another net and a protected net that is not drawn. Two shields with unequal uncovered areas, in both orders, each report their own area. `tests/test_guardring.py` does the same on the built canonical pair, whose ring deleted and one tap segment cut must fail while the clean cell passes.
+
+The capacitor array's tests cover its bad parameters, the column shapes (symmetric, with the doubled counts kept, the middle dummy column where two equal columns would meet, and dummy columns on both sides of every column of an isolated group in four arrays), the unit side against the kit's area and perimeter capacitance within 0.3 % from 14 to 1200 fF, the same units in schematic and layout and a pin on every port. The centroid check is run on arrays that the generator draws. A C1 unit moved by 8 dbu moves the centroid of its 8 units by exactly 1 dbu and passes, and 9 dbu fails. A C2 unit moved 20 dbu in y fails, and two groups moved by unequal amounts, in both orders, each fail with their own offset. The 1:2 array with its odd group moved off the middle fails for both groups by the expected pitch. An extra unit in the schematic, a missing, truncated or plate-less GDS, an unreadable netlist, mixed transistor and capacitor groupings and an unknown reference each fail.
+
+The plates check is run on the canonical array with a Metal4 spur added from a B2 exit strap. A spur that stops at the edge of a C1 unit's footprint passes and one that reaches 5 nm into it fails. Two spurs of unequal size (0.03 and 0.15 um2), in both orders, must report the larger one as the worst. An undeclared pair, a declared pair with no unit, no declared pair, a wrong cell and a missing, truncated or plate-less GDS each fail.
+
+The caps bench runs in ngspice on the canonical schematic at tt, where C1 must be 499.712 fF within 0.01 %, which is also the hand value that the post step computes, and C2 twice that. The same schematic with one C2 unit moved onto D gives +6.67 % (16/15 - 1). The post step is fed bench outputs of 1, 1.015, 2 and 0.5 times the hand value and must print 0, 1.5, 100 and -50 %. With `SIGNOFF_CAP=wcs` it must scale the area term by 1.1. A missing output, no `c1_ff`, two of them, `nan`, no corner and an unknown corner each exit 1 without a figure.
+
+The switch's tests cover its bad parameters, the finger split, the same devices in schematic and layout, and dummies of exactly half the width on the opposite clock, in the schematic and in the drawn GDS. They also check the ports, and that the bench instantiates the canonical switch, which is on the grid. On the schematic at tt, `ron_ohm` must match a sweep with 10 uA forced into B within 2 % (118.7 and 119.0 Ohm at the same commit), and removing the dummies must raise the pedestal above 10 mV and to more than 5 times its value with them (+46.5 against -1.32 mV, computed as the tests do at commit cd52eb4). The kit's pre-layout models add overlap capacitance that the extracted netlist does not hold, which is why the schematic and the extracted pedestal differ.
 
 `tests/test_pending.py` runs the pending script on a small project in `tests/cases/pending/`. A missed row that is not listed fails and a listed row that was met fails, each with two stretch rows in both orders. A reason without the last figure, a row not measured and not named by an `unbuilt:` row, a listed row that is no stretch row, a missing, garbled or spec-less report, and a missing `signoff/pending` each fail. A met row added to pending fails as the key, as a wildcard and as a `NAME:CHECK` prefix, and the clean list passes. The writer keeps an old met row that the new report lacks and leaves out stretch rows and failed items, and a missing or garbled report or `signoff/met` line fails.
 
@@ -161,7 +229,7 @@ Stage times of `.ci/run` on a clean clone of commit 9618c1b, with an empty HOME,
 | `dhara/layout/` | drawing helpers: boxes, vias, contacts, labels and pins |
 | `dhara/cells/` | one module per primitive, each with `netlist()` and `layout()` |
 | `dhara/build.py` | builds the grid into `build/primitives` |
-| `dhara/checks/` | our own layout checks: centroid and rings |
+| `dhara/checks/` | our own layout checks: centroid, rings and plates, and the reader of a capacitor array's nets (`mim.py`) |
 | `dhara/pending.py` | holds `signoff/pending` to the stretch rows and to `signoff/met`, and writes `signoff/met` |
 | `benches/` | ngspice decks, by design |
 | `signoff/` | configurations, the locked limits, `pending` and `met` |
