@@ -208,18 +208,18 @@ The switch's tests cover its bad parameters, the finger split, the same devices 
 
 `tests/test_pending.py` runs the pending script on a small project in `tests/cases/pending/`. A missed row that is not listed fails and a listed row that was met fails, each with two stretch rows in both orders. A reason without the last figure, a row not measured and not named by an `unbuilt:` row, a listed row that is no stretch row, a missing, garbled or spec-less report, and a missing `signoff/pending` each fail. A met row added to pending fails as the key, as a wildcard and as a `NAME:CHECK` prefix, and the clean list passes. The writer keeps an old met row that the new report lacks and leaves out stretch rows and failed items, and a missing or garbled report or `signoff/met` line fails.
 
-Stage times of `.ci/run` on a clean clone of commit 9618c1b, with an empty HOME, on 8 cores and pinned to 2 cores (`taskset -c 0,1`):
+Stage times of `.ci/run` with an empty HOME on clean clones, on 8 cores at commit cd52eb4 and pinned to 2 cores (`taskset -c 0,1`) at commit 4d65ff4, which differs from it only in this README, `doc/design_review.rst` and `signoff/met`:
 
 | Stage | 8 cores, s | 2 cores, s |
 |---|---|---|
-| venv | 36 | 36 |
-| build | 1 | 2 |
-| pytest | 7 | 7 |
-| checks | 3 | 2 |
-| signoff primitives | 19 | 32 |
-| signoff ota | 1 | 0 |
-| signoff integrator | 1 | 1 |
-| total | 69 | 80 |
+| venv | 33 | 32 |
+| build | 2 | 2 |
+| pytest | 31 | 31 |
+| checks | 4 | 4 |
+| signoff primitives | 28 | 77 |
+| signoff ota | 1 | 1 |
+| signoff integrator | 0 | 0 |
+| total | 99 | 148 |
 
 ## Repository
 
