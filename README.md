@@ -147,14 +147,14 @@ From `signoff run signoff/primitives.toml` (signoff 1.6c) in `.ci/run` on a clea
 | switch_pedestal (binding, 1 mV) | met: +0.68, +0.60 and +0.82 mV at tt, ss_hot and ff_cold, each at 0.2 V |
 | pair_offset_mc (stretch, 3 mV at 3 sigma) | missed, 4.64 mV at 3 sigma over 30 samples at tt (mean plus and minus 3 sigma at 4.64 and -4.21 mV, so sigma is 1.48 mV) |
 | fault guard_ring_removed | caught: the rings check on the patched copy exits 1 and prints `no closed p ring` |
-| fault switch_terminal_open | caught by lvs on `switch_wn36_wp72_l0p13` (in the layout port A has 7 extra NMOS sources and drains and port B lacks one) |
+| fault switch_terminal_open | caught by lvs on `switch_wn36_wp72_l0p13` (in the layout, port A has 7 more NMOS sources and drains than the schematic and port B one fewer) |
 | centroid check | all 31 pairs, mirrors and arrays pass, with every group's centroid offset at 0.0000 um in x and y |
 | rings check | all 34 cells pass: one ring in each pair, mirror and standalone ring, and two in each switch |
 | plates check | all 8 arrays pass, with no foreign metal over or under any plate |
 
 The hand value of C1 is 8 units of a 6.40 um square, 8 x (1.5 fF/um2 x 40.96 um2 + 0.04 fF/um x 25.6 um) = 499.7 fF at tt, with the area term scaled by 1.1 at ss_hot and 0.9 at ff_cold. The 1.5 % above it is the wiring between each group's own plates, which is the same for every column of the array, so it leaves the ratio alone.
 
-The sideways coupling between groups was summed from the extracted netlists of the same run, as the capacitors between the pieces of each pair of nets. In the plain 8:16:8 array every pair of a bottom plate and another group's top plate is coupled by 0.32 fF, B1 to T2 among them, which in the integrator would add 0.06 % to C1, more than the 0.02 % that the settling budget gives the capacitor ratio and the switches. In the canonical array, with C1 isolated, C1's plates couple to no other group's plate. What is left between the groups is 0.63 fF from B2 to T3 and from B3 to T2, and from T2 to T1 and T3 5.3 and 14.8 fF, mostly along the top buses and between neighbouring TopMetal1 sheets. C1's top plate is joined to the virtual ground in the phase where that matters, so these add only to the stray capacitance of the virtual ground, as does T3 while DAMP is low. The caps bench reads each group's top plate alone and sees none of this, so the integrator's own extracted ratio must include it.
+The sideways coupling between groups was summed from the extracted netlists of the same run, as the capacitors between the pieces of each pair of nets. In the plain 8:16:8 array every pair of a bottom plate and another group's top plate is coupled by 0.32 fF, B1 to T2 among them, which in the integrator would add 0.06 % to C1, more than the 0.02 % that the settling budget gives the capacitor ratio and the switches. In the canonical array, with C1 isolated, no plate of C1 lies beside a plate of another group, and B1 to T2 and T1 to B2 are gone from the extracted netlist. What still couples the groups runs along the buses and between neighbouring C2 and C3 columns: 7.4 fF from B1 to B2 on the bottom buses, 5.3 fF from T1 to T2 and 14.8 fF from T2 to T3 on the top buses and between neighbouring TopMetal1 sheets, and 0.63 fF from B2 to T3 and from B3 to T2. None of these moves charge into the virtual ground when C1 is switched. B1 to B2 loads the output, and the couplings to T2 tie the virtual ground to nodes that sit at VCM or are joined to it, so they add to its stray capacitance. With DAMP high, B2 to T3 and B3 to T2 add 1.3 fF to the feedback capacitance, 0.08 % of C2 and C3 together. The caps bench reads each group's top plate alone and sees none of this, so the integrator's own extracted ratio must include it.
 
 The switch bench was also run once outside CI at ss, -40 C and 1.08 V, with `signoff sim signoff/primitives.toml switch --corner ss_hot --at temp=-40 --at vdd=1.08` at commit cd52eb4 (mos_ss, res_wcs and cap_wcs). It gave `ron_vcm_ohm` = 928 Ohm, so the 1 kOhm at 0.6 V of finding DR11 holds, and `ron_ohm` = 2052 Ohm, the largest value between 0.2 and 1.0 V, which is past the row's 1 kOhm at a corner that the row does not cover. `pedestal_mv` was +0.27 mV. `signoff sim signoff/primitives.toml switch_drivers` at the same commit gave -1.47, -0.84 and -2.90 mV at tt, ss_hot and ff_cold.
 
@@ -200,11 +200,11 @@ The rings check is tested on small layouts that `tests/cases/rings/layouts.py` d
 
 The capacitor array's tests cover its bad parameters, the column shapes (symmetric, with the doubled counts kept, the middle dummy column where two equal columns would meet, and dummy columns on both sides of every column of an isolated group in four arrays), the unit side against the kit's area and perimeter capacitance within 0.3 % from 14 to 1200 fF, the same units in schematic and layout and a pin on every port. The centroid check is run on arrays that the generator draws. A C1 unit moved by 8 dbu moves the centroid of its 8 units by exactly 1 dbu and passes, and 9 dbu fails. A C2 unit moved 20 dbu in y fails, and two groups moved by unequal amounts, in both orders, each fail with their own offset. The 1:2 array with its odd group moved off the middle fails for both groups by the expected pitch. An extra unit in the schematic, a missing, truncated or plate-less GDS, an unreadable netlist, mixed transistor and capacitor groupings and an unknown reference each fail.
 
-The plates check is run on the canonical array with a Metal4 spur added from a B2 exit strap. A spur that stops at the edge of a C1 unit's footprint passes and one that reaches 5 nm into it fails. Two spurs of unequal size (0.03 and 0.15 um2), in both orders, must report the larger one as the worst. An undeclared pair, a declared pair with no unit, no declared pair, a wrong cell and a missing, truncated or plate-less GDS each fail.
+The plates check is run on the plain 8:16:8 array with a Metal4 spur added from a B2 exit strap. A spur that stops at the edge of a C1 unit's footprint passes and one that reaches 5 nm into it fails. Two spurs of unequal size (0.03 and 0.15 um2), in both orders, must report the larger one as the worst. An undeclared pair, a declared pair with no unit, no declared pair, a wrong cell and a missing, truncated or plate-less GDS each fail.
 
 The caps bench runs in ngspice on the canonical schematic at tt, where C1 must be 499.712 fF within 0.01 %, which is also the hand value that the post step computes, and C2 twice that. The same schematic with one C2 unit moved onto D gives +6.67 % (16/15 - 1). The post step is fed bench outputs of 1, 1.015, 2 and 0.5 times the hand value and must print 0, 1.5, 100 and -50 %. With `SIGNOFF_CAP=wcs` it must scale the area term by 1.1. A missing output, no `c1_ff`, two of them, `nan`, no corner and an unknown corner each exit 1 without a figure.
 
-The switch's tests cover its bad parameters, the finger split, the same devices in schematic and layout, and dummies of exactly half the width on the opposite clock, in the schematic and in the drawn GDS. They also check the ports, and that the bench instantiates the canonical switch, which is on the grid. On the schematic at tt, `ron_ohm` must match a sweep with 10 uA forced into B within 2 % (118.7 and 119.0 Ohm at the same commit), and removing the dummies must raise the pedestal above 10 mV and to more than 5 times its value with them (+46.5 against -1.32 mV, computed as the tests do at commit cd52eb4). The kit's pre-layout models add overlap capacitance that the extracted netlist does not hold, which is why the schematic and the extracted pedestal differ.
+The switch's tests cover its bad parameters, the finger split, the same devices in schematic and layout, and dummies of exactly half the width on the opposite clock, in the schematic and in the drawn GDS. They also check the ports, and that the bench instantiates the canonical switch, which is on the grid. On the schematic at tt, `ron_ohm` must match a sweep with 10 uA forced into B within 2 % (118.7 against 119.0 Ohm), and removing the dummies must raise the pedestal above 10 mV and to more than 5 times its value with them (+46.5 against -1.32 mV). These figures were computed as the tests compute them, at commit cd52eb4. The kit's pre-layout models add overlap capacitance that the extracted netlist does not hold, which is why the schematic and the extracted pedestal differ.
 
 `tests/test_pending.py` runs the pending script on a small project in `tests/cases/pending/`. A missed row that is not listed fails and a listed row that was met fails, each with two stretch rows in both orders. A reason without the last figure, a row not measured and not named by an `unbuilt:` row, a listed row that is no stretch row, a missing, garbled or spec-less report, and a missing `signoff/pending` each fail. A met row added to pending fails as the key, as a wildcard and as a `NAME:CHECK` prefix, and the clean list passes. The writer keeps an old met row that the new report lacks and leaves out stretch rows and failed items, and a missing or garbled report or `signoff/met` line fails.
 
