@@ -77,3 +77,19 @@ def declared(grid_path, attribute):
         if declare is not None:
             cells += [(params, declare(params)) for params in entries]
     return cells
+
+
+def extractor(layout, top):
+    """A LayoutToNetlist over the flattened top cell, and a function that makes a named drawn layer in it."""
+    extraction = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+
+    def drawn(name):
+        spec = pdk.LAYERS[name]
+        return extraction.make_layer(layout.layer(spec.number, spec.drawing), name)
+
+    return extraction, drawn
+
+
+def net_names(net):
+    """The label names of an extracted net, which KLayout joins with commas."""
+    return frozenset(net.name.split(",")) if net is not None and net.name else frozenset()

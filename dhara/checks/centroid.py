@@ -28,18 +28,10 @@ class Device:
     nets: dict
 
 
-def _names(net):
-    return set(net.name.split(",")) if net is not None and net.name else set()
-
-
 def read_devices(gds_path, cell_name):
     """Transistors of the flattened cell, at their gate centres in dbu, with their terminal nets."""
     layout, top = checks.read_flat(gds_path, cell_name, CentroidError)
-    extraction = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-
-    def drawn(name):
-        spec = pdk.LAYERS[name]
-        return extraction.make_layer(layout.layer(spec.number, spec.drawing), name)
+    extraction, drawn = checks.extractor(layout, top)
 
     activ, poly, contact, psd = drawn("Activ"), drawn("GatPoly"), drawn("Cont"), drawn("pSD")
     metals = [drawn(name) for name in ("Metal1", "Metal2", "Metal3")]
@@ -80,7 +72,7 @@ def read_devices(gds_path, cell_name):
     devices = []
     for device in circuit.each_device():
         position = device.trans.disp
-        nets = {terminal: _names(device.net_for_terminal(terminal)) for terminal in ("S", "G", "D")}
+        nets = {terminal: set(checks.net_names(device.net_for_terminal(terminal))) for terminal in ("S", "G", "D")}
         devices.append(Device(round(position.x / layout.dbu), round(position.y / layout.dbu), nets))
     if not devices:
         raise CentroidError(f"{gds_path}: no transistor in cell {cell_name}")

@@ -29,18 +29,10 @@ class Array:
     metal: dict = field(default_factory=dict)
 
 
-def _names(net):
-    return frozenset(net.name.split(",")) if net is not None and net.name else frozenset()
-
-
 def read(gds_path, cell_name):
     """Units and per-net metal of the flattened cell; fails on a missing, unreadable or empty layout."""
     layout, top = checks.read_flat(gds_path, cell_name, ArrayError)
-    extraction = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-
-    def drawn(name):
-        spec = pdk.LAYERS[name]
-        return extraction.make_layer(layout.layer(spec.number, spec.drawing), name)
+    extraction, drawn = checks.extractor(layout, top)
 
     metals = {name: drawn(name) for name in METALS}
     vias = [drawn(name) for name in VIAS]
@@ -67,13 +59,13 @@ def read(gds_path, cell_name):
     units = []
     for box in boxes:
         centre = box.center()
-        units.append(Unit(box, _names(extraction.probe_net(mim, centre)),
-                          _names(extraction.probe_net(metals["Metal5"], centre))))
+        units.append(Unit(box, checks.net_names(extraction.probe_net(mim, centre)),
+                          checks.net_names(extraction.probe_net(metals["Metal5"], centre))))
 
     circuit = extraction.netlist().circuit_by_name(cell_name)
     metal = {}
     for net in circuit.each_net():
-        for name in _names(net) or {f"unnamed_{net.cluster_id}"}:
+        for name in checks.net_names(net) or {f"unnamed_{net.cluster_id}"}:
             shapes = metal.setdefault(name, {})
             for layer_name, layer in metals.items():
                 region = extraction.shapes_of_net(net, layer, True)
