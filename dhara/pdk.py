@@ -1,8 +1,11 @@
 """IHP SG13G2 layers, drawing rules and PCell access for the dhara generators."""
 
+import atexit
 import json
 import os
+import shutil
 import sys
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -130,10 +133,21 @@ def pdk_root(kit=KIT):
 _library = None
 
 
+def private_tempdir():
+    """Point this process's temporary folder at a new folder of its own, removed at exit."""
+    folder = tempfile.mkdtemp(prefix="dhara-")
+    atexit.register(shutil.rmtree, folder, ignore_errors=True)
+    tempfile.tempdir = folder
+    return folder
+
+
 def pcell_library():
     """Load the kit's SG13_dev PCell library into the plain klayout module."""
     global _library
     if _library is None:
+        # The kit writes each preprocessed PCell module under one fixed name into the temporary
+        # folder and deletes it after loading, so processes that share the folder break each other.
+        private_tempdir()
         python = pdk_root() / "libs.tech" / "klayout" / "python"
         for folder in (python, python / "pycell4klayout-api" / "source" / "python"):
             if str(folder) not in sys.path:
