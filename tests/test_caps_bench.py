@@ -42,6 +42,36 @@ def test_one_c2_unit_short_shows_as_a_ratio_error(tmp_path):
     assert value(output, "ratio_error_pct") == pytest.approx((16 / 15 - 1) * 100, rel=1e-4)
 
 
+COUPLINGS = {"b1_t2_ff": ("b1", "t2"), "b1_t3_ff": ("b1", "t3"), "t1_b2_ff": ("t1", "b2"), "t1_b3_ff": ("t1", "b3")}
+
+
+def coupled(added):
+    """The canonical schematic with capacitors in fF added between bench nodes, by figure name."""
+    lines = "".join(f"cadd{index} {COUPLINGS[name][0]} {COUPLINGS[name][1]} {value}f\n"
+                    for index, (name, value) in enumerate(added.items()))
+    return lines + common.spice(caparray.netlist(CANONICAL))
+
+
+@pytest.mark.parametrize("name", sorted(COUPLINGS))
+def test_each_coupling_reads_an_added_capacitor(tmp_path, name):
+    output = ngspice(bench(coupled({name: 1.0})), tmp_path)
+    for other in COUPLINGS:
+        assert value(output, other) == pytest.approx(1.0 if other == name else 0.0, abs=1e-6)
+    assert value(output, "c1_coupling_ff") == pytest.approx(1.0, abs=1e-6)
+    assert value(output, "c1_ff") == pytest.approx(499.712, rel=1e-4)
+
+
+@pytest.mark.parametrize("added, largest", [
+    ({"b1_t2_ff": 0.3, "t1_b3_ff": 0.7}, 0.7),
+    ({"b1_t2_ff": 0.7, "t1_b3_ff": 0.3}, 0.7),
+    ({"b1_t3_ff": 0.3, "t1_b2_ff": -0.5}, 0.5),
+    ({"b1_t3_ff": -0.5, "t1_b2_ff": 0.3}, 0.5),
+])
+def test_largest_coupling_is_taken_by_magnitude(tmp_path, added, largest):
+    output = ngspice(bench(coupled(added)), tmp_path)
+    assert value(output, "c1_coupling_ff") == pytest.approx(largest, abs=1e-6)
+
+
 def test_corner_factors_follow_the_kit():
     assert caps_hand.area_factor("typ") == 1.0
     assert caps_hand.area_factor("wcs") == pytest.approx(1.1)
