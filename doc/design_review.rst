@@ -281,7 +281,7 @@ testbenches, the crossings study and ``clkgen`` do not exist.
 Findings of later reviews
 -------------------------
 
-These were found by measuring the first landing, not by reading the plan.
+These were found by measuring what landed, not by reading the plan.
 
 .. list-table:: Later findings
    :header-rows: 1
@@ -333,3 +333,75 @@ These were found by measuring the first landing, not by reading the plan.
        probe as a planted fault, and ``tests/test_centroid.py`` applies it
        to a copy of the tree, where it must fail the check. The mirror and
        the capacitor array will declare their groups when they are built.
+   * - L4
+     - Moving the outer C2 columns of the canonical array into the side columns
+       of the dummy ring kept both centroids exact, and every test, the three
+       layout checks and drc, lvs and pex passed, although those C2 units then
+       sat on the edge of the array with no unit beside them. Leaving the ring
+       out entirely failed only a unit-count test, because the dummy Metal5
+       frame still tied D.
+     - The plates check proves the dummy ring of every array present and
+       closed. Each active unit must have a unit of the array, active or dummy,
+       at exactly the pitch that the generator declares, on each of its four
+       sides.
+     - ``tests/test_plates.py`` (a neighbour at the pitch passes and 1 dbu off
+       fails, each of the four sides missing fails). The two probes are kept as
+       ``tests/faults/caps_c2_on_ring.patch`` and
+       ``tests/faults/caps_ring_removed.patch``, and the faults
+       ``caps_c2_on_ring`` and ``caps_ring_removed`` in
+       ``signoff/primitives.toml`` must fail the check on a patched copy in
+       every ``make test``.
+   * - L5
+     - A B1 Metal5 strap under the T2 bus lies outside every unit footprint,
+       so the plates check passed it, while the extracted coupling from B1 to
+       T2 went from 0 to 10 fF and the ratio error to 0.071 percent, still
+       inside the binding 0.1 percent. The caps testbench holds every other net
+       at 0 V, so bus and sideways coupling never reached its figure.
+     - Over the whole cell (plates, exits and buses), the plates check fails
+       any metal of a group's bottom-plate net that crosses or lies over or
+       under metal of another group's top-plate net, on any two layers. The
+       caps testbench prints the couplings from B1 to T2 and T3 and from T1
+       to B2 and B3, and the own row ``cap_c1_coupling`` holds the largest to
+       0.1 fF, 0.02 percent of C1.
+     - ``tests/test_plates.py`` (a strap that stops at the edge of the other
+       net passes and 5 nm over it fails, unequal crossings in both orders).
+       The probe is kept as ``tests/faults/caps_b1_under_t2.patch`` and must
+       fail the check as the fault ``caps_b1_under_t2``.
+       ``tests/test_caps_bench.py`` reads a 1 fF capacitor added on each of
+       the four couplings and takes the largest by magnitude in both orders,
+       and the row runs on the extracted canonical array at the three corners.
+   * - L6
+     - Leaving out every contact of one side of a ring passed the rings check
+       on every cell, because it reads tap and Metal1 only. DRC rule LU.d1
+       flagged just the one cell whose side is longer than 6 um.
+     - The rings check requires every part of a ring's tap to lie within
+       1 um of a contact, and its report gives the farthest part of each tap.
+     - ``tests/test_rings.py`` (tap parts at 0.99 um pass and at 1.01 um
+       fail, unequal distances in both orders). The probe is kept as
+       ``tests/faults/ring_side_contacts.patch`` and must fail the check as
+       the fault ``ring_side_contacts``.
+   * - L7
+     - With the shield tracks under the switch's gates left out, the coupling
+       from A to CK rose by 59 percent and the pedestal moved from +0.82 to
+       -0.59 mV, inside the 1 mV row, and nothing failed. The rings check has
+       a shield half, but the switch declared no shield.
+     - The switch declares its two shield tracks, and the rings check proves
+       each one present, on its ring's net by connectivity, and lying between
+       the gates inside that ring and the clock tracks across the whole span
+       of the gates.
+     - ``tests/test_rings.py`` on drawn cases and on the built canonical
+       switch. The probe is kept as
+       ``tests/faults/switch_shields_removed.patch`` and must fail the check
+       as the fault ``switch_shields_removed``.
+   * - L9
+     - The kit's PCell library writes every preprocessed module under a fixed
+       name into the temporary folder and deletes it after loading, so two
+       builds or test runs at once overwrite each other's files and one of
+       them crashes. In four rounds of eight imports at once on this machine,
+       four of the 32 crashed.
+     - ``dhara.pdk.pcell_library`` gives its process a new temporary folder
+       of its own, removed at exit, before it imports the kit's library.
+     - ``tests/test_build.py`` runs two builds at once into separate folders,
+       with a folder standing where the kit would write in the shared
+       temporary folder. Both must finish, with layouts equal by XOR and
+       equal netlists.
