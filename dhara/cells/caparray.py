@@ -152,7 +152,7 @@ class Grid:
     def __init__(self, width, rows, columns, plate):
         self.width = width
         self.plate = plate
-        self.pitch = pdk.grid(width + GAP)
+        self.pitch = _pitch(width)
         self.rows = rows
         self.columns = columns
 
@@ -174,6 +174,10 @@ class Grid:
         inner = {index + 1 for index, group in enumerate(order) if not group}
         return [(row, column) for row in range(last_row + 1) for column in range(last_column + 1)
                 if row in (0, last_row) or column in (0, last_column) or column in inner]
+
+
+def _pitch(width):
+    return pdk.grid(width + GAP)
 
 
 def layout(params, order=None):
@@ -315,3 +319,9 @@ def centroid_groups(params):
 def plates(params):
     """The top and bottom plate net of every group; no other net may cross over or under their units."""
     return [(f"T{group}", f"B{group}") for group in range(1, params.groups + 1)]
+
+
+def unit_pitch(params):
+    """Distance in um between neighbouring units, in x and in y; the dummy ring must hold every active
+    unit's neighbours at exactly this distance."""
+    return _pitch(side(params.unit))

@@ -1,4 +1,4 @@
-"""Nets of a cap_cmim array from its GDS: every unit with its plate nets, and every net's metal."""
+"""Nets of a cap_cmim array from its GDS: every unit with its plate nets, and every net's metal and MIM."""
 
 from dataclasses import dataclass, field
 
@@ -27,6 +27,7 @@ class Unit:
 class Array:
     units: list
     metal: dict = field(default_factory=dict)
+    plates: dict = field(default_factory=dict)
 
 
 def read(gds_path, cell_name):
@@ -63,12 +64,15 @@ def read(gds_path, cell_name):
                           checks.net_names(extraction.probe_net(metals["Metal5"], centre))))
 
     circuit = extraction.netlist().circuit_by_name(cell_name)
-    metal = {}
+    metal, plates = {}, {}
     for net in circuit.each_net():
+        mim_shapes = extraction.shapes_of_net(net, mim, True)
         for name in checks.net_names(net) or {f"unnamed_{net.cluster_id}"}:
             shapes = metal.setdefault(name, {})
             for layer_name, layer in metals.items():
                 region = extraction.shapes_of_net(net, layer, True)
                 if not region.is_empty():
                     shapes[layer_name] = shapes.get(layer_name, db.Region()) + region
-    return Array(sorted(units, key=lambda unit: (unit.box.left, unit.box.bottom)), metal)
+            if not mim_shapes.is_empty():
+                plates[name] = plates.get(name, db.Region()) + mim_shapes
+    return Array(sorted(units, key=lambda unit: (unit.box.left, unit.box.bottom)), metal, plates)
