@@ -126,7 +126,7 @@ Neighbouring columns of two groups still couple sideways, even with no net over 
 
 `counts` must hold 1 to 8 groups of whole numbers of at least 1, and no more than 256 units after doubling. `unit` must lie between 14 fF (a 3 um plate, the smallest whose TopMetal1 takes a TopVia2) and 1200 fF (a 28.2 um plate, whose Metal5 stays under the 30 um slit limit). The groups named in `isolate` must be distinct and exist. The grid holds 8:16:8 with C1 isolated and without, 1:1 and 1:2 at 62.5 fF, 3:5 at 30 fF, one group of 4 at 100 fF, one unit of 14 fF and 1:1 at 1200 fF.
 
-The caps bench `benches/primitives/caps.sp` holds every plate net at 0 V through its own source, drives B1 and then B2 with 1 V AC at 1 kHz, and reads C1 and C2 from the current into T1 and T2. It prints `c1_ff`, `c2_ff` and `ratio_error_pct`, C1/C2 against 1/2, minus 1, in percent. A positive figure means that C1 is too large. The post step `benches/primitives/caps_hand.py` computes C1 from the kit's area and perimeter capacitance of the drawn units, with the area term scaled to the corner's `cap_carea` in `cornerCAP.lib`, and prints `c1_hand_error_pct`. Our own row `cap_c1_hand` in `signoff/primitives.toml` holds it within 5 %, so a factor of 2 in the bench or in the extraction fails.
+The caps bench `benches/primitives/caps.sp` holds every plate net at 0 V through its own source, drives B1 and then B2 with 1 V AC at 1 kHz, and reads C1 and C2 from the current into T1 and T2. It prints `c1_ff`, `c2_ff` and `ratio_error_pct`, C1/C2 against 1/2, minus 1, in percent. A positive figure means that C1 is too large. The post step `benches/primitives/caps_hand.py` computes C1 from the kit's area and perimeter capacitance of the drawn units, with the area term scaled to the corner's `cap_carea` in `cornerCAP.lib`, and prints `c1_hand_error_pct`. Our own row `cap_c1_hand` in `signoff/primitives.toml` holds it within 5 %, so a factor of 2 in the bench or in the extraction fails. The bench also drives T1 on its own and prints the couplings of C1's plates to the plates that sit at the virtual ground or at the output in the integrator: `b1_t2_ff`, `b1_t3_ff` (from B1 with B1 driven) and `t1_b2_ff`, `t1_b3_ff` (from T1). `c1_coupling_ff` is the largest of the four by magnitude, and our own row `cap_c1_coupling` holds it to 0.1 fF, 0.02 % of C1. With no coupling drawn the extracted figure is numerical residue near 1e-14 fF, so the bench lists it in `as_printed`.
 
 ## Results
 
@@ -178,7 +178,17 @@ The fault `guard_ring_removed` (`tests/faults/guard_ring_removed.patch`) leaves 
 
 ## Plates check
 
-`python -m dhara.checks.plates` reads each built capacitor array with klayout.db and follows every net from the pin labels through Metal1 to TopMetal2, the vias and the MIM top plate. Each generator declares its plate pairs, (T1, B1) and so on. A unit's footprint is its MIM plate grown by the 0.6 um Metal5 enclosure, and the check fails when metal of any other net covers part of the footprint of a unit of a declared pair, on any layer. A unit whose two plates are on one net is a dummy and is not judged, and a unit whose plates form no declared pair, or a declared pair with no unit, also fails. The report `build/checks/plates.txt` gives the largest foreign overlap of each cell and where it lies.
+`python -m dhara.checks.plates` reads each built capacitor array with klayout.db and follows every net from the pin labels through Metal1 to TopMetal2, the vias and the MIM top plate. Each generator declares its plate pairs, (T1, B1) and so on, and its unit pitch (`unit_pitch(params)`, 9.00 um for 62.5 fF units). A unit whose two plates are on one net is a dummy. Every other unit is active and must belong to a declared pair, and a declared pair with no unit fails. The check applies three rules to each array:
+
+| Rule | Fails when |
+|---|---|
+| footprints | metal of any other net covers part of an active unit's footprint (its MIM plate grown by the 0.6 um Metal5 enclosure), on any layer |
+| crossings | anywhere in the cell, metal of one group's bottom-plate net overlaps in plan metal of another group's top-plate net (the MIM plate included) on a different layer, so plates, exits and buses are all judged |
+| dummy ring | an active unit has no unit of the same size, active or dummy, at exactly the declared pitch on one of its four sides |
+
+Crossings between a group's own plates, between two bottom-plate nets and between two top-plate nets are allowed, because they move no charge between groups in the integrator. The report `build/checks/plates.txt` gives, for each cell, the number of active units judged, the largest foreign overlap and the largest crossing, each with the nets, layers and place, and every failure.
+
+The three probes of the review are kept as faults in `signoff/primitives.toml`, each a patch of the layout side of `caparray.py` on which signoff runs the check on a copy. `caps_c2_on_ring` draws the outer C2 columns of the canonical array in the side columns of the dummy ring, with dummies in the columns they leave, so both centroids stay exact. `caps_ring_removed` leaves out the dummy ring of every array. `caps_b1_under_t2` adds a B1 Metal5 strap under the whole T2 bus, outside every unit footprint, fed by a Metal4 riser from the B1 bus. The same patch is also run as `caps_b1_under_t2_coupling`, which must fail the caps row `cap_c1_coupling`.
 
 ## Met rows
 
