@@ -1,8 +1,12 @@
 import os
 import re
+import shutil
 import subprocess
+import sys
 from collections import Counter
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def schematic_devices(module):
@@ -61,3 +65,14 @@ def value(text, name):
     match = re.search(rf"^{name} = (\S+)", text, re.M)
     assert match, f"{name} missing from ngspice output"
     return float(match.group(1))
+
+
+def patched_build(folder, patch):
+    """Copy of the generators and the test grid with a fault patch applied and the grid built; returns the copy."""
+    copy = Path(folder) / "tree"
+    for part in ("dhara", "tests/cases"):
+        shutil.copytree(ROOT / part, copy / part, ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests" / "faults" / patch)], cwd=copy, check=True)
+    subprocess.run([sys.executable, "-m", "dhara.build", "--out", "build/primitives"], cwd=copy, check=True,
+                   capture_output=True)
+    return copy

@@ -1,5 +1,4 @@
 import importlib.util
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -9,6 +8,7 @@ import pytest
 from dhara import build
 from dhara.cells.common import Grouping
 from dhara.checks import centroid
+from devices import patched_build
 
 ROOT = Path(__file__).resolve().parent.parent
 _spec = importlib.util.spec_from_file_location("layouts", ROOT / "tests" / "cases" / "centroid" / "layouts.py")
@@ -167,14 +167,7 @@ def test_every_grid_pair_mirror_and_array_declares_its_groups():
 
 
 def test_abab_probe_fails_the_check(tmp_path):
-    copy = tmp_path / "tree"
-    shutil.copytree(ROOT / "dhara", copy / "dhara", ignore=shutil.ignore_patterns("__pycache__"))
-    shutil.copytree(ROOT / "tests" / "cases", copy / "tests" / "cases", ignore=shutil.ignore_patterns("__pycache__"))
-    patch = ROOT / "tests" / "faults" / "pair_abab.patch"
-    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, check=True)
-
-    subprocess.run([sys.executable, "-m", "dhara.build", "--out", "build/primitives"], cwd=copy, check=True,
-                   capture_output=True)
+    copy = patched_build(tmp_path, "pair_abab.patch")
     run = subprocess.run([sys.executable, "-m", "dhara.checks.centroid"], cwd=copy, capture_output=True, text=True)
     assert run.returncode == 1
     report = (copy / "build" / "checks" / "centroid.txt").read_text()
