@@ -2,13 +2,15 @@ import klayout.db as db
 import pytest
 
 from dhara import build, pdk
-from dhara.cells import common, diffpair, guardring, mirror
+from dhara.cells import common, diffpair, guardring, mirror, switch
 from dhara.cells.guardring import GuardRingParams
+from dhara.cells.switch import SwitchParams
 from dhara.checks import rings
 from dhara.pdk import ParameterError
 from devices import labels
 
 PAIR = diffpair.DiffPairParams("n", 4.0, 1.0, 4)
+SWITCH = SwitchParams(36.0, 72.0, 0.13)
 
 
 def test_name():
@@ -57,16 +59,16 @@ def test_pair_and_mirror_declare_their_ring():
         assert guardring.rings(params) == [common.Ring(params.type, "B", 0)]
 
 
-def _canonical(tmp_path, edit=None):
-    """The canonical pair's GDS, flattened, with an optional edit of its shapes."""
-    _, gds = diffpair.build(PAIR, tmp_path / "built")
+def _canonical(tmp_path, edit=None, generator=diffpair, params=PAIR):
+    """A canonical cell's GDS, the pair unless told, flattened, with an optional edit of its shapes."""
+    _, gds = generator.build(params, tmp_path / "built")
     layout = db.Layout()
     layout.read(str(gds))
-    top = layout.cell(PAIR.name)
+    top = layout.cell(params.name)
     top.flatten(-1, True)
     if edit:
         edit(layout, top)
-    path = tmp_path / f"{PAIR.name}.gds"
+    path = tmp_path / f"{params.name}.gds"
     layout.write(str(path))
     return path
 
@@ -119,3 +121,46 @@ def test_canonical_pair_with_one_tap_segment_cut_fails(tmp_path):
         top.shapes(index).insert(shapes)
 
     assert _faults(tmp_path, cut_bottom_side) == ["no closed p ring"]
+
+
+def test_switch_declares_a_shield_track_in_each_ring():
+    tracks = [common.ShieldTrack("VSS", "Metal2", ("CK", "CKB")), common.ShieldTrack("VDD", "Metal2", ("CK", "CKB"))]
+    assert switch.shields(SWITCH) == tracks
+    cells = {name: shields for name, _, _, shields in rings.grid_cells()}
+    assert all(cells[params.name] == tracks for params in build.grid()["switch"])
+
+
+def test_canonical_switch_passes_both_shields(tmp_path):
+    results = rings.check_shields(_canonical(tmp_path, generator=switch, params=SWITCH), SWITCH.name,
+                                  switch.shields(SWITCH))
+    assert [result.faults for result in results] == [[], []]
+    assert [result.uncovered for result in results] == [0.0, 0.0]
+
+
+def test_canonical_switch_without_its_shield_metal_fails(tmp_path):
+    clean = _canonical(tmp_path / "clean", generator=switch, params=SWITCH)
+    found = rings.check_cell(clean, SWITCH.name, switch.rings(SWITCH))
+    spans = [result.span for result in rings.check_shields(clean, SWITCH.name, switch.shields(SWITCH))]
+    removed = []
+
+    def remove_shield_metal(layout, top):
+        # the shield tracks are the only Metal2 that reaches over the rings, where their Via1 land
+        frames = db.Region()
+        for result in found:
+            frames += db.Region(result.candidate.outer.to_itype(layout.dbu)) - \
+                db.Region(result.candidate.inner.to_itype(layout.dbu))
+        shapes = top.shapes(_region(layout, top, "Metal2"))
+        for shape in list(shapes.each()):
+            if not db.Region(shape.polygon).interacting(frames).is_empty():
+                removed.append(shape.box)
+                shapes.erase(shape)
+
+    results = rings.check_shields(_canonical(tmp_path / "edited", remove_shield_metal, switch, SWITCH), SWITCH.name,
+                                  switch.shields(SWITCH))
+    # two tracks and the landings of their four Via1
+    assert sorted(box.width() > 1000 for box in removed) == [False] * 4 + [True] * 2
+    for result, span, net in zip(results, spans, ("VSS", "VDD")):
+        assert result.span == span
+        assert result.uncovered == pytest.approx(span[1] - span[0])
+        assert result.faults == [f"{span[1] - span[0]:.3f} um of the gates' span has no {net} track between the gates"
+                                 f" and CK, CKB, the widest gap from x = {span[0]:.3f} to {span[1]:.3f} um"]

@@ -1,4 +1,5 @@
 import importlib.util
+import math
 import random
 import subprocess
 import sys
@@ -7,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from dhara.cells import guardring
-from dhara.cells.common import Ring, Shield
+from dhara.cells.common import Ring, Shield, ShieldTrack
 from dhara.checks import rings
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,6 +17,8 @@ layouts = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(layouts)
 P_RING = [Ring("p", "B", 2)]
 SHIELD = Shield("B", "Metal3", "VG", "Metal2")
+TRACK = ShieldTrack("B", "Metal2", ("CK", "CKB"))
+GATES = (-1.1, 1.1)
 
 
 def check(tmp_path, case, declared=P_RING):
@@ -65,7 +68,58 @@ def test_faulty_ring_fails(tmp_path, case, declared, expected):
 
 
 def test_missing_contacts_leave_the_metal_on_the_label(tmp_path):
-    assert faults(check(tmp_path, "no_contacts")) == ["the ring's ptap is on an unlabelled net, not B"]
+    assert faults(check(tmp_path, "no_contacts")) == ["the ring's ptap is on an unlabelled net, not B",
+                                                      "the ring's ptap has no contact"]
+
+
+def _gap(numbers):
+    """Distance from the contacts on either side of a gap in a side's row to the side's edges at its middle."""
+    opening = (len(numbers) + 1) * layouts.PITCH - layouts.CONTACT
+    return math.hypot(opening / 2, layouts.WIDTH / 2 - layouts.CONTACT / 2)
+
+
+def test_clean_ring_reports_its_farthest_tap(tmp_path):
+    [result] = check(tmp_path, "clean_p")
+    # the bottom row ends at x = 3.3, so the corner at (4, -3) is the farthest from a contact
+    expected = math.hypot(4.0 - 3.3 - layouts.CONTACT / 2, 0.3 - layouts.CONTACT / 2)
+    assert expected - 1e-9 <= result.farthest <= expected + 0.005
+    assert rings.format_result(result)[2] == f"  farthest ptap from a contact {result.farthest:.3f} um, at" \
+                                             f" ({result.place.x:.3f}, {result.place.y:.3f}) um"
+
+
+@pytest.mark.parametrize("reach, passed", [(0.99, True), (1.01, False)])
+def test_tap_beyond_1_um_from_a_contact_fails(tmp_path, reach, passed):
+    [result] = rings.check_cell(layouts.tab(tmp_path, reach), layouts.CELL, P_RING)
+    assert reach - 1e-9 <= result.farthest <= reach + 0.005
+    assert result.place.x == pytest.approx(-0.2, abs=0.01)
+    assert result.place.y == pytest.approx(-2.78 - reach, abs=0.01)
+    assert result.passed == passed
+    if not passed:
+        assert result.faults == [f"the ring's ptap at ({result.place.x:.3f}, {result.place.y:.3f}) um lies"
+                                 f" {result.farthest:.3f} um from the nearest contact, more than 1 um"]
+
+
+@pytest.mark.parametrize("bottom, top", [(layouts.WIDE_GAP, layouts.NARROW_GAP),
+                                         (layouts.NARROW_GAP, layouts.WIDE_GAP)])
+def test_wider_of_two_gaps_is_the_farthest(tmp_path, bottom, top):
+    [result] = rings.check_cell(layouts.gaps(tmp_path, bottom, top), layouts.CELL, P_RING)
+    wide = _gap(layouts.WIDE_GAP)
+    assert wide - 1e-9 <= result.farthest <= wide + 0.005
+    assert result.place.x == pytest.approx(-0.2, abs=0.01)
+    side = -1 if bottom == layouts.WIDE_GAP else 1
+    assert 2.4 - 0.01 <= side * result.place.y <= 3.0 + 0.01
+    assert len(result.faults) == 1 and f"lies {result.farthest:.3f} um from the nearest contact" in result.faults[0]
+
+
+@pytest.mark.parametrize("first, second", [(layouts.WIDE_GAP, layouts.NARROW_GAP),
+                                           (layouts.NARROW_GAP, layouts.WIDE_GAP)])
+def test_two_rings_report_their_own_farthest_tap(tmp_path, first, second):
+    gds = layouts.gapped_rings(tmp_path, first, second)
+    results = rings.check_cell(gds, layouts.CELL, [Ring("p", "B", 2), Ring("p", "VSS", 2)])
+    for result, gap, shift in zip(results, (first, second), (0.0, 10.0)):
+        assert _gap(gap) - 1e-9 <= result.farthest <= _gap(gap) + 0.005
+        assert result.place.x == pytest.approx(shift - 0.2, abs=0.01)
+        assert result.passed == (gap == layouts.NARROW_GAP)
 
 
 @pytest.mark.parametrize("spoil, cell, declared, expected", [
@@ -169,3 +223,84 @@ def test_cli_checks_rings_and_shields_of_a_grid_cell(tmp_path, monkeypatch):
     assert f"{params.name}: shield on Metal3 (B) over VG on Metal2: FAIL" in lines
     assert "  protected 2.000 um2, uncovered 0.040 um2" in lines
     assert lines[-1] == "rings: 1 cells, 1 failures: FAIL"
+
+
+def check_tracks(folder, case, declared=(TRACK,)):
+    return rings.check_shields(getattr(layouts, case)(folder), layouts.CELL, list(declared))
+
+
+def test_track_across_the_gates_passes(tmp_path):
+    [result] = check_tracks(tmp_path, "shielded_row")
+    assert result.faults == []
+    assert rings.format_track_result(result) == [
+        f"{layouts.CELL}: shield track on Metal2 (B) between the gates and CK, CKB: pass",
+        "  gates from x = -1.100 to 1.100 um, band from y = -1.400 to -0.300 um, uncovered 0.000 um"]
+
+
+UNSHIELDED = "2.200 um of the gates' span has no B track between the gates and CK, CKB, the widest gap from" \
+             " x = -1.100 to 1.100 um"
+
+
+@pytest.mark.parametrize("case, uncovered, expected", [
+    ("track_short", 0.01, ["0.010 um of the gates' span has no B track between the gates and CK, CKB, the widest"
+                           " gap from x = 1.090 to 1.100 um"]),
+    ("track_removed", 2.2, [UNSHIELDED]),
+    ("track_on_vdd", 2.2, [UNSHIELDED, "the Metal2 between the gates and CK, CKB is on net VDD"]),
+    ("track_unlabelled", 2.2, [UNSHIELDED, "the Metal2 between the gates and CK, CKB is on an unlabelled net"]),
+    ("track_labelled_only", 2.2, [UNSHIELDED, "the Metal2 between the gates and CK, CKB is on a net named B that"
+                                              " does not reach the ring"]),
+])
+def test_faulty_track_fails(tmp_path, case, uncovered, expected):
+    [result] = check_tracks(tmp_path, case)
+    assert result.uncovered == pytest.approx(uncovered, abs=1e-6)
+    assert result.span == pytest.approx(GATES)
+    assert result.faults == expected
+    assert "FAIL" in rings.format_track_result(result)[0]
+
+
+@pytest.mark.parametrize("case, declared, expected", [
+    ("shielded_row", ShieldTrack("VSS", "Metal2", ("CK", "CKB")), "no closed rings on VSS"),
+    ("shielded_row", ShieldTrack("B", "Metal2", ("CK", "CLK")), "no CLK on Metal2 lies inside the ring on B"),
+    ("shielded_row", ShieldTrack("B", "Metal3", ("CK", "CKB")), "no CK on Metal3 lies inside the ring on B"),
+    ("empty_shielded_ring", TRACK, "the ring on B holds no gate"),
+    ("clock_level", TRACK, "CKB on Metal2 at (-3.000, -0.200) to (3.000, 0.200) um is level with the gates"),
+    ("clocks_both_sides", TRACK, "CK, CKB on Metal2 lie on both sides of the gates"),
+    ("two_rings_on_b", TRACK, "2 closed rings on B"),
+])
+def test_track_that_cannot_be_judged_fails(tmp_path, case, declared, expected):
+    [result] = check_tracks(tmp_path, case, [declared])
+    assert result.uncovered is None
+    assert len(result.faults) == 1 and expected in result.faults[0]
+    assert rings.format_track_result(result)[1] == f"  FAIL {result.faults[0]}"
+
+
+@pytest.mark.parametrize("step", [1, -1])
+def test_two_shielded_rows_keep_their_own_lengths(tmp_path, step):
+    declared = [TRACK, ShieldTrack("VDD", "Metal2", ("CK", "CKB"))][::step]
+    results = check_tracks(tmp_path, "shielded_rows", declared)
+    assert [result.shield for result in results] == declared
+    assert {result.shield.net: result.uncovered for result in results} == pytest.approx({"B": 0.01, "VDD": 0.05})
+    assert {result.shield.net: tuple(round(y, 3) for y in result.band) for result in results} == \
+           {"B": (-1.4, -0.3), "VDD": (0.3, 1.4)}
+
+
+@pytest.mark.parametrize("declared, expected", [
+    (ShieldTrack("B", "Metal4", ("CK",)), "layer 'Metal4', not one of Metal1, Metal2, Metal3"),
+    (ShieldTrack("B", "GatPoly", ("CK",)), "layer 'GatPoly'"),
+    (ShieldTrack("B", "Metal2", ()), "must screen one or more named nets"),
+    (ShieldTrack("B", "Metal2", "CK"), "must screen one or more named nets"),
+    (ShieldTrack("B", "Metal2", ("CK", "")), "must screen one or more named nets"),
+    (ShieldTrack("B", "Metal2", ("CK", "B")), "can't screen its own net"),
+])
+def test_bad_track_declaration_raises(tmp_path, declared, expected):
+    with pytest.raises(rings.RingsError, match=expected):
+        check_tracks(tmp_path, "shielded_row", [declared])
+
+
+def test_plate_and_track_are_judged_together(tmp_path):
+    results = rings.check_declared(layouts.shielded_row(tmp_path), layouts.CELL, [Ring("p", "B", 2)],
+                                   [TRACK, Shield("B", "Metal3", "CK", "Metal2")])
+    assert [type(result) for result in results] == [rings.Result, rings.TrackResult, rings.ShieldResult]
+    assert results[0].passed and results[1].passed
+    assert "net B has no Metal3 shape" in results[2].faults[0]
+

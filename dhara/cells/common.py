@@ -52,6 +52,18 @@ class Shield:
     under: str
 
 
+@dataclass(frozen=True)
+class ShieldTrack:
+    """A track on `layer` carrying `net`, for the rings check.
+
+    The track must run between the gates inside the ring on `net` and the tracks of the `screens`
+    nets on the same layer, across the whole x span of those gates."""
+
+    net: str
+    layer: str
+    screens: tuple
+
+
 def token(value):
     """Size for a cell name: 4 -> '4', 0.15 -> '0p15'."""
     text = f"{value:.3f}".rstrip("0").rstrip(".")

@@ -204,5 +204,10 @@ def rings(params):
             common.Ring("n", "VDD", 2 * params.fingers("p")[0])]
 
 
+def shields(params):
+    """The track on each ring's net between its row's gates and the clock tracks."""
+    return [common.ShieldTrack(net, "Metal2", CLOCKS) for net in SHIELDS.values()]
+
+
 def build(params, out_dir):
     return common.build(params, netlist, layout, out_dir)

@@ -1,6 +1,7 @@
-"""Guard-ring and shield check of the drawn cells, from the GDS: closed tap rings, their nets and what they
-hold, and the plates that lie over protected nets."""
+"""Guard-ring and shield check of the drawn cells, from the GDS: closed tap rings, their nets, contacts and
+what they hold, the plates that lie over protected nets and the tracks that screen gates from others."""
 
+import math
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -9,13 +10,14 @@ from pathlib import Path
 import klayout.db as db
 
 from dhara import build, checks, pdk
-from dhara.cells.common import Ring, Shield
+from dhara.cells.common import Ring, Shield, ShieldTrack
 
 ROOT = checks.ROOT
 REPORT = ROOT / "build" / "checks" / "rings.txt"
 TAPS = {"p": "ptap", "n": "ntap"}
 METALS = ("Metal1", "Metal2", "Metal3")
 VIAS = ("Via1", "Via2")
+CONTACT_REACH = 1.0
 
 
 class RingsError(Exception):
@@ -32,6 +34,8 @@ class Candidate:
     holes: int
     gates: int
     point: db.Point
+    polygon: db.Polygon
+    hole: db.Region
 
 
 def _names(net):
@@ -49,12 +53,81 @@ def _candidate(kind, polygon, gates, dbu):
     for hole in holes:
         inner += hole.bbox()
     inside = sum(gates.inside(db.Region(hole)).count() for hole in holes)
+    return Candidate(kind, polygon.bbox().to_dtype(dbu), inner.to_dtype(dbu), len(holes), inside,
+                     _inner_point(polygon), polygon, db.Region(holes))
 
+
+def _inner_point(polygon):
     # The vertex mean of a trapezoid lies inside it, so the largest piece gives a safe probe point.
     piece = max(polygon.decompose_trapezoids(), key=lambda trapezoid: trapezoid.area())
     corners = list(piece.each_point())
-    point = db.Point(sum(p.x for p in corners) // len(corners), sum(p.y for p in corners) // len(corners))
-    return Candidate(kind, polygon.bbox().to_dtype(dbu), inner.to_dtype(dbu), len(holes), inside, point)
+    return db.Point(sum(p.x for p in corners) // len(corners), sum(p.y for p in corners) // len(corners))
+
+
+def _inscribed(radius, sides):
+    """Vertices, anticlockwise, of a regular polygon in the circle of radius (dbu) round the origin.
+
+    Truncation towards the centre keeps every vertex inside the circle."""
+    return [db.Point(int(radius * math.cos(2 * math.pi * k / sides)), int(radius * math.sin(2 * math.pi * k / sides)))
+            for k in range(sides)]
+
+
+def _beyond(area, contacts, radius):
+    """The part of area farther than radius (dbu) from every contact.
+
+    The circle is approximated from inside, so a sliver less than three dbu nearer is kept as well,
+    and nothing farther is ever dropped."""
+    local = contacts.interacting(area.sized(radius))
+    rest = area - local.sized(int(radius / math.sqrt(2)))
+    if rest.is_empty():
+        return rest
+    sides = max(16, math.ceil(math.pi / math.acos(1 - 1 / max(radius, 2))))
+    return rest - _near(rest, local, radius).minkowski_sum(db.Polygon(_inscribed(radius, sides)))
+
+
+def _near(rest, contacts, radius):
+    """The contacts within radius of some piece of rest, judged on the bounding boxes of the pieces.
+
+    The Minkowski sum costs most at large radii, where the square round the rest takes in whole
+    contact arrays that lie farther away than the radius."""
+    boxes = [piece.bbox() for piece in rest.each()]
+    if len(boxes) > 32:
+        boxes = [rest.bbox()]
+    near = db.Region()
+    for contact in contacts.interacting(rest.sized(radius)).each():
+        edges = contact.bbox()
+        for box in boxes:
+            dx = max(0, box.left - edges.right, edges.left - box.right)
+            dy = max(0, box.bottom - edges.top, edges.bottom - box.top)
+            if dx * dx + dy * dy <= radius * radius:
+                near.insert(contact)
+                break
+    return near
+
+
+def _farthest(tap, contacts, start):
+    """Distance (dbu) of the farthest part of tap from a contact, and a box round that part.
+
+    The distance is an upper bound, less than four dbu above the true one. Each radius that leaves
+    part of the tap uncovered narrows the search to that part, so the large radii of a bare side
+    are tried on a small area."""
+    if contacts.is_empty():
+        return None, None
+    low, high, rest = 0, start, tap - contacts
+    if rest.is_empty():
+        return 0, tap.bbox()
+    beyond = _beyond(rest, contacts, high)
+    while not beyond.is_empty():
+        low, high, rest = high, 2 * high, beyond
+        beyond = _beyond(rest, contacts, high)
+    while high - low > 1:
+        middle = (low + high) // 2
+        beyond = _beyond(rest, contacts, middle)
+        if beyond.is_empty():
+            high = middle
+        else:
+            low, rest = middle, beyond
+    return high, max(rest.each_merged(), key=lambda polygon: polygon.area()).bbox()
 
 
 class Drawn:
@@ -73,8 +146,12 @@ class Drawn:
 
         # candidates
         gates = (flat["Activ"] & flat["GatPoly"]).merged()
+        self.gates = gates
+        # a region of an original layer reads the layout lazily, so it is copied before the layout goes
+        self.contacts = flat["Cont"].merged()
+        self.flat_taps = {kind: tap.merged() for kind, tap in _taps(flat).items()}
         self.candidates = {}
-        for kind, tap in _taps(flat).items():
+        for kind, tap in self.flat_taps.items():
             rings = (tap & flat["Metal1"]).merged()
             self.candidates[kind] = [_candidate(kind, polygon, gates, layout.dbu)
                                      for polygon in rings.each() if polygon.holes()]
@@ -105,8 +182,7 @@ class Drawn:
     def net_shapes(self, name, metal):
         """Merged shapes on metal of every net that carries name, or None when no net carries it."""
         # Disjoint pieces under one label stay separate nets, so every net that carries the name is taken.
-        circuit = self.extraction.netlist().circuit_by_name(self.cell_name)
-        nets = [net for net in circuit.each_net() if name in _names(net)] if circuit is not None else []
+        nets = [net for net in self.nets() if name in _names(net)]
         if not nets:
             return None
         shapes = db.Region()
@@ -114,22 +190,43 @@ class Drawn:
             shapes += self.extraction.shapes_of_net(net, self.metals[metal], True)
         return shapes.merged()
 
-    def net_faults(self, candidate, ring):
+    def nets(self):
+        circuit = self.extraction.netlist().circuit_by_name(self.cell_name)
+        return list(circuit.each_net()) if circuit is not None else []
+
+    def net_faults(self, candidate, net):
         faults = []
         for word, layer in ((TAPS[candidate.kind], self.taps[candidate.kind]), ("Metal1", self.metal1)):
             names = _names(self.extraction.probe_net(layer, candidate.point))
-            if ring.net not in names:
+            if net not in names:
                 found = f"net {', '.join(sorted(names))}" if names else "an unlabelled net"
-                faults.append(f"the ring's {word} is on {found}, not {ring.net}")
+                faults.append(f"the ring's {word} is on {found}, not {net}")
         return faults
+
+    def reach(self, candidate):
+        """(distance in um, place as a DPoint) of the part of the ring's tap farthest from a contact on it,
+        or (None, None) for a tap without contacts."""
+        tap = self.flat_taps[candidate.kind].interacting(db.Region(candidate.polygon))
+        distance, box = _farthest(tap, self.contacts & tap, round(CONTACT_REACH / self.dbu))
+        if distance is None:
+            return None, None
+        return distance * self.dbu, box.center().to_dtype(self.dbu)
+
+    def ring_net(self, candidate):
+        return self.extraction.probe_net(self.metal1, candidate.point)
 
 
 @dataclass
 class Result:
+    """farthest is the distance in um of the ring's tap from its nearest contact, at place, where the ring
+    was matched and its tap has a contact."""
+
     cell: str
     ring: Ring
     candidate: Candidate | None
     faults: list
+    farthest: float | None = None
+    place: db.DPoint | None = None
 
     @property
     def passed(self):
@@ -151,8 +248,30 @@ class ShieldResult:
         return not self.faults
 
 
+@dataclass
+class TrackResult:
+    """Lengths and coordinates in um; span, band and uncovered are None where no band could be found.
+
+    span is the x range of the gates, band the y range between them and the nearest screened track."""
+
+    cell: str
+    shield: ShieldTrack
+    span: tuple | None
+    band: tuple | None
+    uncovered: float | None
+    faults: list
+
+    @property
+    def passed(self):
+        return not self.faults
+
+
 def _box(box):
     return f"({box.left:.3f}, {box.bottom:.3f}) to ({box.right:.3f}, {box.top:.3f})"
+
+
+def _point(point):
+    return f"({point.x:.3f}, {point.y:.3f})"
 
 
 def _declared(cell_name, rings):
@@ -170,6 +289,18 @@ def _shielded(cell_name, shields):
     if not shields:
         raise RingsError(f"{cell_name}: no shield declared, so there is nothing to check")
     for shield in shields:
+        if isinstance(shield, ShieldTrack):
+            if shield.layer not in METALS:
+                raise RingsError(f"{cell_name}: shield track on {shield.net} names layer {shield.layer!r}, not one"
+                                 f" of {', '.join(METALS)}")
+            screens = shield.screens
+            if not isinstance(screens, (tuple, list)) or not screens or \
+                    not all(isinstance(net, str) and net for net in screens):
+                raise RingsError(f"{cell_name}: shield track on {shield.net} must screen one or more named nets,"
+                                 f" got {screens!r}")
+            if shield.net in screens:
+                raise RingsError(f"{cell_name}: shield track on {shield.net} can't screen its own net")
+            continue
         for layer in (shield.layer, shield.under):
             if layer not in METALS:
                 raise RingsError(f"{cell_name}: shield on {shield.net} names layer {layer!r}, not one of"
@@ -192,13 +323,21 @@ def check_cell(gds_path, cell_name, rings, drawn=None):
                     if candidate.holes == 1 and candidate.gates == ring.devices]
         free = [candidate for candidate in matching if candidate not in taken]
         faults = []
+        farthest = place = None
 
         # Rings of one kind are matched in declared order, each taking a polygon that no earlier ring
         # took, and one on the declared net where the count alone leaves a choice.
         if free:
-            picked = min(free, key=lambda candidate: len(drawn.net_faults(candidate, ring)))
+            picked = min(free, key=lambda candidate: len(drawn.net_faults(candidate, ring.net)))
             taken[picked] = ring
-            faults += drawn.net_faults(picked, ring)
+            faults += drawn.net_faults(picked, ring.net)
+            farthest, place = drawn.reach(picked)
+            tap = TAPS[ring.kind]
+            if farthest is None:
+                faults.append(f"the ring's {tap} has no contact")
+            elif farthest > CONTACT_REACH + 1e-9:
+                faults.append(f"the ring's {tap} at {_point(place)} um lies {farthest:.3f} um from the nearest"
+                              f" contact, more than {CONTACT_REACH:g} um")
         elif matching:
             picked = matching[0]
             faults.append(f"the only {ring.kind} ring that holds {ring.devices} gates is already the ring"
@@ -217,18 +356,22 @@ def check_cell(gds_path, cell_name, rings, drawn=None):
                               f" {ring.kind} rings hold {counts}")
             else:
                 faults.append(f"no closed {ring.kind} ring")
-        results.append(Result(cell_name, ring, picked, faults))
+        results.append(Result(cell_name, ring, picked, faults, farthest, place))
     return results
 
 
 def check_shields(gds_path, cell_name, shields, drawn=None):
-    """One ShieldResult per declared shield, in the declared order; drawn, when given, is the cell already read."""
+    """One ShieldResult or TrackResult per declared shield, in the declared order; drawn, when given, is the
+    cell already read."""
     _shielded(cell_name, shields)
     if drawn is None:
         drawn = Drawn(gds_path, cell_name)
     square = drawn.dbu ** 2
     results = []
     for shield in shields:
+        if isinstance(shield, ShieldTrack):
+            results.append(_check_track(drawn, shield))
+            continue
         faults = []
 
         # protected net
@@ -256,6 +399,84 @@ def check_shields(gds_path, cell_name, shields, drawn=None):
         results.append(ShieldResult(cell_name, shield, protected.area() * square, uncovered.area() * square,
                                     faults))
     return results
+
+
+def _found(names, net):
+    if not names:
+        return "an unlabelled net"
+    if net in names:
+        return f"a net named {net} that does not reach the ring"
+    return f"net {', '.join(sorted(names))}"
+
+
+def _check_track(drawn, shield):
+    cell, layer, net = drawn.cell_name, shield.layer, shield.net
+    screens = ", ".join(shield.screens)
+
+    def failed(fault):
+        return TrackResult(cell, shield, None, None, None, [fault])
+
+    # the ring on the shield's net and its gates
+    rings = [candidate for kind in TAPS for candidate in drawn.candidates[kind]
+             if candidate.holes == 1 and not drawn.net_faults(candidate, net)]
+    if len(rings) != 1:
+        return failed(f"{len(rings) or 'no'} closed ring{'' if len(rings) == 1 else 's'} on {net}, so the gates"
+                      f" that the track shields are not known")
+    [ring] = rings
+    gates = drawn.gates.inside(ring.hole)
+    if gates.is_empty():
+        return failed(f"the ring on {net} holds no gate, so the track has nothing to shield")
+    span = gates.bbox()
+
+    # screened tracks inside the ring, all on one side of the gates
+    below, above = [], []
+    for screened in shield.screens:
+        shapes = drawn.net_shapes(screened, layer)
+        inside = (shapes & ring.hole).merged() if shapes is not None else db.Region()
+        if inside.is_empty():
+            return failed(f"no {screened} on {layer} lies inside the ring on {net}, so there is nothing to screen")
+        for piece in inside.each():
+            box = piece.bbox()
+            if box.top <= span.bottom:
+                below.append(box)
+            elif box.bottom >= span.top:
+                above.append(box)
+            else:
+                return failed(f"{screened} on {layer} at {_box(box.to_dtype(drawn.dbu))} um is level with the"
+                              f" gates, so no track can lie between them")
+    if below and above:
+        return failed(f"{screens} on {layer} lie on both sides of the gates, so one track can't screen them")
+    if below:
+        low, high = max(box.top for box in below), span.bottom
+    else:
+        low, high = span.top, min(box.bottom for box in above)
+    hole = ring.hole.bbox()
+    band = ring.hole & db.Region(db.Box(hole.left, low, hole.right, high))
+
+    # x span of the gates that no piece of the ring's net in the band covers
+    metal = drawn.metals[layer]
+
+    def crossing(other):
+        return drawn.extraction.shapes_of_net(other, metal, True) & band
+
+    ring_net = drawn.ring_net(ring)
+    cover = db.Region()
+    for piece in crossing(ring_net).each_merged():
+        cover.insert(db.Box(piece.bbox().left, 0, piece.bbox().right, 1))
+    gaps = db.Region(db.Box(span.left, 0, span.right, 1)) - cover
+    uncovered = gaps.area() * drawn.dbu
+
+    faults = []
+    if not gaps.is_empty():
+        widest = max(gaps.each_merged(), key=lambda piece: piece.area()).bbox().to_dtype(drawn.dbu)
+        faults.append(f"{uncovered:.3f} um of the gates' span has no {net} track between the gates and {screens},"
+                      f" the widest gap from x = {widest.left:.3f} to {widest.right:.3f} um")
+        others = sorted({_found(_names(other), net) for other in drawn.nets()
+                         if other.cluster_id != ring_net.cluster_id and not crossing(other).is_empty()})
+        if others:
+            faults.append(f"the {layer} between the gates and {screens} is on {' and '.join(others)}")
+    dbu = drawn.dbu
+    return TrackResult(cell, shield, (span.left * dbu, span.right * dbu), (low * dbu, high * dbu), uncovered, faults)
 
 
 def check_declared(gds_path, cell_name, rings=None, shields=None):
@@ -295,27 +516,48 @@ def grid_cells(grid_path=build.GRID, out_dir=ROOT / "build" / "primitives"):
     return cells
 
 
+def _report(result, heading, details):
+    return [f"{result.cell}: {heading}: {'pass' if result.passed else 'FAIL'}", *details,
+            *(f"  FAIL {fault}" for fault in result.faults)]
+
+
 def format_result(result):
     ring, candidate = result.ring, result.candidate
-    lines = [f"{result.cell}: {ring.kind} ring on {ring.net}, {ring.devices} devices:"
-             f" {'pass' if result.passed else 'FAIL'}"]
+    details = []
     if candidate is None:
-        lines.append(f"  no {ring.kind} polygon with a hole")
+        details.append(f"  no {ring.kind} polygon with a hole")
     else:
         holes = "1 hole" if candidate.holes == 1 else f"{candidate.holes} holes"
-        lines.append(f"  outer {_box(candidate.outer)} um, inner {_box(candidate.inner)} um, {holes},"
-                     f" {candidate.gates} gates inside")
-    lines += [f"  FAIL {fault}" for fault in result.faults]
-    return lines
+        details.append(f"  outer {_box(candidate.outer)} um, inner {_box(candidate.inner)} um, {holes},"
+                       f" {candidate.gates} gates inside")
+    if result.farthest is not None:
+        details.append(f"  farthest {TAPS[ring.kind]} from a contact {result.farthest:.3f} um, at"
+                       f" {_point(result.place)} um")
+    return _report(result, f"{ring.kind} ring on {ring.net}, {ring.devices} devices", details)
 
 
 def format_shield_result(result):
     shield = result.shield
-    lines = [f"{result.cell}: shield on {shield.layer} ({shield.net}) over {shield.protects} on {shield.under}:"
-             f" {'pass' if result.passed else 'FAIL'}",
-             f"  protected {result.protected:.3f} um2, uncovered {result.uncovered:.3f} um2"]
-    lines += [f"  FAIL {fault}" for fault in result.faults]
-    return lines
+    return _report(result, f"shield on {shield.layer} ({shield.net}) over {shield.protects} on {shield.under}",
+                   [f"  protected {result.protected:.3f} um2, uncovered {result.uncovered:.3f} um2"])
+
+
+def format_track_result(result):
+    shield = result.shield
+    details = []
+    if result.span is not None:
+        details.append(f"  gates from x = {result.span[0]:.3f} to {result.span[1]:.3f} um, band from y ="
+                       f" {result.band[0]:.3f} to {result.band[1]:.3f} um, uncovered {result.uncovered:.3f} um")
+    return _report(result, f"shield track on {shield.layer} ({shield.net}) between the gates and"
+                           f" {', '.join(shield.screens)}", details)
+
+
+def describe(result):
+    if isinstance(result, TrackResult):
+        return format_track_result(result)
+    if isinstance(result, ShieldResult):
+        return format_shield_result(result)
+    return format_result(result)
 
 
 def main(argv=None):
@@ -333,9 +575,7 @@ def main(argv=None):
             lines.append("FAIL no grid cell declares a ring")
             failed += 1
     judged, count = checks.judge_cells(
-        cells, lambda name, gds, rings, shields: check_declared(gds, name, rings, shields),
-        lambda result: format_shield_result(result) if isinstance(result, ShieldResult) else format_result(result),
-        RingsError)
+        cells, lambda name, gds, rings, shields: check_declared(gds, name, rings, shields), describe, RingsError)
     lines += judged
     failed += count
     return checks.finish("rings", lines, len(cells), failed, args.report)
