@@ -98,7 +98,7 @@ The ring must be at least 0.3 um wide, so that a contact fits with its enclosure
 | VDD | ntap ring and PMOS bulk |
 | VSS | ptap ring and NMOS bulk |
 
-Each row reads A dummies, main fingers, B dummies. The main fingers alternate their source side, so the row reads A B A B and maps onto itself, with A and B swapped, when it is reflected. The NMOS row sits in a ptap ring on VSS. The PMOS row is flipped above it, in an ntap ring in NWell on VDD, so that the A and B tracks of the two rows face each other, and Metal3 risers that alternate between A and B join them. Under each row's gates the tracks are, from the devices outwards, a shield on the ring's net, then CK, then CKB. Without the shield the nearer clock track couples more to A and B than the outer one. The clock risers sit at both ends of the rows, in swapped order at the two ends. The A, B, CK and CKB pins are on the NMOS row's Metal2 tracks, VSS on the p ring's bottom side and VDD on the n ring's top side.
+Each row reads A dummies, main fingers, B dummies. The main fingers alternate their source side, so the row reads A B A B and maps onto itself, with A and B swapped, when it is reflected. The NMOS row sits in a ptap ring on VSS. The PMOS row is flipped above it, in an ntap ring in NWell on VDD, so that the A and B tracks of the two rows face each other, and Metal3 risers that alternate between A and B join them. Under each row's gates the tracks are, from the devices outwards, a shield on the ring's net, then CK, then CKB. Without the shield the nearer clock track couples more to A and B than the outer one. The switch declares both shields to the rings check (`shields(params)`), which proves each present, joined to its ring and between the gates and the clock tracks. The clock risers sit at both ends of the rows, in swapped order at the two ends. The A, B, CK and CKB pins are on the NMOS row's Metal2 tracks, VSS on the p ring's bottom side and VDD on the n ring's top side.
 
 Both widths must be at least 0.3 um, on the 10 nm grid, and must split into at most 64 fingers. The length must be at least 0.13 um and on the 10 nm grid. A bad parameter raises `ParameterError` before any file is written. The grid holds 0.3/0.3, 2/5 (l = 1 um), 6/12 (l = 0.13 and 0.5 um), 12/5 and 36/72 um.
 
@@ -170,11 +170,19 @@ A stretch row gates nothing, and signoff accepts no `NAME:spec:ROW` pending row 
 
 ## Rings check
 
-`python -m dhara.checks.rings` proves that the guard rings are there. Each generator declares the rings that a cell must hold, from its parameters, as a kind, a net and a device count, so a ring that the layout lacks fails instead of leaving nothing to judge. The pair and the mirror declare one bulk ring around all their devices, dummies included, and a standalone ring declares itself with no device. The check reads each built GDS, flattens it and takes the tap of each kind (ptap is Activ under pSD outside NWell, ntap is Activ in NWell outside pSD, neither under GatPoly). A ring is a polygon of tap and Metal1 together that has exactly one hole, so a cut in the tap or in the Metal1 leaves no ring. Its hole must hold exactly the declared number of gates, and both its tap and its Metal1 must be on the net of the declared label, which fails a ring whose contacts are missing. The report `build/checks/rings.txt` gives each ring's outer and inner box, its holes and the gates inside.
+`python -m dhara.checks.rings` proves that the guard rings are there. Each generator declares the rings that a cell must hold, from its parameters, as a kind, a net and a device count, so a ring that the layout lacks fails instead of leaving nothing to judge. The pair and the mirror declare one bulk ring around all their devices, dummies included, and a standalone ring declares itself with no device. The check reads each built GDS, flattens it and takes the tap of each kind (ptap is Activ under pSD outside NWell, ntap is Activ in NWell outside pSD, neither under GatPoly). A ring is a polygon of tap and Metal1 together that has exactly one hole, so a cut in the tap or in the Metal1 leaves no ring. Its hole must hold exactly the declared number of gates, and both its tap and its Metal1 must be on the net of the declared label, which fails a ring whose contacts are missing. Every part of the ring's tap must also lie within 1 um of a contact on it, so a side drawn without contacts fails although the ring is closed and on its net. The distance is Euclidean. It is found by growing the contacts with a polygon inscribed in a circle, bisected to 1 dbu, and the reported figure is an upper bound less than 4 nm above the true distance. The report `build/checks/rings.txt` gives each ring's outer and inner box, its holes, the gates inside and the part of its tap farthest from a contact, with its distance.
 
-A generator can also declare shields, each a plate on one metal carrying one net that must lie over every shape of a protected net on a lower metal. The check then reports the protected area and the part of it outside the plate, and fails when the plate is missing, when any part is uncovered or when the protected net is not drawn. No primitive has a shield yet, so this half is tested on drawn cases only.
+A generator can also declare shields of two kinds. A plate on one metal carrying one net must lie over every shape of a protected net on a lower metal. The check then reports the protected area and the part of it outside the plate, and fails when the plate is missing, when any part is uncovered or when the protected net is not drawn. No primitive has a plate shield yet, so this kind is tested on drawn cases only. A shield track is a track on one metal carrying a ring's net, which must run between the gates inside that ring and the tracks of the nets that it screens. The check finds the one closed ring on the track's net, takes the gates in its hole and the band between their facing edge and the nearest screened track, and reports the length of the gates' x span that no metal of the ring's own extracted net covers inside that band. Any uncovered length fails, and so does a track that carries the label but is not joined to the ring. The switch declares two shield tracks, on VSS in the p ring and on VDD in the n ring, each screening CK and CKB.
 
-The fault `guard_ring_removed` (`tests/faults/guard_ring_removed.patch`) leaves the ring out of the pair's layout while the bulk tracks stay. signoff applies it to a copy, rebuilds the grid and runs the rings check there, which must fail with `no closed p ring`.
+These faults, each a patch of a generator's layout side, are run by signoff on a copy, where the rings check must fail:
+
+| Fault | Patch | Must print |
+|---|---|---|
+| `guard_ring_removed` | the pair's ring left out while the bulk tracks stay | `no closed p ring` |
+| `ring_side_contacts` | the left side's contact array left out of every ring | `from the nearest contact, more than 1 um` |
+| `switch_shields_removed` | the switch's shield tracks and their vias left out | `track between the gates and CK, CKB` |
+
+`ring_side_contacts` fails every ring but that of `gring_p_w0p6_h0p6_r0p3`, whose left side is 0.6 um long, so the contacts of its corners reach all of it.
 
 ## Plates check
 
@@ -208,13 +216,17 @@ pytest also runs the mirror bench on the schematic at tt with the four output de
 
 The rings check is tested on small layouts that `tests/cases/rings/layouts.py` draws without PCells. A clean p ring, a clean n ring, a ring that holds no device and two rings on two nets pass. The ring deleted, a cut in its Activ or in its Metal1, its contacts removed, its label on another net, the ring beside the devices, one gate outside it, a bar across it (two holes), a p ring declared where an n ring is drawn and one ring declared twice each fail. A missing, garbled or empty GDS, a wrong cell, a wrong database unit, a cell with no ring declared, and a missing, garbled or wrong grid file each fail. The shield cases pass a plate over its route and fail the plate removed, the plate 0.1 um short (the uncovered 0.04 um2 is checked to 1 percent), a plate on another net and a protected net that is not drawn. Two shields with unequal uncovered areas, in both orders, each report their own area. `tests/test_guardring.py` does the same on the built canonical pair, whose ring deleted and one tap segment cut must fail while the clean cell passes.
 
+For the contact reach, the clean drawn ring must report the distance of its farthest corner as worked by hand from the contact positions (0.658 um), within 5 nm above it. A tap stub whose end lies 0.99 um from the nearest contact passes and one at 1.01 um fails. Two gaps in the contact rows of one ring (1.437 and 0.946 um), in both orders, must report the wider as the farthest, and two rings with those gaps, in both orders, each report and are judged on their own. For the shield tracks, a track across the gates passes and a track 0.01 um short fails with a 0.010 um gap. The track removed, on VDD, unlabelled and labelled but not joined to the ring each fail, naming what lies in the band. A p ring with its clocks below the gates and an n ring with them above, 0.01 and 0.05 um short, in both orders, each report their own length. A ring on the track's net that is missing or doubled, a ring without gates, a screened net not drawn inside the ring, a clock track level with the gates, clock tracks on both sides and six bad declarations each fail. On the built canonical switch both tracks pass, and the same GDS with the shield Metal2 removed fails over the whole span of the gates. The two probes `ring_side_contacts` and `switch_shields_removed` are also applied to a copy in pytest, where exactly every ring but that of `gring_p_w0p6_h0p6_r0p3`, and exactly the 12 shield tracks of the six switches, must fail.
+
 The capacitor array's tests cover its bad parameters, the column shapes (symmetric, with the doubled counts kept, the middle dummy column where two equal columns would meet, and dummy columns on both sides of every column of an isolated group in four arrays), the unit side against the kit's area and perimeter capacitance within 0.3 % from 14 to 1200 fF, the same units in schematic and layout and a pin on every port. The centroid check is run on arrays that the generator draws. A C1 unit moved by 8 dbu moves the centroid of its 8 units by exactly 1 dbu and passes, and 9 dbu fails. A C2 unit moved 20 dbu in y fails, and two groups moved by unequal amounts, in both orders, each fail with their own offset. The 1:2 array with its odd group moved off the middle fails for both groups by the expected pitch. An extra unit in the schematic, a missing, truncated or plate-less GDS, an unreadable netlist, mixed transistor and capacitor groupings and an unknown reference each fail.
 
-The plates check is run on the plain 8:16:8 array with a Metal4 spur added from a B2 exit strap. A spur that stops at the edge of a C1 unit's footprint passes and one that reaches 5 nm into it fails. Two spurs of unequal size (0.03 and 0.15 um2), in both orders, must report the larger one as the worst. An undeclared pair, a declared pair with no unit, no declared pair, a wrong cell and a missing, truncated or plate-less GDS each fail.
+The plates check is run on the plain 8:16:8 array with a Metal4 spur added from a B2 exit strap. A spur that stops at the edge of a C1 unit's footprint passes and one that reaches 5 nm into it fails. Two spurs of unequal size (0.03 and 0.15 um2), in both orders, must report the larger one as the worst. An undeclared pair, a declared pair with no unit, no declared pair, a wrong cell and a missing, truncated or plate-less GDS each fail. For the crossings, a B1 Metal5 box that stops at the edge of the T2 bus passes and one 5 nm over it fails with 0.01 um2. A B1 box under a C2 unit is reported as crossing T2 on MIM, and two crossings of unequal area (1.0 and 0.2 um2), in both orders, report the larger as the worst. B2 under the T2 bus, B1 under the B2 bus and T1 over the T3 bus pass, each shown by the reader to lie on its net over the bus. For the dummy ring, the ring dummy beside a C2 unit passes at the pitch and fails when moved 1 dbu in any of four directions. A dummy deleted on each of the four sides fails and names that side, a plate 5 nm smaller in place of a neighbour fails, a declared pitch 5 nm off fails every unit, and a pitch that is missing, zero, negative, not a finite number or off the database grid fails. Every grid array, built in pytest, must pass with its doubled unit count judged.
 
-The caps bench runs in ngspice on the canonical schematic at tt, where C1 must be 499.712 fF within 0.01 %, which is also the hand value that the post step computes, and C2 twice that. The same schematic with one C2 unit moved onto D gives +6.67 % (16/15 - 1). The post step is fed bench outputs of 1, 1.015, 2 and 0.5 times the hand value and must print 0, 1.5, 100 and -50 %. With `SIGNOFF_CAP=wcs` it must scale the area term by 1.1. A missing output, no `c1_ff`, two of them, `nan`, no corner and an unknown corner each exit 1 without a figure.
+The caps bench runs in ngspice on the canonical schematic at tt, where C1 must be 499.712 fF within 0.01 %, which is also the hand value that the post step computes, and C2 twice that. The same schematic with one C2 unit moved onto D gives +6.67 % (16/15 - 1). The post step is fed bench outputs of 1, 1.015, 2 and 0.5 times the hand value and must print 0, 1.5, 100 and -50 %. With `SIGNOFF_CAP=wcs` it must scale the area term by 1.1. A missing output, no `c1_ff`, two of them, `nan`, no corner and an unknown corner each exit 1 without a figure. The coupling figures are tested on the same schematic: a 1 fF capacitor added on each of the four couplings in turn must read 1 fF on that figure and 0 on the others, with C1 unchanged, and two added couplings of 0.3 and 0.7 fF, and of 0.3 and -0.5 fF, in both orders, must give 0.7 and 0.5 fF as `c1_coupling_ff`.
 
 The switch's tests cover its bad parameters, the finger split, the same devices in schematic and layout, and dummies of exactly half the width on the opposite clock, in the schematic and in the drawn GDS. They also check the ports, and that the bench instantiates the canonical switch, which is on the grid. On the schematic at tt, `ron_ohm` must match a sweep with 10 uA forced into B within 2 % (118.7 against 119.0 Ohm), and removing the dummies must raise the pedestal above 10 mV and to more than 5 times its value with them (+46.5 against -1.32 mV). These figures were computed as the tests compute them, at commit cd52eb4. The kit's pre-layout models add overlap capacitance that the extracted netlist does not hold, which is why the schematic and the extracted pedestal differ.
+
+The kit's PCell library writes each preprocessed module into the temporary folder under a fixed name, so `dhara.pdk.pcell_library` first gives its process a new temporary folder of its own, removed at exit. The checks do not load the library. `tests/test_build.py` runs two builds of the whole grid at once into separate folders, with a folder standing in the shared temporary folder where the kit would write its bondpad module, so a build that wrote there would crash. Both must finish, with every layout equal by XOR and every netlist equal.
 
 `tests/test_pending.py` runs the pending script on a small project in `tests/cases/pending/`. A missed row that is not listed fails and a listed row that was met fails, each with two stretch rows in both orders. A reason without the last figure, a row not measured and not named by an `unbuilt:` row, a listed row that is no stretch row, a missing, garbled or spec-less report, and a missing `signoff/pending` each fail. A met row added to pending fails as the key, as a wildcard and as a `NAME:CHECK` prefix, and the clean list passes. The writer keeps an old met row that the new report lacks and leaves out stretch rows and failed items, and a missing or garbled report or `signoff/met` line fails.
 
