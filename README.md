@@ -130,7 +130,7 @@ The caps bench `benches/primitives/caps.sp` holds every plate net at 0 V through
 
 ## Results
 
-From `signoff run signoff/primitives.toml` (signoff 1.6c) in `.ci/run` on a clean clone of commit cd52eb4, on the netlists that Magic extracts with wire resistance and capacitance (`parasitics = "rc"`):
+From `signoff run signoff/primitives.toml` (signoff 1.6c) in `.ci/run` on a clean clone of commit 2f859c7, on the netlists that Magic extracts with wire resistance and capacitance (`parasitics = "rc"`):
 
 | Item | Result |
 |---|---|
@@ -143,18 +143,24 @@ From `signoff run signoff/primitives.toml` (signoff 1.6c) in `.ci/run` on a clea
 | cap_ratio_budget (stretch, 0.02 %) | met, the same figures |
 | cap_ratio_mc (stretch, 0.25 % at 3 sigma) | met, -0.174 % over 30 samples at tt (sigma 0.057 %) |
 | cap_c1_hand (own row, 5 %) | met: the extracted C1 lies 1.53, 1.43 and 1.68 % above the hand value at tt, ss_hot and ff_cold (499.7, 548.9 and 450.6 fF) |
+| cap_c1_coupling (own row, 0.1 fF) | met: 1.4e-14, 1.6e-14 and 1.1e-14 fF at tt, ss_hot and ff_cold, which is numerical residue, because no capacitor of the extracted canonical array joins C1's plates to those nets |
 | switch_ron (binding, 1 kOhm) | met: 122.2, 143.7 and 89.0 Ohm at tt, ss_hot and ff_cold |
 | switch_pedestal (binding, 1 mV) | met: +0.68, +0.60 and +0.82 mV at tt, ss_hot and ff_cold, each at 0.2 V |
 | pair_offset_mc (stretch, 3 mV at 3 sigma) | missed, 4.64 mV at 3 sigma over 30 samples at tt (mean plus and minus 3 sigma at 4.64 and -4.21 mV, so sigma is 1.48 mV) |
 | fault guard_ring_removed | caught: the rings check on the patched copy exits 1 and prints `no closed p ring` |
 | fault switch_terminal_open | caught by lvs on `switch_wn36_wp72_l0p13` (in the layout, port A has 7 more NMOS sources and drains than the schematic and port B one fewer) |
+| faults ring_side_contacts and switch_shields_removed | caught: the rings check on each patched copy exits 1 and prints `from the nearest contact, more than 1 um` and `track between the gates and CK, CKB` |
+| faults caps_c2_on_ring, caps_ring_removed and caps_b1_under_t2 | caught: the plates check on each patched copy exits 1 and prints `away on its left side`, `away on its left and bottom sides` and `B1 on Metal5 crosses T2 on TopMetal1` |
+| fault caps_b1_under_t2_coupling | caught by spec:cap_c1_coupling, 7.22 fF at each corner |
 | centroid check | all 31 pairs, mirrors and arrays pass, with every group's centroid offset at 0.0000 um in x and y |
-| rings check | all 34 cells pass: one ring in each pair, mirror and standalone ring, and two in each switch |
-| plates check | all 8 arrays pass, with no foreign metal over or under any plate |
+| rings check | all 34 cells pass: one ring in each pair, mirror and standalone ring, and two in each switch. The part of a tap farthest from a contact lies 0.293 um from it on the canonical pair and 0.334 um at most (`gring_n_w20_h4_r1`). The 12 shield tracks of the six switches cover the whole span of their gates |
+| plates check | all 8 arrays pass. Each of the 96 active units has a unit at the pitch on all four sides, no foreign metal lies over or under any plate, and no bottom plate crosses another group's top plate |
 
 The hand value of C1 is 8 units of a 6.40 um square, 8 x (1.5 fF/um2 x 40.96 um2 + 0.04 fF/um x 25.6 um) = 499.7 fF at tt, with the area term scaled by 1.1 at ss_hot and 0.9 at ff_cold. The 1.5 % above it is the wiring between each group's own plates, which is the same for every column of the array, so it leaves the ratio alone.
 
-The sideways coupling between groups was summed from the extracted netlists of the same run, as the capacitors between the pieces of each pair of nets. In the plain 8:16:8 array every pair of a bottom plate and another group's top plate is coupled by 0.32 fF, B1 to T2 among them, which in the integrator would add 0.06 % to C1, more than the 0.02 % that the settling budget gives the capacitor ratio and the switches. In the canonical array, with C1 isolated, no plate of C1 lies beside a plate of another group, and B1 to T2 and T1 to B2 are gone from the extracted netlist. What still couples the groups runs along the buses and between neighbouring C2 and C3 columns: 7.4 fF from B1 to B2 on the bottom buses, 5.3 fF from T1 to T2 and 14.8 fF from T2 to T3 on the top buses and between neighbouring TopMetal1 sheets, and 0.63 fF from B2 to T3 and from B3 to T2. None of these moves charge into the virtual ground when C1 is switched. B1 to B2 loads the output, and the couplings to T2 tie the virtual ground to nodes that sit at VCM or are joined to it, so they add to its stray capacitance. With DAMP high, B2 to T3 and B3 to T2 add 1.3 fF to the feedback capacitance, 0.08 % of C2 and C3 together. The caps bench reads each group's top plate alone and sees none of this, so the integrator's own extracted ratio must include it.
+The sideways coupling between groups was summed from the extracted netlists of the same run, as the capacitors between the pieces of each pair of nets. In the plain 8:16:8 array every pair of a bottom plate and another group's top plate is coupled by 0.32 fF, B1 to T2 among them, which in the integrator would add 0.06 % to C1, more than the 0.02 % that the settling budget gives the capacitor ratio and the switches. In the canonical array, with C1 isolated, no plate of C1 lies beside a plate of another group, and B1 to T2 and T1 to B2 are gone from the extracted netlist. What still couples the groups runs along the buses and between neighbouring C2 and C3 columns: 7.4 fF from B1 to B2 on the bottom buses, 5.3 fF from T1 to T2 and 14.8 fF from T2 to T3 on the top buses and between neighbouring TopMetal1 sheets, and 0.63 fF from B2 to T3 and from B3 to T2. None of these moves charge into the virtual ground when C1 is switched. B1 to B2 loads the output, and the couplings to T2 tie the virtual ground to nodes that sit at VCM or are joined to it, so they add to its stray capacitance. With DAMP high, B2 to T3 and B3 to T2 add 1.3 fF to the feedback capacitance, 0.08 % of C2 and C3 together. The caps bench reads C1 and C2 from each group's top plate alone and sees none of these couplings, so the integrator's own extracted ratio must include them.
+
+The coupling figures of the caps bench were compared once with a second method. The bench deck of the same run was run directly in ngspice on the extracted plain 8:16:8 array, where it reads 0.315 fF on each of the four couplings at all three corners. Summing the capacitors between the pieces of the two nets in that extracted netlist gives 0.3153 fF for each of B1 to T2, B1 to T3, T1 to B2 and T1 to B3, and 0 for all four in the canonical array. The plain array would therefore fail `cap_c1_coupling`, which is why the canonical array isolates C1.
 
 The switch bench was also run once outside CI at ss, -40 C and 1.08 V, with `signoff sim signoff/primitives.toml switch --corner ss_hot --at temp=-40 --at vdd=1.08` at commit cd52eb4 (mos_ss, res_wcs and cap_wcs). It gave `ron_vcm_ohm` = 928 Ohm, so the 1 kOhm at 0.6 V of finding DR11 holds, and `ron_ohm` = 2052 Ohm, the largest value between 0.2 and 1.0 V, which is past the row's 1 kOhm at a corner that the row does not cover. `pedestal_mv` was +0.27 mV. `signoff sim signoff/primitives.toml switch_drivers` at the same commit gave -1.47, -0.84 and -2.90 mV at tt, ss_hot and ff_cold.
 
@@ -216,7 +222,7 @@ pytest also runs the mirror bench on the schematic at tt with the four output de
 
 The rings check is tested on small layouts that `tests/cases/rings/layouts.py` draws without PCells. A clean p ring, a clean n ring, a ring that holds no device and two rings on two nets pass. The ring deleted, a cut in its Activ or in its Metal1, its contacts removed, its label on another net, the ring beside the devices, one gate outside it, a bar across it (two holes), a p ring declared where an n ring is drawn and one ring declared twice each fail. A missing, garbled or empty GDS, a wrong cell, a wrong database unit, a cell with no ring declared, and a missing, garbled or wrong grid file each fail. The shield cases pass a plate over its route and fail the plate removed, the plate 0.1 um short (the uncovered 0.04 um2 is checked to 1 percent), a plate on another net and a protected net that is not drawn. Two shields with unequal uncovered areas, in both orders, each report their own area. `tests/test_guardring.py` does the same on the built canonical pair, whose ring deleted and one tap segment cut must fail while the clean cell passes.
 
-For the contact reach, the clean drawn ring must report the distance of its farthest corner as worked by hand from the contact positions (0.658 um), within 5 nm above it. A tap stub whose end lies 0.99 um from the nearest contact passes and one at 1.01 um fails. Two gaps in the contact rows of one ring (1.437 and 0.946 um), in both orders, must report the wider as the farthest, and two rings with those gaps, in both orders, each report and are judged on their own. For the shield tracks, a track across the gates passes and a track 0.01 um short fails with a 0.010 um gap. The track removed, on VDD, unlabelled and labelled but not joined to the ring each fail, naming what lies in the band. A p ring with its clocks below the gates and an n ring with them above, 0.01 and 0.05 um short, in both orders, each report their own length. A ring on the track's net that is missing or doubled, a ring without gates, a screened net not drawn inside the ring, a clock track level with the gates, clock tracks on both sides and six bad declarations each fail. On the built canonical switch both tracks pass, and the same GDS with the shield Metal2 removed fails over the whole span of the gates. The two probes `ring_side_contacts` and `switch_shields_removed` are also applied to a copy in pytest, where exactly every ring but that of `gring_p_w0p6_h0p6_r0p3`, and exactly the 12 shield tracks of the six switches, must fail.
+For the contact reach, the clean drawn ring must report the distance of its farthest corner, which the test works out from the contact positions (0.658 um), within 5 nm above it. A tap stub whose end lies 0.99 um from the nearest contact passes and one at 1.01 um fails. Two gaps in the contact rows of one ring (1.437 and 0.946 um), in both orders, must report the wider as the farthest, and two rings with those gaps, in both orders, each report and are judged on their own. For the shield tracks, a track across the gates passes and a track 0.01 um short fails with a 0.010 um gap. The track removed, on VDD, unlabelled and labelled but not joined to the ring each fail, naming what lies in the band. A p ring with its clocks below the gates and an n ring with them above, 0.01 and 0.05 um short, in both orders, each report their own length. A ring on the track's net that is missing or doubled, a ring without gates, a screened net not drawn inside the ring, a clock track level with the gates, clock tracks on both sides and six bad declarations each fail. On the built canonical switch both tracks pass, and the same GDS with the shield Metal2 removed fails over the whole span of the gates. The two probes `ring_side_contacts` and `switch_shields_removed` are also applied to a copy in pytest, where exactly every ring but that of `gring_p_w0p6_h0p6_r0p3`, and exactly the 12 shield tracks of the six switches, must fail.
 
 The capacitor array's tests cover its bad parameters, the column shapes (symmetric, with the doubled counts kept, the middle dummy column where two equal columns would meet, and dummy columns on both sides of every column of an isolated group in four arrays), the unit side against the kit's area and perimeter capacitance within 0.3 % from 14 to 1200 fF, the same units in schematic and layout and a pin on every port. The centroid check is run on arrays that the generator draws. A C1 unit moved by 8 dbu moves the centroid of its 8 units by exactly 1 dbu and passes, and 9 dbu fails. A C2 unit moved 20 dbu in y fails, and two groups moved by unequal amounts, in both orders, each fail with their own offset. The 1:2 array with its odd group moved off the middle fails for both groups by the expected pitch. An extra unit in the schematic, a missing, truncated or plate-less GDS, an unreadable netlist, mixed transistor and capacitor groupings and an unknown reference each fail.
 
@@ -230,18 +236,18 @@ The kit's PCell library writes each preprocessed module into the temporary folde
 
 `tests/test_pending.py` runs the pending script on a small project in `tests/cases/pending/`. A missed row that is not listed fails and a listed row that was met fails, each with two stretch rows in both orders. A reason without the last figure, a row not measured and not named by an `unbuilt:` row, a listed row that is no stretch row, a missing, garbled or spec-less report, and a missing `signoff/pending` each fail. A met row added to pending fails as the key, as a wildcard and as a `NAME:CHECK` prefix, and the clean list passes. The writer keeps an old met row that the new report lacks and leaves out stretch rows and failed items, and a missing or garbled report or `signoff/met` line fails.
 
-Stage times of `.ci/run` with an empty HOME on clean clones, on 8 cores at commit cd52eb4 and pinned to 2 cores (`taskset -c 0,1`) at commit 4d65ff4, which differs from it only in this README, `doc/design_review.rst` and `signoff/met`:
+Stage times of `.ci/run` with an empty HOME on clean clones of commit 2f859c7, on 8 cores and pinned to 2 cores (`taskset -c 0,1`):
 
 | Stage | 8 cores, s | 2 cores, s |
 |---|---|---|
-| venv | 33 | 32 |
-| build | 2 | 2 |
-| pytest | 31 | 31 |
-| checks | 4 | 4 |
-| signoff primitives | 28 | 77 |
+| venv | 56 | 50 |
+| build | 3 | 5 |
+| pytest | 100 | 86 |
+| checks | 11 | 11 |
+| signoff primitives | 73 | 171 |
 | signoff ota | 1 | 1 |
-| signoff integrator | 0 | 0 |
-| total | 99 | 148 |
+| signoff integrator | 1 | 1 |
+| total | 245 | 325 |
 
 ## Repository
 
