@@ -51,7 +51,10 @@ def spur(drawing, source_group, target_group, past, pick=(0, 0)):
 def test_clean_array_passes(tmp_path):
     gds = write(tmp_path, caparray.layout(CANONICAL))
     result = plates.check_cell(gds, CANONICAL.name, caparray.plates(CANONICAL), PITCH)
-    assert result.faults == [] and result.worst[0] == 0
+    assert result.faults == [] and result.worst[0] == result.crossing[0] == 0
+    assert result.judged == sum(common.doubled(CANONICAL.counts))
+    assert plates.format_result(result)[0].endswith(
+        "32 units judged, largest foreign overlap 0.000000 um2, largest B/T crossing 0.000000 um2: pass")
 
 
 def test_foreign_spur_just_inside_a_footprint_fails(tmp_path):
@@ -139,17 +142,6 @@ def wire(drawing, net, layer, left, bottom, right, top):
     drawing.box(layer, left, bottom, right, top)
     drawing.label(layer, net, (left + right) / 2, (bottom + top) / 2)
     return drawing
-
-
-def test_every_grid_array_passes(tmp_path):
-    for params in build.grid()["caparray"]:
-        _, gds = caparray.build(params, tmp_path)
-        result = plates.check_cell(gds, params.name, caparray.plates(params), caparray.unit_pitch(params))
-        assert result.faults == [], params.name
-        assert result.judged == sum(common.doubled(params.counts))
-        assert result.worst[0] == result.crossing[0] == 0
-        assert plates.format_result(result)[0].endswith(
-            "largest foreign overlap 0.000000 um2, largest B/T crossing 0.000000 um2: pass")
 
 
 @pytest.mark.parametrize("shift", [(0, 0), (1, 0), (-1, 0), (0, 1), (0, -1)])

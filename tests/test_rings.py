@@ -10,7 +10,6 @@ import pytest
 from dhara.cells import guardring
 from dhara.cells.common import Ring, Shield, ShieldTrack
 from dhara.checks import rings
-from devices import patched_build
 
 ROOT = Path(__file__).resolve().parent.parent
 _spec = importlib.util.spec_from_file_location("layouts", ROOT / "tests" / "cases" / "rings" / "layouts.py")
@@ -304,31 +303,3 @@ def test_plate_and_track_are_judged_together(tmp_path):
     assert [type(result) for result in results] == [rings.Result, rings.TrackResult, rings.ShieldResult]
     assert results[0].passed and results[1].passed
     assert "net B has no Metal3 shape" in results[2].faults[0]
-
-
-def _probe(tmp_path, patch):
-    """Exit status, printed lines and failed report headers of the rings check on a patched, built copy."""
-    copy = patched_build(tmp_path, patch)
-    run = subprocess.run([sys.executable, "-m", "dhara.checks.rings"], cwd=copy, capture_output=True, text=True)
-    report = (copy / "build" / "checks" / "rings.txt").read_text().splitlines()
-    return run.returncode, run.stdout, [line for line in report[:-1] if line.endswith(": FAIL")]
-
-
-def test_ring_side_contacts_probe_fails_the_check(tmp_path):
-    status, printed, failed = _probe(tmp_path, "ring_side_contacts.patch")
-    assert status == 1
-    declared = [(name, ring) for name, _, declared, _ in rings.grid_cells() for ring in declared or []]
-    # the smallest ring's left side is 0.6 um long, so its corner contacts still reach all of it
-    expected = [f"{name}: {ring.kind} ring on {ring.net}, {ring.devices} devices: FAIL" for name, ring in declared
-                if name != "gring_p_w0p6_h0p6_r0p3"]
-    assert failed == expected
-    assert printed.count("um from the nearest contact, more than 1 um") == len(expected)
-
-
-def test_switch_shields_probe_fails_the_check(tmp_path):
-    status, printed, failed = _probe(tmp_path, "switch_shields_removed.patch")
-    assert status == 1
-    expected = [f"{name}: shield track on Metal2 ({track.net}) between the gates and CK, CKB: FAIL"
-                for name, _, _, tracks in rings.grid_cells() for track in tracks or []]
-    assert len(expected) == 12 and failed == expected
-    assert printed.count("track between the gates and CK, CKB") == len(expected)

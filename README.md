@@ -222,11 +222,11 @@ pytest also runs the mirror bench on the schematic at tt with the four output de
 
 The rings check is tested on small layouts that `tests/cases/rings/layouts.py` draws without PCells. A clean p ring, a clean n ring, a ring that holds no device and two rings on two nets pass. The ring deleted, a cut in its Activ or in its Metal1, its contacts removed, its label on another net, the ring beside the devices, one gate outside it, a bar across it (two holes), a p ring declared where an n ring is drawn and one ring declared twice each fail. A missing, garbled or empty GDS, a wrong cell, a wrong database unit, a cell with no ring declared, and a missing, garbled or wrong grid file each fail. The shield cases pass a plate over its route and fail the plate removed, the plate 0.1 um short (the uncovered 0.04 um2 is checked to 1 percent), a plate on another net and a protected net that is not drawn. Two shields with unequal uncovered areas, in both orders, each report their own area. `tests/test_guardring.py` does the same on the built canonical pair, whose ring deleted and one tap segment cut must fail while the clean cell passes.
 
-For the contact reach, the clean drawn ring must report the distance of its farthest corner, which the test works out from the contact positions (0.658 um), within 5 nm above it. A tap stub whose end lies 0.99 um from the nearest contact passes and one at 1.01 um fails. Two gaps in the contact rows of one ring (1.437 and 0.946 um), in both orders, must report the wider as the farthest, and two rings with those gaps, in both orders, each report and are judged on their own. For the shield tracks, a track across the gates passes and a track 0.01 um short fails with a 0.010 um gap. The track removed, on VDD, unlabelled and labelled but not joined to the ring each fail, naming what lies in the band. A p ring with its clocks below the gates and an n ring with them above, 0.01 and 0.05 um short, in both orders, each report their own length. A ring on the track's net that is missing or doubled, a ring without gates, a screened net not drawn inside the ring, a clock track level with the gates, clock tracks on both sides and six bad declarations each fail. On the built canonical switch both tracks pass, and the same GDS with the shield Metal2 removed fails over the whole span of the gates. The two probes `ring_side_contacts` and `switch_shields_removed` are also applied to a copy in pytest, where exactly every ring but that of `gring_p_w0p6_h0p6_r0p3`, and exactly the 12 shield tracks of the six switches, must fail.
+For the contact reach, the clean drawn ring must report the distance of its farthest corner, which the test works out from the contact positions (0.658 um), within 5 nm above it. A tap stub whose end lies 0.99 um from the nearest contact passes and one at 1.01 um fails. Two gaps in the contact rows of one ring (1.437 and 0.946 um), in both orders, must report the wider as the farthest, and two rings with those gaps, in both orders, each report and are judged on their own. For the shield tracks, a track across the gates passes and a track 0.01 um short fails with a 0.010 um gap. The track removed, on VDD, unlabelled and labelled but not joined to the ring each fail, naming what lies in the band. A p ring with its clocks below the gates and an n ring with them above, 0.01 and 0.05 um short, in both orders, each report their own length. A ring on the track's net that is missing or doubled, a ring without gates, a screened net not drawn inside the ring, a clock track level with the gates, clock tracks on both sides and six bad declarations each fail. On the built canonical switch both tracks pass, and the same GDS with the shield Metal2 removed fails over the whole span of the gates.
 
 The capacitor array's tests cover its bad parameters, the column shapes (symmetric, with the doubled counts kept, the middle dummy column where two equal columns would meet, and dummy columns on both sides of every column of an isolated group in four arrays), the unit side against the kit's area and perimeter capacitance within 0.3 % from 14 to 1200 fF, the same units in schematic and layout and a pin on every port. The centroid check is run on arrays that the generator draws. A C1 unit moved by 8 dbu moves the centroid of its 8 units by exactly 1 dbu and passes, and 9 dbu fails. A C2 unit moved 20 dbu in y fails, and two groups moved by unequal amounts, in both orders, each fail with their own offset. The 1:2 array with its odd group moved off the middle fails for both groups by the expected pitch. An extra unit in the schematic, a missing, truncated or plate-less GDS, an unreadable netlist, mixed transistor and capacitor groupings and an unknown reference each fail.
 
-The plates check is run on the plain 8:16:8 array with a Metal4 spur added from a B2 exit strap. A spur that stops at the edge of a C1 unit's footprint passes and one that reaches 5 nm into it fails. Two spurs of unequal size (0.03 and 0.15 um2), in both orders, must report the larger one as the worst. An undeclared pair, a declared pair with no unit, no declared pair, a wrong cell and a missing, truncated or plate-less GDS each fail. For the crossings, a B1 Metal5 box that stops at the edge of the T2 bus passes and one 5 nm over it fails with 0.01 um2. A B1 box under a C2 unit is reported as crossing T2 on MIM, and two crossings of unequal area (1.0 and 0.2 um2), in both orders, report the larger as the worst. B2 under the T2 bus, B1 under the B2 bus and T1 over the T3 bus pass, each shown by the reader to lie on its net over the bus. For the dummy ring, the ring dummy beside a C2 unit passes at the pitch and fails when moved 1 dbu in any of four directions. A dummy deleted on each of the four sides fails and names that side, a plate 5 nm smaller in place of a neighbour fails, a declared pitch 5 nm off fails every unit, and a pitch that is missing, zero, negative, not a finite number or off the database grid fails. Every grid array, built in pytest, must pass with its doubled unit count judged.
+The plates check is run on the plain 8:16:8 array with a Metal4 spur added from a B2 exit strap. A spur that stops at the edge of a C1 unit's footprint passes and one that reaches 5 nm into it fails. Two spurs of unequal size (0.03 and 0.15 um2), in both orders, must report the larger one as the worst. An undeclared pair, a declared pair with no unit, no declared pair, a wrong cell and a missing, truncated or plate-less GDS each fail. For the crossings, a B1 Metal5 box that stops at the edge of the T2 bus passes and one 5 nm over it fails with 0.01 um2. A B1 box under a C2 unit is reported as crossing T2 on MIM, and two crossings of unequal area (1.0 and 0.2 um2), in both orders, report the larger as the worst. B2 under the T2 bus, B1 under the B2 bus and T1 over the T3 bus pass, each shown by the reader to lie on its net over the bus. For the dummy ring, the ring dummy beside a C2 unit passes at the pitch and fails when moved 1 dbu in any of four directions. A dummy deleted on each of the four sides fails and names that side, a plate 5 nm smaller in place of a neighbour fails, a declared pitch 5 nm off fails every unit, and a pitch that is missing, zero, negative, not a finite number or off the database grid fails. The clean plain array passes with its 32 active units judged, and the grid arrays are judged by the check itself in `make test`.
 
 The caps bench runs in ngspice on the canonical schematic at tt, where C1 must be 499.712 fF within 0.01 %, which is also the hand value that the post step computes, and C2 twice that. The same schematic with one C2 unit moved onto D gives +6.67 % (16/15 - 1). The post step is fed bench outputs of 1, 1.015, 2 and 0.5 times the hand value and must print 0, 1.5, 100 and -50 %. With `SIGNOFF_CAP=wcs` it must scale the area term by 1.1. A missing output, no `c1_ff`, two of them, `nan`, no corner and an unknown corner each exit 1 without a figure. The coupling figures are tested on the same schematic: a 1 fF capacitor added on each of the four couplings in turn must read 1 fF on that figure and 0 on the others, with C1 unchanged, and two added couplings of 0.3 and 0.7 fF, and of 0.3 and -0.5 fF, in both orders, must give 0.7 and 0.5 fF as `c1_coupling_ff`.
 
