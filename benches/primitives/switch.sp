@@ -1,6 +1,6 @@
 * dhara-cells switch bench: on-resistance and charge-injection pedestal of the canonical transmission gate
 
-.param vin=0.6 cload=0.5p tedge=30p topen=0.2n
+.param vin=0.6 cload=0.5p tedge=30p topen=0.2n tskew=0
 
 vdd vdd 0 {vdd}
 va a 0 {vin}
@@ -10,10 +10,10 @@ vron bron a 1m
 xron a bron vdd 0 vdd 0 switch_wn36_wp72_l0p13
 
 * pedestal: A driven, 0.5 pF held on B
-* CK falls as CKB rises, each a 30 ps ramp (24 ps from 10 to 90 %), the edge that the clock drivers of this
-* switch must deliver; an inverter of 32/64 um kit transistors gives 31 and 38 ps from 10 to 90 % into it at tt
-vck ck 0 pulse({vdd} 0 {topen} {tedge} {tedge} 1 2)
-vckb ckb 0 pulse(0 {vdd} {topen} {tedge} {tedge} 1 2)
+* CK falls as CKB rises, each a 30 ps ramp (24 ps from 10 to 90 %) crossing together; the characterisation
+* runs change tedge and tskew (positive: CKB late, negative: CK late)
+vck ck 0 pulse({vdd} 0 {topen + max(-tskew, 0)} {tedge} {tedge} 1 2)
+vckb ckb 0 pulse(0 {vdd} {topen + max(tskew, 0)} {tedge} {tedge} 1 2)
 cb b 0 {cload}
 xdut a b ck ckb vdd 0 switch_wn36_wp72_l0p13
 
