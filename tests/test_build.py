@@ -4,6 +4,9 @@ import sys
 from pathlib import Path
 
 import klayout.db as db
+import pytest
+
+from dhara import build
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -48,3 +51,47 @@ def test_two_builds_at_once_give_equal_layouts(tmp_path):
         assert (outs[0] / "netlist" / f"{cell}.spice").read_text() == \
                (outs[1] / "netlist" / f"{cell}.spice").read_text()
     assert sorted(path.name for path in shared.iterdir()) == ["bondpad_code_pre.py"]
+
+
+GRIDS = ROOT / "tests" / "cases" / "grids"
+
+
+def _build(grid, out):
+    return subprocess.run([sys.executable, "-m", "dhara.build", "--grid", str(grid), "--out", str(out)], cwd=ROOT,
+                          capture_output=True, text=True, timeout=300)
+
+
+def test_refused_entries_are_one_line_each_and_the_rest_is_built(tmp_path):
+    result = _build(GRIDS / "refused.toml", tmp_path)
+    assert result.returncode == 1
+    assert "Traceback" not in result.stderr
+    lines = result.stderr.splitlines()
+    assert len(lines) == 2
+    assert lines[0].startswith("refused: guardring entry 2 {type = 'p', width = 0.5, height = 5.0, ring = 0.5}: ")
+    assert lines[0].endswith("width: inner box side must be at least 0.6 um, got 0.5")
+    assert lines[1].startswith("refused: switch entry 1 {wn = 1.89, wp = 3.0, l = 0.13}: wn: 1.89 um does not split")
+    built = sorted(path.name for path in tmp_path.rglob("*") if path.is_file())
+    assert built == ["gring_n_w2_h2_r0p3.gds", "gring_n_w2_h2_r0p3.spice",
+                     "switch_wn2_wp5_l1.gds", "switch_wn2_wp5_l1.spice"]
+
+
+@pytest.mark.parametrize("grid, says", [
+    ("unknown_parameter.toml", "refused: guardring entry 1 {type = 'p', width = 5.0, height = 5.0, ring = 0.5, "
+                               "colour = 'red'}: unknown parameter colour; guardring takes height, kit, ring, type, width"),
+    ("unknown_kind.toml", "no generator for switches"),
+    ("garbled.toml", "garbled.toml: "),
+    ("not_tables.toml", "switch must be an array of tables ([[switch]])"),
+    ("missing.toml", "missing.toml: [Errno 2]"),
+])
+def test_a_bad_grid_fails_in_one_line_and_writes_nothing(tmp_path, grid, says):
+    result = _build(GRIDS / grid, tmp_path)
+    assert result.returncode == 1
+    assert "Traceback" not in result.stderr
+    assert len(result.stderr.splitlines()) == 1
+    assert says in result.stderr
+    assert not any(path.is_file() for path in tmp_path.rglob("*"))
+
+
+def test_the_grid_reader_refuses_as_the_build_does():
+    with pytest.raises(build.GridError, match=r"^refused: guardring entry 2 .*at least 0.6 um"):
+        build.grid(GRIDS / "refused.toml")

@@ -1,0 +1,2 @@
+[[switch]
+wn = 36.0

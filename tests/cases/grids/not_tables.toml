@@ -1,0 +1,1 @@
+switch = [36.0, 72.0]
