@@ -40,6 +40,14 @@ The venv holds these pinned packages (`requirements.txt`). None differs from the
 
 No cell uses a Jinja2 netlist yet. Every schematic so far comes from Hdl21.
 
+`python -m dhara.build` reads the grid `tests/cases/primitives.toml` (another with `--grid`) and writes each cell's netlist and GDS under `build/primitives` (`--out`). An entry that its generator refuses is reported on one line, with the kind, its number among the entries of that kind, its values and the generator's message, and nothing is written for it. The other entries are still built, and the build exits with 1. For example:
+
+```
+refused: switch entry 1 {wn = 1.89, wp = 3.0, l = 0.13}: wn: 1.89 um does not split into ...
+```
+
+A grid that can't be read, or that names a kind with no generator, stops the build on one line before anything is written.
+
 ## Differential pair
 
 `dhara/cells/diffpair.py` builds the pair from `DiffPairParams`: type `n` or `p`, finger width `w` and length `l` in um, `fingers` per side and `rows` (1 or 2). The cell name carries the sizes, for example `dpair_n_w4_l1_f4`, with `p` in place of a decimal point and `_r2` for two rows (`dpair_p_w1_l0p5_f8_r2`).
@@ -104,7 +112,29 @@ Both widths must be at least 0.3 um, on the 10 nm grid, and must split into at m
 
 The bench `benches/primitives/switch.sp` measures the on-resistance with B held 1 mV above A and the clocks static, over inputs from 0.2 to 1.0 V in 10 mV steps. `ron_ohm` is the largest value and `ron_vcm_ohm` the value at 0.6 V. For the pedestal it drives A, holds 0.5 pF on B and opens the switch, with CK falling and CKB rising as simultaneous 30 ps ramps, at inputs from 0.2 to 1.0 V in 0.1 V steps. `pedestal_mv` is the held value 1.8 ns after the edge minus the tracked value, at the input with the largest magnitude, with its sign kept. A positive figure means that B is left above its input.
 
-The pedestal depends on the edges that open the switch. With A on a source, less than half of each main device's channel charge reaches B, and the dummies, which draw all of theirs from B, take up too much. The error is largest at 0.2 V and 1.0 V, where only one device conducts. Slower edges make it worse, and so does skew between CK and CKB. The clock drivers of the 36/72 um switches must therefore give complementary edges of 30 ps (0 to 100 %) that cross together, and the clock generator's row in `signoff/pending` carries this requirement. `benches/primitives/switch_drivers.sp` shows what happens otherwise. It drives CK and CKB through one inverter each, of 32/64 um kit transistors, from 100 ps ramps. Their edges are then 29 to 42 ps from 10 to 90 %, with CKB rising 5 to 6 ps slower than CK falls, and the pedestal reaches -2.9 mV at ff_cold. No row uses this bench, so signoff does not run it; it is run with `signoff sim signoff/primitives.toml switch_drivers`.
+The pedestal depends on the edges that open the switch. With A on a source, less than half of each main device's channel charge reaches B, and the dummies, which draw all of theirs from B, take up too much. The error is largest at 0.2 V and 1.0 V, where only one device conducts. Slower edges make it worse, and skew between CK and CKB much worse. The row holds the switch to its stated condition, simultaneous 30 ps edges, which the integrator's clock generator is not asked to deliver. A 30 ps edge into about 145 fF of gate takes a driver that draws 6 to 24 uA for each switch at 10 MHz, and eight of them break the supply row (finding L10). The clock generator's drivers are sized for the non-overlap timing and the supply budget instead. In the integrator the switches on the virtual-ground side open first, at VCM, where the pedestal is a fixed offset of about 0.1 mV, and with bottom-plate sampling the signal-dependent injection of the later switches does not reach the integrated charge. The integrator's settling and THD rows, run with the real clock generator, judge the switches in use.
+
+The bench takes `tedge` (each ramp, 0 to 100 %) and `tskew` (positive makes CKB late, negative CK late) as parameters, 30 ps and 0 in its condition. The tables come from `signoff sim signoff/primitives.toml switch --corner tt --at tedge=30p,50p,100p,200p --at tskew=-10p,-5p,0,5p,10p` at 630960a, on the extracted canonical switch. The first gives `pedestal_mv` in mV, the worst over inputs from 0.2 to 1.0 V, with the input where it lies.
+
+| Edge | CK 10 ps late | CK 5 ps late | No skew | CKB 5 ps late | CKB 10 ps late |
+|---|---|---|---|---|---|
+| 30 ps | -9.31 (0.2 V) | -3.45 (0.2 V) | +0.68 (0.2 V) | +3.23 (1.0 V) | +7.84 (1.0 V) |
+| 50 ps | -6.85 (0.2 V) | -2.57 (0.2 V) | +0.88 (0.2 V) | +3.32 (0.2 V) | +5.71 (1.0 V) |
+| 100 ps | -4.66 (1.0 V) | -3.07 (1.0 V) | +1.24 (0.2 V) | +3.49 (0.2 V) | +5.39 (0.2 V) |
+| 200 ps | -5.06 (1.0 V) | -3.72 (1.0 V) | -2.32 (1.0 V) | +3.32 (0.2 V) | +4.86 (0.2 V) |
+
+The second gives the pedestal at an input of 0.6 V (VCM), in mV, from the same runs.
+
+| Edge | CK 10 ps late | CK 5 ps late | No skew | CKB 5 ps late | CKB 10 ps late |
+|---|---|---|---|---|---|
+| 30 ps | -0.83 | -0.22 | +0.11 | +0.43 | +1.00 |
+| 50 ps | -0.63 | -0.19 | +0.11 | +0.38 | +0.78 |
+| 100 ps | -0.50 | -0.17 | +0.10 | +0.36 | +0.64 |
+| 200 ps | -0.45 | -0.17 | +0.09 | +0.33 | +0.58 |
+
+Only the 30 ps edges without skew meet the 1 mV row. At VCM every case stays within 1 mV except CKB 10 ps late with 30 ps edges, which gives +1.002 mV.
+
+`benches/primitives/switch_drivers.sp` drives CK and CKB through one inverter each, of 32/64 um kit transistors, from 100 ps ramps. Their edges are then 29 to 42 ps from 10 to 90 %, with CKB rising 5 to 6 ps slower than CK falls, and the pedestal reaches -2.9 mV at ff_cold. No row uses this bench, so signoff does not run it; it is run with `signoff sim signoff/primitives.toml switch_drivers`.
 
 ## Capacitor array
 
