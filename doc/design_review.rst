@@ -25,7 +25,7 @@ and the part that will carry each test.
        primitive testbenches.
    * - 2
      - OTA sizing in code and the OTA testbenches, including the loop-gain
-       testbenches with the 1 TOhm DC path and the operating-point check, and
+       testbenches with the 1 GH DC path and the operating-point check, and
        the OTA faults ``cc_quarter`` and ``second_stage_shrunk``.
    * - 3
      - Theory, ``clkgen``, the integrator and its testbenches (step, sine,
@@ -47,9 +47,11 @@ and the part that will carry each test.
        left VOUT railed at 1.096 V instead of near 0.595 V, and margins taken
        around a railed output stage can pass and will hide ``cc_quarter``.
      - high
-     - Each loop-gain testbench gets a 1 TOhm resistor from VOUT to the
-       virtual ground that only acts at DC. It prints the operating point and
-       stops with an error if VOUT sits more than 50 mV away from VCM.
+     - Each loop-gain testbench closes the loop at DC through a 1 GH inductor
+       from VOUT to the virtual ground, which is open above a few hertz (the
+       1 TOhm resistor first planned can't hold the operating point, see L13).
+       It prints the operating point and stops with an error if VOUT sits more
+       than 50 mV away from VCM.
      - Release 2, with the OTA loopgain and holdloop testbenches and the
        ``cc_quarter`` fault run. Release 3 adds the operating-point print of
        the integrator loopgain testbench at every corner.
@@ -405,3 +407,35 @@ These were found by measuring what landed, not by reading the plan.
        with a folder standing where the kit would write in the shared
        temporary folder. Both must finish, with layouts equal by XOR and
        equal netlists.
+   * - L10
+     - The pedestal row is met only under its own condition, simultaneous
+       30 ps edges on CK and CKB. On the extracted canonical switch at tt,
+       100 ps edges give +1.24 mV, and 10 ps of skew gives +7.84 mV (CKB late)
+       or -9.31 mV (CK late). Drivers fast enough for 30 ps draw 6 to 24 uA
+       for each switch, and eight switches break the supply row.
+     - The row keeps its limit and its condition. The clock generator is not
+       asked for 30 ps aligned edges, and its drivers are sized for the
+       non-overlap timing and the supply budget. In the integrator the
+       virtual-ground switches open first, at VCM, and with bottom-plate
+       sampling the signal-dependent injection does not reach the integrated
+       charge, so the integrator's settling and THD rows, run with the real
+       clock generator, judge the switches in use. The reason of the pending
+       row ``unbuilt:cell:clkgen`` says so.
+     - The characterisation run named in the README's switch section (edges
+       of 30, 50, 100 and 200 ps, skew of 5 and 10 ps both ways, tt).
+       ``tests/test_switch_edges.py`` holds the sign of the bench's skew
+       parameter and its ramp time. Release 3 adds the integrator's step and
+       sine testbenches with ``clkgen`` in place.
+   * - L13
+     - One 16/1 um finger of the canonical pair draws 6.3 pA of gate current at
+       tt (3.0 pA at ss_hot, 15 pA at ff_cold), and an on switch at the
+       virtual ground adds 55 pA at tt and up to 17 nA at ss_hot. Through the
+       planned 1 TOhm DC path these move VOUT by volts, so every loop-gain
+       testbench would rail and stop with the DR1 error.
+     - The DC path is a 1 GH inductor from VOUT to the virtual ground. The
+       50 mV operating-point check stays.
+     - Not built yet. Release 2 adds a test, with the OTA's loop-gain
+       testbenches, that forces 10 nA into the virtual ground and must still
+       hold the operating point, and the operating-point print of every
+       loop-gain testbench. The rows ``ota:spec:phase_margin`` and
+       ``ota:spec:hold_phase_margin`` stay pending until then.
