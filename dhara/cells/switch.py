@@ -1,5 +1,6 @@
-"""CMOS transmission gate with half-size charge-injection dummies on both terminals."""
+"""CMOS transmission gate, with half-size charge-injection dummies on both terminals or none."""
 
+import math
 from dataclasses import dataclass
 
 import hdl21 as h
@@ -32,10 +33,13 @@ class SwitchParams:
     wn: float = 36.0
     wp: float = 72.0
     l: float = 0.13
+    dummies: bool = True
     kit: str = pdk.KIT
 
     def check(self):
         common.check_kit(self.kit)
+        if not isinstance(self.dummies, bool):
+            raise pdk.ParameterError(f"dummies: must be true or false, got {self.dummies!r}")
         for name in ("wn", "wp"):
             width = getattr(self, name)
             if not isinstance(width, (int, float)) or isinstance(width, bool):
@@ -56,7 +60,8 @@ class SwitchParams:
 
     @property
     def name(self):
-        return f"switch_wn{common.token(self.wn)}_wp{common.token(self.wp)}_l{common.token(self.l)}"
+        suffix = "" if self.dummies else "_nodummy"
+        return f"switch_wn{common.token(self.wn)}_wp{common.token(self.wp)}_l{common.token(self.l)}{suffix}"
 
     def fingers(self, kind):
         """(count, finger width) of the main device of one type."""
@@ -76,22 +81,47 @@ def split(name, width):
             return count, round(round(steps) * 0.01, 2)
     raise pdk.ParameterError(
         f"{name}: {width} um does not split into an even number of up to {FINGERS_MAX} equal fingers"
-        f" of {RULES['finger_width_min']} to {FINGER_MAX:g} um on the 10 nm grid")
+        f" of {RULES['finger_width_min']} to {FINGER_MAX:g} um on the 10 nm grid; {nearest(width)}")
+
+
+def buildable(steps):
+    """Whether a width of this many 10 nm steps splits into an even number of allowed fingers."""
+    smallest = round(RULES["finger_width_min"] / 0.01)
+    largest = round(FINGER_MAX / 0.01)
+    return any(steps % count == 0 and smallest <= steps // count <= largest
+               for count in range(2, FINGERS_MAX + 1, 2))
+
+
+def nearest(width):
+    """The buildable widths next to width, below and above it, in words."""
+    smallest = 2 * round(RULES["finger_width_min"] / 0.01)
+    largest = FINGERS_MAX * round(FINGER_MAX / 0.01)
+    steps = width / 0.01
+    below = next((n for n in range(min(math.ceil(steps - 1e-6) - 1, largest), smallest - 1, -1) if buildable(n)),
+                 None)
+    above = next((n for n in range(max(math.floor(steps + 1e-6) + 1, smallest), largest + 1) if buildable(n)),
+                 None)
+    if below is None:
+        return f"the smallest buildable width is {above * 0.01:.2f} um"
+    if above is None:
+        return f"the largest buildable width is {below * 0.01:.2f} um"
+    return f"nearest buildable widths {below * 0.01:.2f} and {above * 0.01:.2f} um"
 
 
 def devices(params, kind):
     """Every finger of one type as (role, source, drain, gate), in row order.
 
-    The A-side dummies come first and the B-side dummies last, each taking half of the main
-    device's finger count. The main fingers alternate their source side so that the row reads
-    A B A B and maps onto itself, with A and B swapped, when reflected about its centre."""
+    With dummies the A-side dummies come first and the B-side dummies last, each taking half of
+    the main device's finger count. The main fingers alternate their source side so that the row
+    reads A B A B and maps onto itself, with A and B swapped, when reflected about its centre."""
     count, _ = params.fingers(kind)
     main, dummy, _ = GATES[kind]
-    order = [("dummy_a", "A", "A", dummy)] * (count // 2)
+    side = count // 2 if params.dummies else 0
+    order = [("dummy_a", "A", "A", dummy)] * side
     for index in range(count):
-        slot = count // 2 + index
+        slot = side + index
         order.append(("main", "A", "B", main) if slot % 2 == 0 else ("main", "B", "A", main))
-    order += [("dummy_b", "B", "B", dummy)] * (count // 2)
+    order += [("dummy_b", "B", "B", dummy)] * side
     return order
 
 
@@ -200,8 +230,8 @@ def layout(params):
 
 def rings(params):
     """A ptap ring on VSS around the NMOS row and an ntap ring on VDD around the PMOS row."""
-    return [common.Ring("p", "VSS", 2 * params.fingers("n")[0]),
-            common.Ring("n", "VDD", 2 * params.fingers("p")[0])]
+    return [common.Ring("p", "VSS", len(devices(params, "n"))),
+            common.Ring("n", "VDD", len(devices(params, "p")))]
 
 
 def shields(params):

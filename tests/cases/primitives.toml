@@ -235,3 +235,27 @@ l = 0.5
 wn = 12.0
 wp = 5.0
 l = 0.13
+
+[[switch]]
+wn = 36.0
+wp = 72.0
+l = 0.13
+dummies = false
+
+[[switch]]
+wn = 12.0
+wp = 24.0
+l = 0.13
+dummies = false
+
+[[switch]]
+wn = 0.3
+wp = 0.3
+l = 0.13
+dummies = false
+
+[[switch]]
+wn = 2.0
+wp = 5.0
+l = 1.0
+dummies = false
