@@ -70,6 +70,7 @@ def test_refused_entries_are_one_line_each_and_the_rest_is_built(tmp_path):
     assert lines[0].startswith("refused: guardring entry 2 {type = 'p', width = 0.5, height = 5.0, ring = 0.5}: ")
     assert lines[0].endswith("width: inner box side must be at least 0.6 um, got 0.5")
     assert lines[1].startswith("refused: switch entry 1 {wn = 1.89, wp = 3.0, l = 0.13}: wn: 1.89 um does not split")
+    assert lines[1].endswith("; nearest buildable widths 1.88 and 1.90 um")
     built = sorted(path.name for path in tmp_path.rglob("*") if path.is_file())
     assert built == ["gring_n_w2_h2_r0p3.gds", "gring_n_w2_h2_r0p3.spice",
                      "switch_wn2_wp5_l1.gds", "switch_wn2_wp5_l1.spice"]

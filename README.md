@@ -43,7 +43,7 @@ No cell uses a Jinja2 netlist yet. Every schematic so far comes from Hdl21.
 `python -m dhara.build` reads the grid `tests/cases/primitives.toml` (another with `--grid`) and writes each cell's netlist and GDS under `build/primitives` (`--out`). An entry that its generator refuses is reported on one line, with the kind, its number among the entries of that kind, its values and the generator's message, and nothing is written for it. The other entries are still built, and the build exits with 1. For example:
 
 ```
-refused: switch entry 1 {wn = 1.89, wp = 3.0, l = 0.13}: wn: 1.89 um does not split into ...
+refused: switch entry 1 {wn = 1.89, wp = 3.0, l = 0.13}: wn: 1.89 um does not split into an even number of up to 64 equal fingers of 0.15 to 5 um on the 10 nm grid; nearest buildable widths 1.88 and 1.90 um
 ```
 
 A grid that can't be read, or that names a kind with no generator, stops the build on one line before anything is written.
@@ -96,7 +96,7 @@ The ring must be at least 0.3 um wide, so that a contact fits with its enclosure
 
 ## Switch
 
-`dhara/cells/switch.py` builds a CMOS transmission gate from `SwitchParams`: NMOS width `wn`, PMOS width `wp` and length `l`, in um. The NMOS gate is on CK and the PMOS gate on CKB. Each width is split into the fewest even number of equal single fingers of at most 5 um on the 10 nm grid, so 36 um becomes 8 fingers of 4.5 um. Half that finger count is placed as a dummy on each terminal, which makes each dummy exactly half the main width. A dummy has its source and drain on its terminal and its gate on the opposite clock. When the switch opens, it takes up the channel charge that its main device leaves on that side. The canonical switch is `switch_wn36_wp72_l0p13`, the size that the switches in series with C1 and C3 need (finding DR11).
+`dhara/cells/switch.py` builds a CMOS transmission gate from `SwitchParams`: NMOS width `wn`, PMOS width `wp` and length `l`, in um. The NMOS gate is on CK and the PMOS gate on CKB. Each width is split into the fewest even number of equal single fingers of at most 5 um on the 10 nm grid, so 36 um becomes 8 fingers of 4.5 um. Half that finger count is placed as a dummy on each terminal, which makes each dummy exactly half the main width. A dummy has its source and drain on its terminal and its gate on the opposite clock. When the switch opens, it takes up the channel charge that its main device leaves on that side. With `dummies = false` the row holds only the main fingers, with the same tracks, shields, risers and rings, and the name ends in `_nodummy`. The canonical switch is `switch_wn36_wp72_l0p13`, the size that the switches in series with C1 and C3 need (finding DR11). In the integrator the switches at the virtual ground carry no dummies, because there the dummies double an off switch's capacitance (finding L12), and the early switches open at VCM, where the injection is a fixed offset.
 
 | Port | Description |
 |---|---|
@@ -108,7 +108,7 @@ The ring must be at least 0.3 um wide, so that a contact fits with its enclosure
 
 Each row reads A dummies, main fingers, B dummies. The main fingers alternate their source side, so the row reads A B A B and maps onto itself, with A and B swapped, when it is reflected. The NMOS row sits in a ptap ring on VSS. The PMOS row is flipped above it, in an ntap ring in NWell on VDD, so that the A and B tracks of the two rows face each other, and Metal3 risers that alternate between A and B join them. Under each row's gates the tracks are, from the devices outwards, a shield on the ring's net, then CK, then CKB. Without the shield the nearer clock track couples more to A and B than the outer one. The switch declares both shields to the rings check (`shields(params)`), which proves each present, joined to its ring and between the gates and the clock tracks. The clock risers sit at both ends of the rows, in swapped order at the two ends. The A, B, CK and CKB pins are on the NMOS row's Metal2 tracks, VSS on the p ring's bottom side and VDD on the n ring's top side.
 
-Both widths must be at least 0.3 um, on the 10 nm grid, and must split into at most 64 fingers. The length must be at least 0.13 um and on the 10 nm grid. A bad parameter raises `ParameterError` before any file is written. The grid holds 0.3/0.3, 2/5 (l = 1 um), 6/12 (l = 0.13 and 0.5 um), 12/5 and 36/72 um.
+Both widths must be at least 0.3 um, on the 10 nm grid, and must split into at most 64 fingers. The length must be at least 0.13 um and on the 10 nm grid. A width that does not split is refused with the nearest buildable widths below and above it. A bad parameter raises `ParameterError` before any file is written. The grid holds 0.3/0.3, 2/5 (l = 1 um), 6/12 (l = 0.13 and 0.5 um), 12/5 and 36/72 um with dummies, and 0.3/0.3, 2/5 (l = 1 um), 12/24 and 36/72 um without.
 
 The bench `benches/primitives/switch.sp` measures the on-resistance with B held 1 mV above A and the clocks static, over inputs from 0.2 to 1.0 V in 10 mV steps. `ron_ohm` is the largest value and `ron_vcm_ohm` the value at 0.6 V. For the pedestal it drives A, holds 0.5 pF on B and opens the switch, with CK falling and CKB rising as simultaneous 30 ps ramps, at inputs from 0.2 to 1.0 V in 0.1 V steps. `pedestal_mv` is the held value 1.8 ns after the edge minus the tracked value, at the input with the largest magnitude, with its sign kept. A positive figure means that B is left above its input.
 
@@ -135,6 +135,18 @@ The second gives the pedestal at an input of 0.6 V (VCM), in mV, from the same r
 Only the 30 ps edges without skew meet the 1 mV row. At VCM every case stays within 1 mV except CKB 10 ps late with 30 ps edges, which gives +1.002 mV.
 
 `benches/primitives/switch_drivers.sp` drives CK and CKB through one inverter each, of 32/64 um kit transistors, from 100 ps ramps. Their edges are then 29 to 42 ps from 10 to 90 %, with CKB rising 5 to 6 ps slower than CK falls, and the pedestal reaches -2.9 mV at ff_cold. No row uses this bench, so signoff does not run it; it is run with `signoff sim signoff/primitives.toml switch_drivers`.
+
+`benches/primitives/switch_caps.sp` gives the terminal capacitance of the canonical size at 0.6 V, from a 1 MHz AC source, with and without dummies. On, A and B are joined and driven together with CK high. Off, A is driven and B held, with CK low, so the A-side dummies, if any, are on. The figures in fF come from `signoff sim signoff/primitives.toml switch_caps -j 2` at e6ed002, on the extracted cells. No row uses this bench, so `signoff run` does not run it.
+
+| Corner | On, dummies | Off, dummies | On, no dummies | Off, no dummies |
+|---|---|---|---|---|
+| tt | 347.4 | 209.5 | 193.8 | 107.4 |
+| ss_hot | 356.2 | 213.9 | 196.0 | 110.7 |
+| ff_cold | 343.5 | 207.5 | 194.9 | 104.8 |
+
+On the schematic at tt (`--schematic`) the same bench gives 409.1, 204.6, 239.7 and 84.7 fF. The extracted cells have wiring (72.6 fF in the cell without dummies), and the kit's post-layout model has a shorter gate overlap than the pre-layout one. `benches/primitives/switch_caps_hand.py` works out the off figure without dummies from the kit's model card. Each of the 24 fingers has one side on A, which adds the gate overlap at the full oxide capacitance (16.3 fF for the NMOS fingers, 31.9 fF for the PMOS), the outer fringe (7.2 fF each) and the junctions at 0.6 V reverse bias (11.7 and 21.2 fF), with the kit's default diffusion area and perimeter for one finger. That gives 95.45 fF against 84.72 fF on the schematic at tt, 12.7 % high, because the PSP model partly depletes the overlap at 0.6 V. A test holds the two within 25 %.
+
+The OTA's sizing takes the capacitance at the virtual ground from these figures. They are higher than the plan's budget of Cm (0.18 pF for the on 36/72 um switch and 0.07 pF for C3's off top-plate switch). The 12/24 um cell without dummies, run once outside CI with ngspice on the deck that `signoff sim` wrote, with the cell swapped in, gave 36.8 fF off and 65.7 fF on, extracted at tt (0.02 pF in the budget). With 0.10 pF of wiring, Cm comes to about 0.44 pF rather than 0.38 pF.
 
 ## Capacitor array
 
