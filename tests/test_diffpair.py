@@ -72,3 +72,14 @@ def test_spice_has_ports_in_order():
 def test_other_kit_is_refused():
     with pytest.raises(ParameterError, match="kit"):
         pdk.pdk_root("nokit")
+
+
+
+@pytest.mark.parametrize("tracks, sides", [(diffpair.ABOVE, ("D1", "D2")), (diffpair.BELOW, ("G1", "G2"))])
+def test_both_sides_have_the_same_track_neighbours(tracks, sides):
+    def neighbours(net):
+        index = tracks.index(net)
+        assert 0 < index < len(tracks) - 1, f"{net} has a track on one side only"
+        return sorted("partner" if other in sides else other for other in (tracks[index - 1], tracks[index + 1]))
+
+    assert neighbours(sides[0]) == neighbours(sides[1])

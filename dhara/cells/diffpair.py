@@ -12,7 +12,7 @@ from dhara.layout import Drawing
 PORTS = ("D1", "D2", "G1", "G2", "S", "B")
 
 ABOVE = ("S", "D1", "D2", "S", BULK)
-BELOW = (BULK, "G1", "G2")
+BELOW = (BULK, "G1", "G2", BULK)
 SIDES = {"A": ("D1", "G1"), "B": ("D2", "G2")}
 
 
@@ -83,7 +83,9 @@ def layout(params):
     drawing = Drawing(params.name)
     devices = Row(drawing, params.type, params.w, params.l, ABOVE, BELOW)
     patterns = row_patterns(params)
-    drawn = [devices.draw(drawing, roles, SIDES, flip=index == 1) for index, roles in enumerate(patterns)]
+    # sources to the dummies, so that every drain column of either side faces one of the other side
+    drawn = [devices.draw(drawing, roles, SIDES, flip=index == 1, sources_out=True)
+             for index, roles in enumerate(patterns)]
     tracks = [devices.tracks(at) for _, _, at in drawn]
     signal_left, signal_right = drawn[0][0], drawn[0][1]
     row_left, row_right = devices.bulk_span(len(patterns[0]))

@@ -59,12 +59,13 @@ class Row:
         # a second row is flipped about this line, so that the two rows face each other at the gates
         self.axis = pdk.grid(self.below[-1][1][0] - 0.25)
 
-    def draw(self, drawing, roles, nets, flip=False, origin=(0.0, 0.0)):
+    def draw(self, drawing, roles, nets, flip=False, origin=(0.0, 0.0), sources_out=False):
         """Devices, columns, gate contacts and via landings.
 
         nets maps each role but "dummy" to its (drain, gate) nets, or (drain, gate, source) where
-        the source is not S. The row frame is moved by origin after any flip. Returns the x span
-        of the signal columns and the map from the row frame to the placed frame."""
+        the source is not S. The row frame is moved by origin after any flip. With sources_out the
+        devices next to the end dummies turn their source column to them. Returns the x span of
+        the signal columns and the map from the row frame to the placed frame."""
         shift_x, shift_y = origin
 
         def at(y):
@@ -75,7 +76,7 @@ class Row:
         gates = []
         for slot, role in enumerate(roles):
             x = slot * self.pitch + shift_x
-            mirror = slot % 2 == 1
+            mirror = slot % 2 == (0 if sources_out else 1)
             drawing.place(self.device, x + (self.width if mirror else 0) - activ.left,
                           at(0), mirror=mirror, flip=flip)
             placed = []

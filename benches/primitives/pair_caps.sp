@@ -1,0 +1,50 @@
+* dhara-cells pair caps bench: capacitance of each side's drain and gate in the canonical pair
+
+* Every net is held by its own source at the pair bench's operating point: gates at 0.6 V, drains
+* at 0.8 V and the source at 0.3 V, where 20 uA of tail puts it at tt. B is at 0 V. One net at a time
+* is driven with 1 V AC, and its capacitance to everything else is read from its own source's current.
+vd1 d1 0 0.8 ac 1
+vd2 d2 0 0.8 ac 0
+vg1 g1 0 0.6 ac 0
+vg2 g2 0 0.6 ac 0
+vs s 0 0.3
+vb b 0 0
+
+xdut d1 d2 g1 g2 s b dpair_n_w4_l1_f4
+
+.control
+* the driving source sinks the current, hence the minus sign
+ac lin 1 1meg 1meg
+let d1_ff = -imag(i(vd1)) / (2 * pi * 1meg) * 1e15
+
+alter @vd1[acmag] = 0
+alter @vd2[acmag] = 1
+ac lin 1 1meg 1meg
+let d2_ff = -imag(i(vd2)) / (2 * pi * 1meg) * 1e15
+
+alter @vd2[acmag] = 0
+alter @vg1[acmag] = 1
+ac lin 1 1meg 1meg
+let g1_ff = -imag(i(vg1)) / (2 * pi * 1meg) * 1e15
+
+alter @vg1[acmag] = 0
+alter @vg2[acmag] = 1
+ac lin 1 1meg 1meg
+let g2_ff = -imag(i(vg2)) / (2 * pi * 1meg) * 1e15
+
+let d1_ff = ac1.d1_ff
+let d2_ff = ac2.d2_ff
+let g1_ff = ac3.g1_ff
+
+* each side against the mean of the two
+let d_imbalance_pct = 100 * (d1_ff - d2_ff) / ((d1_ff + d2_ff) / 2)
+let g_imbalance_pct = 100 * (g1_ff - g2_ff) / ((g1_ff + g2_ff) / 2)
+
+* worse of the two by magnitude, sign kept
+let side_imbalance_pct = d_imbalance_pct
+if abs(g_imbalance_pct) > abs(d_imbalance_pct)
+  let side_imbalance_pct = g_imbalance_pct
+end
+print d1_ff d2_ff g1_ff g2_ff d_imbalance_pct g_imbalance_pct side_imbalance_pct
+.endc
+.end
