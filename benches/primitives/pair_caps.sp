@@ -16,35 +16,56 @@ xdut d1 d2 g1 g2 s b dpair_n_w4_l1_f4
 * the driving source sinks the current, hence the minus sign
 ac lin 1 1meg 1meg
 let d1_ff = -imag(i(vd1)) / (2 * pi * 1meg) * 1e15
+let d1_s_ff = imag(i(vs)) / (2 * pi * 1meg) * 1e15
 
 alter @vd1[acmag] = 0
 alter @vd2[acmag] = 1
 ac lin 1 1meg 1meg
 let d2_ff = -imag(i(vd2)) / (2 * pi * 1meg) * 1e15
+let d2_s_ff = imag(i(vs)) / (2 * pi * 1meg) * 1e15
 
 alter @vd2[acmag] = 0
 alter @vg1[acmag] = 1
 ac lin 1 1meg 1meg
 let g1_ff = -imag(i(vg1)) / (2 * pi * 1meg) * 1e15
+let g1_s_ff = imag(i(vs)) / (2 * pi * 1meg) * 1e15
 
 alter @vg1[acmag] = 0
 alter @vg2[acmag] = 1
 ac lin 1 1meg 1meg
 let g2_ff = -imag(i(vg2)) / (2 * pi * 1meg) * 1e15
+let g2_s_ff = imag(i(vs)) / (2 * pi * 1meg) * 1e15
 
 let d1_ff = ac1.d1_ff
 let d2_ff = ac2.d2_ff
 let g1_ff = ac3.g1_ff
+let d1_s_ff = ac1.d1_s_ff
+let d2_s_ff = ac2.d2_s_ff
+let g1_s_ff = ac3.g1_s_ff
 
 * each side against the mean of the two
 let d_imbalance_pct = 100 * (d1_ff - d2_ff) / ((d1_ff + d2_ff) / 2)
 let g_imbalance_pct = 100 * (g1_ff - g2_ff) / ((g1_ff + g2_ff) / 2)
 
-* worse of the two by magnitude, sign kept
+* The same for the part of each that goes to S, because the total does not change when a track
+* next to one side moves from S to B. S follows the input common mode, and unequal coupling to it
+* turns common mode into a differential signal.
+let d_s_imbalance_pct = 100 * (d1_s_ff - d2_s_ff) / ((d1_s_ff + d2_s_ff) / 2)
+let g_s_imbalance_pct = 100 * (g1_s_ff - g2_s_ff) / ((g1_s_ff + g2_s_ff) / 2)
+
+* worst of the four by magnitude, sign kept
 let side_imbalance_pct = d_imbalance_pct
-if abs(g_imbalance_pct) > abs(d_imbalance_pct)
+if abs(g_imbalance_pct) > abs(side_imbalance_pct)
   let side_imbalance_pct = g_imbalance_pct
 end
-print d1_ff d2_ff g1_ff g2_ff d_imbalance_pct g_imbalance_pct side_imbalance_pct
+if abs(d_s_imbalance_pct) > abs(side_imbalance_pct)
+  let side_imbalance_pct = d_s_imbalance_pct
+end
+if abs(g_s_imbalance_pct) > abs(side_imbalance_pct)
+  let side_imbalance_pct = g_s_imbalance_pct
+end
+print d1_ff d2_ff g1_ff g2_ff d_imbalance_pct g_imbalance_pct
+print d1_s_ff d2_s_ff g1_s_ff g2_s_ff d_s_imbalance_pct g_s_imbalance_pct
+print side_imbalance_pct
 .endc
 .end

@@ -61,13 +61,15 @@ A grid that can't be read, or that names a kind with no generator, stops the bui
 
 Each finger is a single-gate `nmos` or `pmos` PCell on its own diffusion. A row reads dummy, ABBA repeated, dummy, and every second device is mirrored, so the row is mirror-symmetric about its centre and both sides share one centroid. With two rows the lower row is flipped about a line just under the gate tracks, so the rows face each other at their gates, and A and B are swapped in it, so the centroid also holds across the rows.
 
-Drains and sources leave upwards on Metal1 to the Metal2 tracks S, D1, D2, S and B, counted from the devices. Every column runs to the same height, so D1 and D2 cross the same tracks, and the two S tracks give each drain track the same neighbours. The gates leave downwards through poly contacts to the tracks B, G1 and G2, where the B track does the same for the gates. The dummies have every terminal on B. With two rows, Metal3 risers at both ends join each net's tracks of the two rows. The whole pair, risers included, sits inside its guard ring, 0.5 um wide and 0.4 um clear of everything inside. Every B track runs out over the ring's left and right sides and drops onto its Metal1 through Via1, so the ring is the only bulk tie of the cell.
+Drains and sources leave upwards on Metal1 to the Metal2 tracks S, D1, D2, S and B, counted from the devices. Every column runs to the same height, so D1 and D2 cross the same tracks, and the two S tracks give each drain track the same neighbours. The devices next to the end dummies turn their source column towards them, so every drain column faces a drain column of the other side and the dummies face source columns. The gates leave downwards through poly contacts to the tracks B, G1, G2 and B, so each gate track has the other one and a B track beside it. The dummies have every terminal on B. With two rows, Metal3 risers at both ends join each net's tracks of the two rows. The whole pair, risers included, sits inside its guard ring, 0.5 um wide and 0.4 um clear of everything inside. Every B track runs out over the ring's left and right sides and drops onto its Metal1 through Via1, so the ring is the only bulk tie of the cell.
 
 Fingers per side must be even (a multiple of 4 for two rows), finger width at least 0.15 um and length at least 0.13 um. Both sizes must lie on a 10 nm grid, because the PCell leaves the contacts out of a narrow finger that is off it. A bad parameter raises `ParameterError`, naming the parameter and its limit, before any file is written.
 
 The sizes that are built and signed off, of every primitive, are listed in `tests/cases/primitives.toml`. `signoff/primitives.toml` lists the same cells, and a test keeps the two equal. For the pair the grid covers both types, one and two rows, lengths of 0.13, 0.5, 1 and 2 um, finger widths from 0.15 to 10 um and 2 to 8 fingers per side.
 
 The canonical pair is `dpair_n_w4_l1_f4`, a provisional size until the OTA fixes its input pair. Its bench `benches/primitives/pair.sp` holds both drains at 0.8 V, sinks 20 uA from the source, sweeps the differential input around 0.6 V and prints, as `offset_mv`, the input at which the two drain currents are equal. The sign is that of G1 against G2.
+
+The bench `benches/primitives/pair_caps.sp` holds every net of the canonical pair with its own source at that operating point (gates at 0.6 V, drains at 0.8 V, S at 0.3 V, where the 20 uA tail puts it at tt, B at 0 V), drives one net at a time with 1 V AC at 1 MHz and reads its capacitance from its own source's current (`d1_ff`, `d2_ff`, `g1_ff`, `g2_ff`). It also reads the part of each that goes to S from the current in S's source (`d1_s_ff` and so on). S follows the input common mode, so unequal coupling to it turns common mode into a differential signal, and a track beside one drain that moves from S to B leaves that drain's total unchanged. Each pair of sides is compared in percent of its mean, and `side_imbalance_pct` is the largest of the four by magnitude, with its sign. The own row `pair_side_balance` holds it within 2 %.
 
 ## Current mirror
 
