@@ -6,6 +6,7 @@ from dhara.cells import common, diffpair, guardring, mirror, switch
 from dhara.cells.guardring import GuardRingParams
 from dhara.cells.switch import SwitchParams
 from dhara.checks import rings
+from dhara.layout import Drawing
 from dhara.pdk import ParameterError
 from devices import labels
 
@@ -39,10 +40,74 @@ def test_bad_parameters_raise_and_write_nothing(tmp_path, params, words):
     assert list(tmp_path.iterdir()) == []
 
 
+N_RING = GuardRingParams("n", 2.0, 2.0, 0.3)
+
+
 def test_ring_netlist_is_one_port():
     text = common.spice(guardring.netlist(GuardRingParams()))
     assert ".SUBCKT gring_p_w5_h5_r0p5\n+ B" in text
     assert labels(guardring.layout(GuardRingParams())) == {"B"}
+
+
+# A and P as the kit's KLayout deck extracted them from these two rings
+@pytest.mark.parametrize("params, device", [
+    (GuardRingParams(), "Rtap B sub! ptap1 A=11p P=44u"),
+    (N_RING, "Rtap B well ntap1 A=2.76p P=18.4u"),
+])
+def test_ring_netlist_holds_one_tap_device(params, device):
+    text = guardring.spice(params)
+    rows = [row for row in text.splitlines() if row.strip() and row.split()[0].upper() not in (".SUBCKT", "+", ".ENDS")]
+    assert rows == [device]
+    assert text.endswith(f"{device}\n.ENDS\n")
+    assert text.startswith(f".SUBCKT {params.name}\n+ B")
+
+
+def test_ring_build_writes_the_tap_device(tmp_path):
+    spice_path, _ = guardring.build(N_RING, tmp_path)
+    assert "Rtap B well ntap1 A=2.76p P=18.4u\n.ENDS" in spice_path.read_text()
+
+
+def _flat_layer(drawing, name):
+    return db.Region(drawing.cell.begin_shapes_rec(drawing.index(name))).merged()
+
+
+@pytest.mark.parametrize("params", build.grid()["guardring"], ids=lambda params: params.name)
+def test_tap_size_is_the_drawn_tap(params):
+    activ = _flat_layer(guardring.layout(params), "Activ")
+    area, perimeter = guardring.tap_size(params)
+    assert activ.area() * pdk.DBU ** 2 == pytest.approx(area, abs=1e-6)
+    assert activ.perimeter() * pdk.DBU == pytest.approx(perimeter, abs=1e-6)
+
+
+def _texts(drawing):
+    return [(shape.text_string, shape.text_pos) for shape in drawing.cell.shapes(drawing.index("TEXT")).each()]
+
+
+def test_p_ring_carries_the_ptap1_marker():
+    drawing = guardring.layout(GuardRingParams())
+    substrate, activ = _flat_layer(drawing, "Substrate"), _flat_layer(drawing, "Activ")
+    assert not substrate.is_empty() and (substrate ^ activ).is_empty()
+    [(text, position)] = _texts(drawing)
+    assert text == "sub!"
+    assert substrate.interacting(db.Region(db.Box(position, position).enlarged(1, 1))).count() == 1
+    assert _flat_layer(drawing, "NWell").is_empty()
+
+
+def test_n_ring_carries_the_ntap1_label_in_its_well():
+    drawing = guardring.layout(N_RING)
+    nwell, activ = _flat_layer(drawing, "NWell"), _flat_layer(drawing, "Activ")
+    assert (activ - nwell).is_empty()
+    [(text, position)] = _texts(drawing)
+    assert text == "well"
+    assert nwell.interacting(db.Region(db.Box(position, position).enlarged(1, 1))).count() == 1
+    assert _flat_layer(drawing, "Substrate").is_empty()
+
+
+def test_draw_refuses_a_wrong_type_with_the_marker():
+    with pytest.raises(ParameterError, match="type"):
+        guardring.draw(Drawing("bad"), "x", db.DBox(0, 0, 5, 5), 0.5, tap=True)
+
+
 
 
 def test_smallest_p_ring_leaves_the_implant_hole_legal():
@@ -56,7 +121,7 @@ def test_pair_and_mirror_declare_their_ring():
     assert diffpair.rings(diffpair.DiffPairParams("p", 1.0, 0.5, 8, rows=2)) == [common.Ring("n", "B", 20)]
     assert mirror.rings(mirror.MirrorParams("p", ratios=(1, 1))) == [common.Ring("n", "B", 6)]
     for params in build.grid()["guardring"]:
-        assert guardring.rings(params) == [common.Ring(params.type, "B", 0)]
+        assert guardring.rings(params) == [common.Ring(params.type, "B", 0, tap=True)]
 
 
 def _canonical(tmp_path, edit=None, generator=diffpair, params=PAIR):
@@ -164,3 +229,94 @@ def test_canonical_switch_without_its_shield_metal_fails(tmp_path):
         assert result.uncovered == pytest.approx(span[1] - span[0])
         assert result.faults == [f"{span[1] - span[0]:.3f} um of the gates' span has no {net} track between the gates"
                                  f" and CK, CKB, the widest gap from x = {span[0]:.3f} to {span[1]:.3f} um"]
+
+
+def _ring_check(tmp_path, params, edit=None):
+    [result] = rings.check_cell(_canonical(tmp_path, edit, guardring, params), params.name,
+                                guardring.rings(params))
+    return result
+
+
+def _relabel(text):
+    def edit(layout, top):
+        shapes = top.shapes(_region(layout, top, "TEXT"))
+        for shape in list(shapes.each()):
+            if text is None:
+                shapes.erase(shape)
+            else:
+                shape.text_string = text
+    return edit
+
+
+@pytest.mark.parametrize("params, area", [(GuardRingParams(), 11.0), (N_RING, 2.76)], ids=["p", "n"])
+def test_standalone_ring_passes_with_its_marker(tmp_path, params, area):
+    result = _ring_check(tmp_path, params)
+    assert result.passed, result.faults
+    assert result.marked == pytest.approx((area, area))
+    assert f"  {area:.3f} of {area:.3f} um2" in rings.format_result(result)[-1]
+
+
+def test_label_in_capitals_still_marks_the_ring(tmp_path):
+    # the kit's deck matches the label in any case
+    assert _ring_check(tmp_path, GuardRingParams(), _relabel("SUB!")).passed
+
+
+@pytest.mark.parametrize("params, text, device, marker", [
+    (GuardRingParams(), None, "ptap1", "Substrate with a sub! label"),
+    (GuardRingParams(), "well", "ptap1", "Substrate with a sub! label"),
+    (N_RING, None, "ntap1", "NWell with a well label"),
+    (N_RING, "sub!", "ntap1", "NWell with a well label"),
+], ids=["p_unlabelled", "p_labelled_well", "n_unlabelled", "n_labelled_sub"])
+def test_ring_without_its_own_label_fails(tmp_path, params, text, device, marker):
+    result = _ring_check(tmp_path, params, _relabel(text))
+    area = guardring.tap_size(params)[0]
+    kind = "ptap" if params.type == "p" else "ntap"
+    assert result.faults == [f"{area:.3f} of {area:.3f} um2 of the ring's {kind} lies outside the {device} marker"
+                             f" ({marker} on TEXT), so the kit's deck does not read the ring as one {device}"]
+
+
+def test_substrate_one_grid_step_short_fails(tmp_path):
+    params = GuardRingParams()
+
+    def trim_left_side(layout, top):
+        # 5 nm off the outer edge of the left side, over the ring's whole 6 um height
+        index = _region(layout, top, "Substrate")
+        cut = db.Region(db.DBox(-0.5, -0.5, -0.495, 5.5).to_itype(layout.dbu))
+        shapes = db.Region(top.shapes(index)) - cut
+        top.shapes(index).clear()
+        top.shapes(index).insert(shapes)
+
+    result = _ring_check(tmp_path, params, trim_left_side)
+    assert result.marked == pytest.approx((11.0, 10.97))
+    assert len(result.faults) == 1 and result.faults[0].startswith("0.030 of 11.000 um2 of the ring's ptap lies outside")
+
+
+@pytest.mark.parametrize("generator, params", [(diffpair, PAIR), (switch, SWITCH)], ids=["pair", "switch"])
+def test_inner_rings_carry_no_marker(tmp_path, generator, params):
+    # The kit's PMOS PCell draws its B pin on Substrate and every MOS PCell writes its type on TEXT,
+    # so only a marker as the deck reads it counts.
+    results = rings.check_cell(_canonical(tmp_path, generator=generator, params=params), params.name,
+                               generator.rings(params))
+    assert [result.faults for result in results] == [[]] * len(results)
+    assert all(result.marked[0] > 0 and result.marked[1] == 0 for result in results)
+
+
+def test_pair_ring_under_a_marker_fails(tmp_path):
+    ring = _ring_box(tmp_path / "clean")
+
+    def mark_ring(layout, top):
+        top.shapes(layout.layer(pdk.LAYERS["Substrate"].number, 0)).insert(ring.outer.to_itype(layout.dbu))
+        top.shapes(_region(layout, top, "TEXT")).insert(
+            db.Text("sub!", db.Trans(ring.outer.center().to_itype(layout.dbu).to_v())))
+
+    [result] = rings.check_cell(_canonical(tmp_path, mark_ring), PAIR.name, diffpair.rings(PAIR))
+    area, marked = result.marked
+    assert marked == area > 0
+    assert result.faults == [f"{area:.3f} um2 of the ring's ptap lies under the ptap1 marker (Substrate with a sub!"
+                             f" label on TEXT), so the kit's deck reads a ptap1 that the schematic does not hold"]
+
+
+@pytest.mark.parametrize("tap", ["yes", 1, None])
+def test_ring_declaration_without_a_plain_tap_flag_is_refused(tmp_path, tap):
+    with pytest.raises(rings.RingsError, match="whether it carries a tap device"):
+        rings.check_cell(tmp_path / "none.gds", "none", [common.Ring("p", "B", 0, tap=tap)])

@@ -215,6 +215,8 @@ def test_cli_checks_rings_and_shields_of_a_grid_cell(tmp_path, monkeypatch):
     monkeypatch.setattr(layouts, "CELL", params.name)
     layouts.short_plate(tmp_path / "gds").rename(tmp_path / "gds" / f"{params.name}.gds")
     monkeypatch.setattr(guardring, "shields", lambda params: [SHIELD], raising=False)
+    # the sketch has no tap-device marker, which the standalone ring's own declaration asks for
+    monkeypatch.setattr(guardring, "rings", lambda params: [Ring("p", "B", 0)])
     report = tmp_path / "rings.txt"
 
     assert rings.main(["--grid", str(grid), "--build", str(tmp_path), "--report", str(report)]) == 1

@@ -35,11 +35,13 @@ class Ring:
     """A guard ring that a cell must hold, for the rings check.
 
     kind "p" is a ptap ring on the substrate and "n" an ntap ring in NWell. The ring carries
-    the label net, and its hole holds exactly `devices` transistors."""
+    the label net, and its hole holds exactly `devices` transistors. With tap the whole ring lies
+    under the kit's marker of a ptap1 or ntap1 device, and without it no part of the ring does."""
 
     kind: str
     net: str
     devices: int
+    tap: bool = False
 
 
 @dataclass(frozen=True)
@@ -138,11 +140,17 @@ def mos(kind, width, length):
     return DEVICES[kind](IhpMosParams(w=width * µ, l=length * µ, ng=1))
 
 
-def spice(module):
-    """Hdl21 module as a SPICE subcircuit, without the netlister's package banner."""
+def spice(module, extra=()):
+    """Hdl21 module as a SPICE subcircuit, without the netlister's package banner.
+
+    extra holds raw SPICE lines for elements that Hdl21 can't write, placed at the end of the
+    module's own subcircuit, which the netlister writes last."""
     buffer = io.StringIO()
     h.netlist(module, buffer, fmt="spice")
     lines = [line for line in buffer.getvalue().splitlines() if not line.startswith("* ")]
+    if extra:
+        end = max(index for index, line in enumerate(lines) if line.upper().startswith(".ENDS"))
+        lines[end:end] = list(extra)
     return "\n".join(lines).strip() + "\n"
 
 

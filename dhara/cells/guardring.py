@@ -16,6 +16,10 @@ INNER_MIN = 0.60
 CONT_SPACE = 0.20
 PSD_OVER_TAP = 0.03
 
+# kit device of each ring type, and the TEXT label that marks it, which is also the name of the
+# device's second terminal in the kit's own netlists
+TAP_DEVICES = {"p": ("ptap1", "sub!"), "n": ("ntap1", "well")}
+
 
 @dataclass(frozen=True)
 class GuardRingParams:
@@ -60,8 +64,10 @@ def _contacts(drawing, left, bottom, right, top, margin_x, margin_y):
             drawing.box("Cont", x, y, x + size, y + size)
 
 
-def draw(drawing, kind, inner, ring, net=None):
-    """Ring of tap, contacts and Metal1 around the box inner (a DBox in um); returns the outer box."""
+def draw(drawing, kind, inner, ring, net=None, tap=False):
+    """Ring of tap, contacts and Metal1 around the box inner (a DBox in um); returns the outer box.
+
+    With tap the ring also carries the kit's marker of one ptap1 or ntap1 device."""
     if kind not in KINDS:
         raise pdk.ParameterError(f"type: must be 'p' or 'n', got {kind!r}")
     inner = db.DBox(pdk.grid(inner.left), pdk.grid(inner.bottom), pdk.grid(inner.right), pdk.grid(inner.top))
@@ -92,9 +98,40 @@ def draw(drawing, kind, inner, ring, net=None):
         well = outer.enlarged(RULES["nwell_over_ntap"], RULES["nwell_over_ntap"])
         drawing.box("NWell", well.left, well.bottom, well.right, well.top)
 
+    # tap device marker
+    if tap:
+        if kind == "p":
+            for side in sides:
+                drawing.box("Substrate", *side)
+        label = TAP_DEVICES[kind][1]
+        drawing.label("TEXT", label, (outer.left + outer.right) / 2, (outer.bottom + inner.bottom) / 2, "drawing")
+
     if net is not None:
         drawing.pin("Metal1", net, outer.left, outer.bottom, outer.right, inner.bottom)
     return outer
+
+
+def tap_size(params):
+    """Area (um2) and perimeter (um) of the ring's tap, the outer and inner edges together."""
+    width, height, ring = params.width, params.height, params.ring
+    outer_width, outer_height = width + 2 * ring, height + 2 * ring
+    area = outer_width * outer_height - width * height
+    return round(area, 6), round(2 * (outer_width + outer_height + width + height), 6)
+
+
+def _number(value):
+    return f"{value:.6f}".rstrip("0").rstrip(".")
+
+
+def tap_line(params):
+    """The ring's kit tap device as a SPICE line.
+
+    It is an R line with the model name, which is the form that the kit's xschem writes for LVS and
+    that the kit's KLayout deck reads. Hdl21 can only write an X line for an external module, and
+    the deck reads that as a call of an undefined subcircuit. ngspice can't simulate this line."""
+    model, terminal = TAP_DEVICES[params.type]
+    area, perimeter = tap_size(params)
+    return f"Rtap B {terminal} {model} A={_number(area)}p P={_number(perimeter)}u"
 
 
 def netlist(params):
@@ -104,19 +141,24 @@ def netlist(params):
     return module
 
 
+def spice(params):
+    return common.spice(netlist(params), [tap_line(params)])
+
+
 def layout(params):
     params.check()
     drawing = Drawing(params.name)
-    draw(drawing, params.type, db.DBox(0, 0, params.width, params.height), params.ring, net="B")
+    draw(drawing, params.type, db.DBox(0, 0, params.width, params.height), params.ring, net="B", tap=True)
     return drawing
 
 
 def build(params, out_dir):
-    return common.build(params, netlist, layout, out_dir)
+    text = spice(params)
+    return common.write_views(params.name, text, layout(params), out_dir)
 
 
 def rings(params):
-    return [common.Ring(params.type, "B", 0)]
+    return [common.Ring(params.type, "B", 0, tap=True)]
 
 
 CLEARANCE = 0.40

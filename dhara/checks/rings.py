@@ -15,6 +15,8 @@ from dhara.cells.common import Ring, Shield, ShieldTrack
 ROOT = checks.ROOT
 REPORT = ROOT / "build" / "checks" / "rings.txt"
 TAPS = {"p": "ptap", "n": "ntap"}
+# kit tap device of each kind and the TEXT label that marks it, read as the kit's LVS deck reads them
+TAP_DEVICES = {"p": ("ptap1", "sub!"), "n": ("ntap1", "well")}
 METALS = ("Metal1", "Metal2", "Metal3")
 VIAS = ("Via1", "Via2")
 CONTACT_REACH = 1.0
@@ -45,6 +47,17 @@ def _names(net):
 def _taps(layers):
     activ, psd, nwell, poly = (layers[name] for name in ("Activ", "pSD", "NWell", "GatPoly"))
     return {"p": (activ & psd) - nwell - poly, "n": (activ & nwell) - psd - poly}
+
+
+def _markers(substrate, nwell, texts):
+    """Regions that the kit's LVS deck reads as ptap1 and ntap1 markers: Substrate outside NWell and NWell,
+    each where a TEXT label sub! or well (in any case) lies on it."""
+    labels = {kind: db.Texts() for kind in TAP_DEVICES}
+    for text in texts.each():
+        for kind, (_, label) in TAP_DEVICES.items():
+            if text.string.lower() == label:
+                labels[kind].insert(text)
+    return {"p": (substrate - nwell).interacting(labels["p"]), "n": nwell.interacting(labels["n"])}
 
 
 def _candidate(kind, polygon, gates, dbu):
@@ -150,6 +163,10 @@ class Drawn:
         # a region of an original layer reads the layout lazily, so it is copied before the layout goes
         self.contacts = flat["Cont"].merged()
         self.flat_taps = {kind: tap.merged() for kind, tap in _taps(flat).items()}
+        substrate = db.Region(top.begin_shapes_rec(layout.layer(pdk.LAYERS["Substrate"].number,
+                                                                pdk.LAYERS["Substrate"].drawing)))
+        texts = db.Texts(top.begin_shapes_rec(layout.layer(pdk.LAYERS["TEXT"].number, pdk.LAYERS["TEXT"].drawing)))
+        self.markers = {kind: marker.merged() for kind, marker in _markers(substrate, flat["NWell"], texts).items()}
         self.candidates = {}
         for kind, tap in self.flat_taps.items():
             rings = (tap & flat["Metal1"]).merged()
@@ -215,6 +232,24 @@ class Drawn:
     def ring_net(self, candidate):
         return self.extraction.probe_net(self.metal1, candidate.point)
 
+    def marked(self, candidate):
+        """(area of the ring's tap, area of it under its kind's tap-device marker), in um2."""
+        tap = self.flat_taps[candidate.kind].interacting(db.Region(candidate.polygon))
+        square = self.dbu ** 2
+        return tap.area() * square, (tap & self.markers[candidate.kind]).area() * square
+
+    def marker_faults(self, candidate, ring):
+        model, label = TAP_DEVICES[ring.kind]
+        area, marked = self.marked(candidate)
+        marker = f"the {model} marker ({'Substrate' if ring.kind == 'p' else 'NWell'} with a {label} label on TEXT)"
+        if ring.tap and marked < area:
+            return [f"{area - marked:.3f} of {area:.3f} um2 of the ring's {TAPS[ring.kind]} lies outside {marker},"
+                    f" so the kit's deck does not read the ring as one {model}"]
+        if not ring.tap and marked > 0:
+            return [f"{marked:.3f} um2 of the ring's {TAPS[ring.kind]} lies under {marker}, so the kit's deck reads"
+                    f" a {model} that the schematic does not hold"]
+        return []
+
 
 @dataclass
 class Result:
@@ -227,6 +262,7 @@ class Result:
     faults: list
     farthest: float | None = None
     place: db.DPoint | None = None
+    marked: tuple | None = None
 
     @property
     def passed(self):
@@ -283,6 +319,9 @@ def _declared(cell_name, rings):
         if not isinstance(ring.devices, int) or isinstance(ring.devices, bool) or ring.devices < 0:
             raise RingsError(f"{cell_name}: ring on {ring.net} must hold a whole number of devices,"
                              f" got {ring.devices!r}")
+        if not isinstance(ring.tap, bool):
+            raise RingsError(f"{cell_name}: ring on {ring.net} must say whether it carries a tap device,"
+                             f" got {ring.tap!r}")
 
 
 def _shielded(cell_name, shields):
@@ -323,7 +362,7 @@ def check_cell(gds_path, cell_name, rings, drawn=None):
                     if candidate.holes == 1 and candidate.gates == ring.devices]
         free = [candidate for candidate in matching if candidate not in taken]
         faults = []
-        farthest = place = None
+        farthest = place = marked = None
 
         # Rings of one kind are matched in declared order, each taking a polygon that no earlier ring
         # took, and one on the declared net where the count alone leaves a choice.
@@ -331,6 +370,8 @@ def check_cell(gds_path, cell_name, rings, drawn=None):
             picked = min(free, key=lambda candidate: len(drawn.net_faults(candidate, ring.net)))
             taken[picked] = ring
             faults += drawn.net_faults(picked, ring.net)
+            faults += drawn.marker_faults(picked, ring)
+            marked = drawn.marked(picked)
             farthest, place = drawn.reach(picked)
             tap = TAPS[ring.kind]
             if farthest is None:
@@ -356,7 +397,7 @@ def check_cell(gds_path, cell_name, rings, drawn=None):
                               f" {ring.kind} rings hold {counts}")
             else:
                 faults.append(f"no closed {ring.kind} ring")
-        results.append(Result(cell_name, ring, picked, faults, farthest, place))
+        results.append(Result(cell_name, ring, picked, faults, farthest, place, marked))
     return results
 
 
@@ -533,7 +574,12 @@ def format_result(result):
     if result.farthest is not None:
         details.append(f"  farthest {TAPS[ring.kind]} from a contact {result.farthest:.3f} um, at"
                        f" {_point(result.place)} um")
-    return _report(result, f"{ring.kind} ring on {ring.net}, {ring.devices} devices", details)
+    if result.marked is not None:
+        area, marked = result.marked
+        details.append(f"  {marked:.3f} of {area:.3f} um2 of the {TAPS[ring.kind]} under the"
+                       f" {TAP_DEVICES[ring.kind][0]} marker")
+    device = f", a {TAP_DEVICES[ring.kind][0]}" if ring.tap else ""
+    return _report(result, f"{ring.kind} ring on {ring.net}, {ring.devices} devices{device}", details)
 
 
 def format_shield_result(result):
