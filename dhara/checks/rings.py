@@ -578,7 +578,7 @@ def format_result(result):
         area, marked = result.marked
         details.append(f"  {marked:.3f} of {area:.3f} um2 of the {TAPS[ring.kind]} under the"
                        f" {TAP_DEVICES[ring.kind][0]} marker")
-    device = f", a {TAP_DEVICES[ring.kind][0]}" if ring.tap else ""
+    device = f", tap device {TAP_DEVICES[ring.kind][0]}" if ring.tap else ""
     return _report(result, f"{ring.kind} ring on {ring.net}, {ring.devices} devices{device}", details)
 
 
