@@ -288,7 +288,8 @@ def test_substrate_one_grid_step_short_fails(tmp_path):
 
     result = _ring_check(tmp_path, params, trim_left_side)
     assert result.marked == pytest.approx((11.0, 10.97))
-    assert len(result.faults) == 1 and result.faults[0].startswith("0.030 of 11.000 um2 of the ring's ptap lies outside")
+    [fault] = result.faults
+    assert fault.startswith("0.030 of 11.000 um2 of the ring's ptap lies outside")
 
 
 @pytest.mark.parametrize("generator, params", [(diffpair, PAIR), (switch, SWITCH)], ids=["pair", "switch"])
@@ -314,6 +315,21 @@ def test_pair_ring_under_a_marker_fails(tmp_path):
     assert marked == area > 0
     assert result.faults == [f"{area:.3f} um2 of the ring's ptap lies under the ptap1 marker (Substrate with a sub!"
                              f" label on TEXT), so the kit's deck reads a ptap1 that the schematic does not hold"]
+
+
+def test_pair_ring_with_a_sliver_under_a_marker_fails(tmp_path):
+    ring = _ring_box(tmp_path / "clean")
+
+    def mark_sliver(layout, top):
+        # 5 nm by 0.5 um of Substrate on the outer edge of the left side, labelled
+        sliver = db.DBox(ring.outer.left, ring.outer.bottom + 1.0, ring.outer.left + 0.005, ring.outer.bottom + 1.5)
+        top.shapes(layout.layer(pdk.LAYERS["Substrate"].number, 0)).insert(sliver.to_itype(layout.dbu))
+        label = db.Text("sub!", db.Trans(sliver.center().to_itype(layout.dbu).to_v()))
+        top.shapes(_region(layout, top, "TEXT")).insert(label)
+
+    [result] = rings.check_cell(_canonical(tmp_path, mark_sliver), PAIR.name, diffpair.rings(PAIR))
+    assert result.marked[1] == pytest.approx(0.0025)
+    assert len(result.faults) == 1 and "um2 of the ring's ptap lies under the ptap1 marker" in result.faults[0]
 
 
 @pytest.mark.parametrize("tap", ["yes", 1, None])
