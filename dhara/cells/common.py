@@ -159,7 +159,7 @@ def write_views(name, netlist_text, drawing, out_dir):
     out_dir = Path(out_dir)
     (out_dir / "netlist").mkdir(parents=True, exist_ok=True)
     spice_path = out_dir / "netlist" / f"{name}.spice"
-    spice_path.write_text(f"* {name}: written by dhara from its Hdl21 generator\n" + netlist_text)
+    spice_path.write_text(f"* {name}: written by dhara.build from the cell's generator\n" + netlist_text)
     gds_path = drawing.write(out_dir / "gds" / f"{name}.gds")
     return spice_path, gds_path
 

@@ -71,6 +71,8 @@ The canonical pair is `dpair_n_w4_l1_f4`, a provisional size until the OTA fixes
 
 The bench `benches/primitives/pair_caps.sp` holds every net of the canonical pair with its own source at that operating point (gates at 0.6 V, drains at 0.8 V, S at 0.3 V, where the 20 uA tail puts it at tt, B at 0 V), drives one net at a time with 1 V AC at 1 MHz and reads its capacitance from its own source's current (`d1_ff`, `d2_ff`, `g1_ff`, `g2_ff`). It also reads the part of each that goes to S from the current in S's source (`d1_s_ff` and so on). S follows the input common mode, so unequal coupling to it turns common mode into a differential signal, and a track beside one drain that moves from S to B leaves that drain's total unchanged. Each pair of sides is compared in percent of its mean, and `side_imbalance_pct` is the largest of the four by magnitude, with its sign. The own row `pair_side_balance` holds it within 2 %.
 
+Two faults hold the row to the pair's tracks. `pair_outer_s_removed` leaves out the S track beyond D2, so that D2 lies beside B, and `pair_inner_s_removed` leaves out the S track between the devices and D1. signoff runs each on a patched copy and both must fail `pair_side_balance`.
+
 ## Current mirror
 
 `dhara/cells/mirror.py` builds the mirror from `MirrorParams`: type `n` or `p`, finger width `w` and length `l` in um, and `ratios`, the unit count of the input followed by one count per output. `(1, 4)` is a 1:4 mirror and `(1, 1, 1)` a mirror with two outputs equal to the input. The name carries the ratio, as in `mirror_n_w2_l1_1to4` and `mirror_p_w10_l2_1to1to1`.
@@ -93,6 +95,10 @@ The canonical mirror is `mirror_n_w2_l1_1to4`. Its bench `benches/primitives/mir
 ## Guard ring
 
 `dhara/cells/guardring.py` draws a closed ring around an inner box of `width` by `height` um, `ring` um wide. Type `p` is a ptap ring on the substrate (Activ under pSD) and type `n` an ntap ring in NWell, with the NWell over the whole ring and the box inside it, 0.24 um beyond the ring. The ring is Activ and Metal1 of the same shape, with contact arrays along all four sides, and its one port is B. The pair and the mirror call the same drawing function around their contents. The standalone cells are named as in `gring_p_w5_h5_r0p5`.
+
+The standalone cells carry the kit's marker of a tap device: Substrate over the tap and a `sub!` label on TEXT for a p ring, and a `well` label on TEXT inside the NWell for an n ring. Their schematic holds the same device as an R line with the kit's model name, the tap area and both edges as perimeter, for example `Rtap B sub! ptap1 A=11p P=44u`. That is the form that the kit's KLayout deck reads, while Hdl21 writes an external module as an X line, which the deck takes for an undefined subcircuit. ngspice can't simulate the R form, and no bench uses these cells.
+
+The rings inside the pair, the mirror and the switch carry no marker. The kit's deck joins an unmarked tap straight to the substrate or the well, so the ring is the bulk net that every transistor's bulk sits on. A marked ring would put a ptap1 or ntap1 between the ring and the substrate or well, which moves every bulk onto a net of its own, and each schematic would then need that device as well, as the kit's IO cells have it with their bulk on `sub!`. On `dpair_n_w4_l1_f4` the kit's deck extracts the transistors with their bulk on B and no tap device.
 
 The ring must be at least 0.3 um wide, so that a contact fits with its enclosure, and the inner box at least 0.6 um on a side. The second limit comes from the p ring, whose pSD stops 0.03 um inside the ring and must leave a hole of at least 0.25 um2 (rule pSD.l).
 
@@ -208,7 +214,7 @@ The coupling figures of the caps bench were compared once with a second method. 
 
 The switch bench was also run once outside CI at ss, -40 C and 1.08 V, with `signoff sim signoff/primitives.toml switch --corner ss_hot --at temp=-40 --at vdd=1.08` at commit cd52eb4 (mos_ss, res_wcs and cap_wcs). It gave `ron_vcm_ohm` = 928 Ohm, so the 1 kOhm at 0.6 V of finding DR11 holds, and `ron_ohm` = 2052 Ohm, the largest value between 0.2 and 1.0 V, which is past the row's 1 kOhm at a corner that the row does not cover. `pedestal_mv` was +0.27 mV. `signoff sim signoff/primitives.toml switch_drivers` at the same commit gave -1.47, -0.84 and -2.90 mV at tt, ss_hot and ff_cold.
 
-signoff's lvs refuses a schematic that holds no device, and a standalone guard ring has none. The five `primitives:lvs:gring_*` items are therefore listed in `signoff/pending` with reasons that start with `tool:`. The rings check stands in for them, proving that each ring is one closed loop of tap and Metal1 on net B. The same ring is also compared by lvs as the bulk tie of every pair and mirror.
+signoff's lvs refuses a schematic that holds no device, and it treats the kit's ptap1 and ntap1 as wires, so a standalone guard ring is refused even with its tap device in the schematic. This was tried at bcc95bd with the R form and two X forms of the device line, each with and without the marker. The five `primitives:lvs:gring_*` items therefore stay in `signoff/pending` with reasons that start with `tool:`. The rings check stands in for them, proving that each ring is one closed loop of tap and Metal1 on net B, under its marker. The kit's KLayout LVS deck (`run_lvs.py`), run once outside the flow on the cells of bcc95bd, matched all five rings and extracted `ptap1 A=11p P=44u`, `ptap1 A=1.08p P=7.2u`, `ntap1 A=2.76p P=18.4u`, `ntap1 A=52p P=104u` and `ptap1 A=296p P=296u`, equal to the schematic lines. Its compare of A and P is tight, so an area 0.45 % off fails. The same ring, without the marker, is also compared by lvs as the bulk tie of every pair and mirror.
 
 The Monte Carlo figure of the pair follows from the kit's mismatch on 16 um2 of gate per side. The miss is listed in `signoff/pending` as `stretch:primitives:pair_offset_mc`, and the OTA's input pair will be sized for the row. Until then the row stays on the list that CI prints.
 
@@ -220,7 +226,7 @@ A stretch row gates nothing, and signoff accepts no `NAME:spec:ROW` pending row 
 
 ## Rings check
 
-`python -m dhara.checks.rings` proves that the guard rings are there. Each generator declares the rings that a cell must hold, from its parameters, as a kind, a net and a device count, so a ring that the layout lacks fails instead of leaving nothing to judge. The pair and the mirror declare one bulk ring around all their devices, dummies included, and a standalone ring declares itself with no device. The check reads each built GDS, flattens it and takes the tap of each kind (ptap is Activ under pSD outside NWell, ntap is Activ in NWell outside pSD, neither under GatPoly). A ring is a polygon of tap and Metal1 together that has exactly one hole, so a cut in the tap or in the Metal1 leaves no ring. Its hole must hold exactly the declared number of gates, and both its tap and its Metal1 must be on the net of the declared label, which fails a ring whose contacts are missing. Every part of the ring's tap must also lie within 1 um of a contact on it, so a side drawn without contacts fails although the ring is closed and on its net. The distance is Euclidean. It is found by growing the contacts with a polygon inscribed in a circle, bisected to 1 dbu, and the reported figure is an upper bound less than 4 nm above the true distance. The report `build/checks/rings.txt` gives each ring's outer and inner box, its holes, the gates inside and the part of its tap farthest from a contact, with its distance.
+`python -m dhara.checks.rings` proves that the guard rings are there. Each generator declares the rings that a cell must hold, from its parameters, as a kind, a net and a device count, so a ring that the layout lacks fails instead of leaving nothing to judge. The pair and the mirror declare one bulk ring around all their devices, dummies included, and a standalone ring declares itself with no device. The check reads each built GDS, flattens it and takes the tap of each kind (ptap is Activ under pSD outside NWell, ntap is Activ in NWell outside pSD, neither under GatPoly). A ring is a polygon of tap and Metal1 together that has exactly one hole, so a cut in the tap or in the Metal1 leaves no ring. Its hole must hold exactly the declared number of gates, and both its tap and its Metal1 must be on the net of the declared label, which fails a ring whose contacts are missing. A ring declared with a tap device must lie wholly under its marker, read as the kit's deck reads it, and every other ring wholly outside any marker. Every part of the ring's tap must also lie within 1 um of a contact on it, so a side drawn without contacts fails although the ring is closed and on its net. The distance is Euclidean. It is found by growing the contacts with a polygon inscribed in a circle, bisected to 1 dbu, and the reported figure is an upper bound less than 4 nm above the true distance. The report `build/checks/rings.txt` gives each ring's outer and inner box, its holes, the gates inside and the part of its tap farthest from a contact, with its distance.
 
 A generator can also declare shields of two kinds. A plate on one metal carrying one net must lie over every shape of a protected net on a lower metal. The check then reports the protected area and the part of it outside the plate, and fails when the plate is missing, when any part is uncovered or when the protected net is not drawn. No primitive has a plate shield yet, so this kind is tested on drawn cases only. A shield track is a track on one metal carrying a ring's net, which must run between the gates inside that ring and the tracks of the nets that it screens. The check finds the one closed ring on the track's net, takes the gates in its hole and the band between their facing edge and the nearest screened track, and reports the length of the gates' x span that no metal of the ring's own extracted net covers inside that band. Any uncovered length fails, and so does a track that carries the label but is not joined to the ring. The switch declares two shield tracks, on VSS in the p ring and on VDD in the n ring, each screening CK and CKB.
 
@@ -231,6 +237,7 @@ These faults, each a patch of a generator's layout side, are run by signoff on a
 | `guard_ring_removed` | the pair's ring left out while the bulk tracks stay | `no closed p ring` |
 | `ring_side_contacts` | the left side's contact array left out of every ring | `from the nearest contact, more than 1 um` |
 | `switch_shields_removed` | the switch's shield tracks and their vias left out | `track between the gates and CK, CKB` |
+| `ring_tap_label_removed` | the `sub!` and `well` labels left out of the standalone rings | `so the kit's deck does not read the ring as one` |
 
 `ring_side_contacts` fails every ring but that of `gring_p_w0p6_h0p6_r0p3`, whose left side is 0.6 um long, so the contacts of its corners reach all of it.
 
