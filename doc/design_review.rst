@@ -395,6 +395,27 @@ These were found by measuring what landed, not by reading the plan.
        switch. The probe is kept as
        ``tests/faults/switch_shields_removed.patch`` and must fail the check
        as the fault ``switch_shields_removed``.
+   * - L8
+     - Summed from the Magic netlist of the canonical pair, D1 had 7.70 fF
+       and D2 6.74 fF, G1 9.03 fF and G2 7.57 fF. The two outer drain
+       columns of side A faced B columns of the dummies, and G2 had no track
+       beyond it. A probe without the S track beyond D2, so that D2 lay beside
+       B, passed everything, and nothing checked the equal neighbours that the
+       README claimed.
+     - The devices next to the dummies turn their source columns towards
+       them, and the gate tracks read B, G1, G2, B. The testbench
+       ``pair_caps`` prints each side's drain and gate capacitance and the
+       part of each that goes to S, and the own row ``pair_side_balance``
+       holds the largest of the four imbalances within 2 percent of the mean.
+       The coupling to S is needed because a neighbour that moves from S to B
+       leaves a drain's total as it was.
+     - ``pair_side_balance`` on the extracted canonical pair at the three
+       corners in every ``make test``, and the faults
+       ``pair_outer_s_removed`` and ``pair_inner_s_removed``, which must fail
+       it. ``tests/test_pair_caps_bench.py`` (a capacitor added on each net
+       and to S, the largest of the four picked in both orders, 1.99 and
+       2.01 percent on a total and on a coupling, gate and drain against the
+       operating-point capacitances of the fingers).
    * - L9
      - The kit's PCell library writes every preprocessed module under a fixed
        name into the temporary folder and deletes it after loading, so two
@@ -426,6 +447,41 @@ These were found by measuring what landed, not by reading the plan.
        ``tests/test_switch_edges.py`` holds the sign of the bench's skew
        parameter and its ramp time. Release 3 adds the integrator's step and
        sine testbenches with ``clkgen`` in place.
+   * - L11
+     - signoff's lvs refuses a schematic that holds no device, so the five
+       standalone ring cells stood as ``tool:`` rows and the primitives could
+       not pass a release run.
+     - The standalone rings carry the kit's tap marker (Substrate and a
+       ``sub!`` label for a p ring, a ``well`` label in the NWell for an n
+       ring), and their schematics hold the kit's ``ptap1`` or ``ntap1`` with
+       the drawn area and perimeter. signoff's lvs treats both devices as
+       wires and still refuses these cells, so the five rows stay, with that
+       reason. The rings inside the other primitives carry no marker, because
+       the deck would then put the tap device between every bulk and the
+       substrate or well.
+     - The rings check, which requires a declared tap ring to lie under its
+       marker and every other ring outside any marker, and the fault
+       ``ring_tap_label_removed``. ``tests/test_guardring.py`` holds the
+       device line's A and P to the drawn tap of every grid ring. The kit's
+       KLayout deck matched all five rings in one run outside the flow, named
+       in the README.
+   * - L12
+     - At 0.6 V and tt, on the schematic, the 36/72 um switch with half-size
+       dummies is 328 to 409 fF when on and 164 to 205 fF on one terminal when
+       off, against 72 to 85 fF without dummies. At the virtual ground this
+       takes the phase-P feedback factor from 0.63 to 0.44.
+     - The switch takes ``dummies = false``, and the switches at the virtual
+       ground carry none. The testbench ``switch_caps`` prints the canonical
+       size's capacitance on and off, with and without dummies, which the
+       OTA sizing takes for Cm. Extracted at tt the cell without dummies is
+       194 fF on and 107 fF off, more than the plan's budget of 0.18 and
+       0.07 pF, so Cm comes to about 0.44 pF.
+     - ``signoff sim signoff/primitives.toml switch_caps`` at the three
+       corners, named in the README. ``tests/test_switch_caps.py`` (a
+       capacitor added on each driven node, and the off figure without
+       dummies within 25 percent of a calculation from the kit's model card).
+       Release 2 adds the sizing code's inputs, and Release 3 the integrator's
+       loop-gain and step testbenches.
    * - L13
      - One 16/1 um finger of the canonical pair draws 6.3 pA of gate current at
        tt (3.0 pA at ss_hot, 15 pA at ff_cold), and an on switch at the
