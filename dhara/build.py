@@ -21,7 +21,7 @@ GENERATORS = {
 }
 
 
-class GridError(Exception):
+class GridError(ValueError):
     """A grid file that can't be read, or an entry that a generator refuses."""
 
 
