@@ -144,7 +144,7 @@ Only the 30 ps edges without skew meet the 1 mV row. At VCM every case stays wit
 
 `benches/primitives/switch_drivers.sp` drives CK and CKB through one inverter each, of 32/64 um kit transistors, from 100 ps ramps. Their edges are then 29 to 42 ps from 10 to 90 %, with CKB rising 5 to 6 ps slower than CK falls, and the pedestal reaches -2.9 mV at ff_cold. No row uses this bench, so signoff does not run it; it is run with `signoff sim signoff/primitives.toml switch_drivers`.
 
-`benches/primitives/switch_caps.sp` gives the terminal capacitance of the canonical size at 0.6 V, from a 1 MHz AC source, with and without dummies. On, A and B are joined and driven together with CK high. Off, A is driven and B held, with CK low, so the A-side dummies, if any, are on. The figures in fF come from `signoff sim signoff/primitives.toml switch_caps -j 2` at e6ed002, on the extracted cells. No row uses this bench, so `signoff run` does not run it.
+`benches/primitives/switch_caps.sp` gives the terminal capacitance of the canonical size at 0.6 V, from a 1 MHz AC source, with and without dummies. On, A and B are joined and driven together with CK high. Off, A is driven and B held, with CK low, so the A-side dummies, if any, are on. The figures in fF come from `signoff sim signoff/primitives.toml switch_caps` at e6ed002, and the same again at 9c7a481, on the extracted cells. No row uses this bench, so `signoff run` does not run it.
 
 | Corner | On, dummies | Off, dummies | On, no dummies | Off, no dummies |
 |---|---|---|---|---|
@@ -180,14 +180,15 @@ The caps bench `benches/primitives/caps.sp` holds every plate net at 0 V through
 
 ## Results
 
-From `signoff run signoff/primitives.toml` (signoff 1.6c) in `.ci/run` on a clean clone of commit 2f859c7, on the netlists that Magic extracts with wire resistance and capacitance (`parasitics = "rc"`):
+From `signoff run signoff/primitives.toml` (signoff 1.6c) at commit aee22cf, and again in `.ci/run` on a clean clone of COMMIT_CI, on the netlists that Magic extracts with wire resistance and capacitance (`parasitics = "rc"`):
 
 | Item | Result |
 |---|---|
-| drc, pex | pass on all 42 grid cells: 13 pairs, 10 mirrors, 5 standalone rings, 8 capacitor arrays and 6 switches |
-| lvs | pass on the 37 cells with devices; not run on the 5 standalone rings (see below) |
-| wiring of the canonical cells | `dpair_n_w4_l1_f4` 29.3 fF, `mirror_n_w2_l1_1to4` 21.6 fF, `caps_u62p5_8to16to8_i1` 277 fF (8554 um2), `switch_wn36_wp72_l0p13` 109 fF (974 um2) |
-| pair_offset (binding, 0.5 mV) | met at tt, ss_hot and ff_cold, from -0.32 to -0.37 uV, worst at ss_hot |
+| drc, pex | pass on all 46 grid cells: 13 pairs, 10 mirrors, 5 standalone rings, 8 capacitor arrays and 10 switches (6 with dummies, 4 without) |
+| lvs | pass on the 41 cells with transistors or capacitors; the 5 standalone rings are refused (see below) |
+| wiring of the canonical cells | `dpair_n_w4_l1_f4` 33.2 fF, `mirror_n_w2_l1_1to4` 21.6 fF, `caps_u62p5_8to16to8_i1` 277 fF (8554 um2), `switch_wn36_wp72_l0p13` 109 fF (974 um2), `switch_wn36_wp72_l0p13_nodummy` 72.6 fF (556 um2) |
+| pair_offset (binding, 0.5 mV) | met at tt, ss_hot and ff_cold: -1.22, -1.25 and -1.19 uV, worst at ss_hot |
+| pair_side_balance (own row, 2 %) | met: +0.132, +0.125 and +0.124 % at tt, ss_hot and ff_cold, G1 against G2 each time. At tt D1 and D2 are 21.313 and 21.320 fF, G1 and G2 85.022 and 84.910 fF, their couplings to S 3.1942 and 3.1944 fF and 37.505 and 37.502 fF |
 | mirror_ratio_error (binding, 0.5 %) | met at tt, ss_hot and ff_cold: -0.0054, -0.0041 and -0.0066 %, worst at ff_cold |
 | cap_ratio_error (binding, 0.1 %) | met at tt, ss_hot and ff_cold, below 1e-12 % (C1 507.4, 556.7 and 458.1 fF) |
 | cap_ratio_budget (stretch, 0.02 %) | met, the same figures |
@@ -202,8 +203,10 @@ From `signoff run signoff/primitives.toml` (signoff 1.6c) in `.ci/run` on a clea
 | faults ring_side_contacts and switch_shields_removed | caught: the rings check on each patched copy exits 1 and prints `from the nearest contact, more than 1 um` and `track between the gates and CK, CKB` |
 | faults caps_c2_on_ring, caps_ring_removed and caps_b1_under_t2 | caught: the plates check on each patched copy exits 1 and prints `away on its left side`, `away on its left and bottom sides` and `B1 on Metal5 crosses T2 on TopMetal1` |
 | fault caps_b1_under_t2_coupling | caught by spec:cap_c1_coupling, 7.22 fF at each corner |
+| faults pair_outer_s_removed and pair_inner_s_removed | caught by spec:pair_side_balance, +104.2 to +104.9 % and -99.9 to -100.6 %, in the drains' coupling to S |
+| fault ring_tap_label_removed | caught: the rings check on the patched copy exits 1 and prints `so the kit's deck does not read the ring as one` |
 | centroid check | all 31 pairs, mirrors and arrays pass, with every group's centroid offset at 0.0000 um in x and y |
-| rings check | all 34 cells pass: one ring in each pair, mirror and standalone ring, and two in each switch. The part of a tap farthest from a contact lies 0.293 um from it on the canonical pair and 0.334 um at most (`gring_n_w20_h4_r1`). The 12 shield tracks of the six switches cover the whole span of their gates |
+| rings check | all 38 cells pass: one ring in each pair, mirror and standalone ring, and two in each switch. The five standalone rings lie wholly under their tap markers and no other ring under any. The part of a tap farthest from a contact lies 0.299 um from it on the canonical pair and 0.334 um at most (`gring_n_w20_h4_r1`). The 20 shield tracks of the ten switches cover the whole span of their gates |
 | plates check | all 8 arrays pass. Each of the 96 active units has a unit at the pitch on all four sides, no foreign metal lies over or under any plate, and no bottom plate crosses another group's top plate |
 
 The hand value of C1 is 8 units of a 6.40 um square, 8 x (1.5 fF/um2 x 40.96 um2 + 0.04 fF/um x 25.6 um) = 499.7 fF at tt, with the area term scaled by 1.1 at ss_hot and 0.9 at ff_cold. The 1.5 % above it is the wiring between each group's own plates, which is the same for every column of the array, so it leaves the ratio alone.
@@ -282,6 +285,14 @@ The plates check is run on the plain 8:16:8 array with a Metal4 spur added from 
 The caps bench runs in ngspice on the canonical schematic at tt, where C1 must be 499.712 fF within 0.01 %, which is also the hand value that the post step computes, and C2 twice that. The same schematic with one C2 unit moved onto D gives +6.67 % (16/15 - 1). The post step is fed bench outputs of 1, 1.015, 2 and 0.5 times the hand value and must print 0, 1.5, 100 and -50 %. With `SIGNOFF_CAP=wcs` it must scale the area term by 1.1. A missing output, no `c1_ff`, two of them, `nan`, no corner and an unknown corner each exit 1 without a figure. The coupling figures are tested on the same schematic: a 1 fF capacitor added on each of the four couplings in turn must read 1 fF on that figure and 0 on the others, with C1 unchanged, and two added couplings of 0.3 and 0.7 fF, and of 0.3 and -0.5 fF, in both orders, must give 0.7 and 0.5 fF as `c1_coupling_ff`.
 
 The switch's tests cover its bad parameters, the finger split, the same devices in schematic and layout, and dummies of exactly half the width on the opposite clock, in the schematic and in the drawn GDS. They also check the ports, and that the bench instantiates the canonical switch, which is on the grid. On the schematic at tt, `ron_ohm` must match a sweep with 10 uA forced into B within 2 % (118.7 against 119.0 Ohm), and removing the dummies must raise the pedestal above 10 mV and to more than 5 times its value with them (+46.5 against -1.32 mV). These figures were computed as the tests compute them, at commit cd52eb4. The kit's pre-layout models add overlap capacitance that the extracted netlist does not hold, which is why the schematic and the extracted pedestal differ.
+
+The switch without dummies is tested for its name, the device roles and widths, the alternating source side, the same main fingers as the switch with dummies, the same devices in schematic and layout for every grid switch, a drawn GDS that holds only main fingers, and a `dummies` value that is not a bool (`"none"`, `0`, `None`), which is refused. A width that does not split must name its neighbours, for 1.89, 2.15, 6.005, 10.05 and 10.06 um (10.04 and 10.08 um for the last two) and at both ends (0.29 and 320.01 um), and every width so named must build. `tests/test_switch_caps.py` runs the switch_caps bench on the schematics at tt. A 50 fF capacitor added on each driven node must raise that figure alone, by 50 fF within 0.01 fF, and the off figure without dummies must lie within 25 % of the hand calculation of `switch_caps_hand.py`, which fails on a missing or garbled model card. `tests/test_switch_edges.py` measures the bench's clock edges: `tskew` = 10 ps must make CKB cross 10 ps after CK and -5 ps 5 ps before, within 0.05 ps, and the 10 to 90 % time must be 0.8 times `tedge`.
+
+`tests/test_pair_caps_bench.py` runs the pair_caps bench on the canonical schematic at tt. A 1 fF capacitor added on each net must raise that net's figure alone by 1 fF, and one added from each net to S must raise both its total and its coupling to S. 1 fF moved from D2-S to D2-B must leave the drain totals equal and show in the coupling to S. The largest of the four imbalances is picked by magnitude in both orders, totals against couplings, with its sign, and an imbalance of 1.99 % lies inside the row and 2.01 % outside it, on each net's total and on the couplings of D1 and G2. On the schematic the bench's G1 and D1 must equal the sum over the four side-A fingers of the operating-point capacitances (cgg with both overlaps, and cdd with the drain overlap and junction) within 0.2 % (81.003 against 81.003 fF, 14.529 against 14.527 fF). A pair with no capacitance prints no figure, and a missing pair fails the run.
+
+`tests/test_guardring.py` checks that each standalone ring's netlist holds exactly one `ptap1` or `ntap1` line on B with the drawn tap area and perimeter, for every grid ring, and that the marker shapes and label are drawn. The rings check must fail a ring with its label missing or wrong, with its Substrate 5 nm short, and a pair's ring under a full marker or a 5 nm sliver of one.
+
+`tests/test_build.py` builds a grid with two refused entries between good ones, which must give exactly two lines, no traceback and exit 1, with the good cells built and nothing written for the refused ones. An unknown parameter, an unknown kind, a garbled file, a kind that is not an array of tables and a missing file each fail in one line and write nothing.
 
 The kit's PCell library writes each preprocessed module into the temporary folder under a fixed name, so `dhara.pdk.pcell_library` first gives its process a new temporary folder of its own, removed at exit. The checks do not load the library. `tests/test_build.py` runs two builds of the whole grid at once into separate folders, with a folder standing in the shared temporary folder where the kit would write its bondpad module, so a build that wrote there would crash. Both must finish, with every layout equal by XOR and every netlist equal.
 
