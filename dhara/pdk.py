@@ -56,6 +56,10 @@ LAYERS = {
     )
 }
 
+# kit tap device of each ring type, and the TEXT label that marks it, which is also the name of the
+# device's second terminal in the kit's own netlists
+TAP_DEVICES = {"p": ("ptap1", "sub!"), "n": ("ntap1", "well")}
+
 # drawing rules, um
 RULES = {
     "gate_length_min": 0.13,

@@ -16,9 +16,7 @@ INNER_MIN = 0.60
 CONT_SPACE = 0.20
 PSD_OVER_TAP = 0.03
 
-# kit device of each ring type, and the TEXT label that marks it, which is also the name of the
-# device's second terminal in the kit's own netlists
-TAP_DEVICES = {"p": ("ptap1", "sub!"), "n": ("ntap1", "well")}
+TAP_DEVICES = pdk.TAP_DEVICES
 
 
 @dataclass(frozen=True)

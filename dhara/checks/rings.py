@@ -15,8 +15,7 @@ from dhara.cells.common import Ring, Shield, ShieldTrack
 ROOT = checks.ROOT
 REPORT = ROOT / "build" / "checks" / "rings.txt"
 TAPS = {"p": "ptap", "n": "ntap"}
-# kit tap device of each kind and the TEXT label that marks it, read as the kit's LVS deck reads them
-TAP_DEVICES = {"p": ("ptap1", "sub!"), "n": ("ntap1", "well")}
+TAP_DEVICES = pdk.TAP_DEVICES
 METALS = ("Metal1", "Metal2", "Metal3")
 VIAS = ("Via1", "Via2")
 CONTACT_REACH = 1.0
