@@ -180,7 +180,7 @@ The caps bench `benches/primitives/caps.sp` holds every plate net at 0 V through
 
 ## Results
 
-From `signoff run signoff/primitives.toml` (signoff 1.6c) at commit aee22cf, and again in `.ci/run` on a clean clone of COMMIT_CI, on the netlists that Magic extracts with wire resistance and capacitance (`parasitics = "rc"`):
+From `signoff run signoff/primitives.toml` (signoff 1.6c) at commit aee22cf, and again in `.ci/run` on a clean clone of commit 572a405, which gave the same figures, on the netlists that Magic extracts with wire resistance and capacitance (`parasitics = "rc"`):
 
 | Item | Result |
 |---|---|
@@ -298,18 +298,18 @@ The kit's PCell library writes each preprocessed module into the temporary folde
 
 `tests/test_pending.py` runs the pending script on a small project in `tests/cases/pending/`. A missed row that is not listed fails and a listed row that was met fails, each with two stretch rows in both orders. A reason without the last figure, a row not measured and not named by an `unbuilt:` row, a listed row that is no stretch row, a missing, garbled or spec-less report, and a missing `signoff/pending` each fail. A met row added to pending fails as the key, as a wildcard and as a `NAME:CHECK` prefix, and the clean list passes. The writer keeps an old met row that the new report lacks and leaves out stretch rows and failed items, and a missing or garbled report or `signoff/met` line fails.
 
-Stage times of `.ci/run` with an empty HOME on clean clones of commit 2f859c7, on 8 cores and pinned to 2 cores (`taskset -c 0,1`):
+Stage times of `.ci/run` with an empty HOME on clean clones of commit 572a405, on 8 cores and pinned to 2 cores (`taskset -c 0,1`):
 
 | Stage | 8 cores, s | 2 cores, s |
 |---|---|---|
-| venv | 56 | 50 |
-| build | 3 | 5 |
-| pytest | 100 | 86 |
-| checks | 11 | 11 |
-| signoff primitives | 73 | 171 |
+| venv | 58 | 52 |
+| build | 3 | 4 |
+| pytest | 92 | 88 |
+| checks | 11 | 12 |
+| signoff primitives | 71 | 204 |
 | signoff ota | 1 | 1 |
 | signoff integrator | 1 | 1 |
-| total | 245 | 325 |
+| total | 237 | 362 |
 
 ## Repository
 
