@@ -15,7 +15,16 @@ def arguments(description, report, argv=None):
     parser.add_argument("--grid", default=str(build.GRID))
     parser.add_argument("--build", default=str(ROOT / "build" / "primitives"))
     parser.add_argument("--report", default=str(report))
+    parser.add_argument("--layout", action="append", default=[], metavar="GDS",
+                        help="a further layout, judged in its top cell named as the file (repeatable)")
     return parser.parse_args(argv)
+
+
+def built_layouts(grid_path, build_dir, extra=()):
+    """(cell, gds) of every grid cell in build_dir/gds, then of each extra layout, whose cell has the
+    file's stem as its name. A grid that can't be read raises build.GridError."""
+    cells = [(name, Path(build_dir) / "gds" / f"{name}.gds") for name in build.cell_names(grid_path)]
+    return cells + [(Path(path).stem, Path(path)) for path in extra]
 
 
 def finish(check, lines, cells, failed, report):
