@@ -1,0 +1,729 @@
+Primitives
+==========
+
+The library has five primitives so far: the common-centroid differential
+pair, the interdigitated current mirror, the guard ring, the CMOS switch and
+the common-centroid capacitor array. Each one is drawn by its own generator
+in ``dhara/cells/`` from a parameter dataclass. Its ``check()`` refuses a bad
+parameter with ``ParameterError`` before anything is written, and the same
+parameters give the Hdl21 schematic and the klayout.db layout under one cell
+name. The README describes how each cell is drawn, and
+``doc/design_review.rst`` holds the findings behind several of the choices
+(DR4, DR11 and L12 among them).
+
+The sizes that we build and sign off are the grid
+``tests/cases/primitives.toml``. ``python -m dhara.build`` writes each grid
+cell to ``build/primitives/gds/CELL.gds`` and
+``build/primitives/netlist/CELL.spice``, and ``signoff/primitives.toml``
+lists the same 46 cells. DRC, LVS and extraction run on every grid cell,
+while the benches measure only the canonical pair, mirror, switch and array,
+so every row of the specification is judged on those four cells.
+
+The figures in this sheet come from one run, ``signoff run
+signoff/primitives.toml -j 2`` with signoff 1.6c at commit 5f87d0b, unless a
+table names another command as well. The benches there run on the
+netlists that Magic extracts with wire resistance and capacitance. A cell's
+size is the bounding box of its GDS from ``python -m dhara.build`` at the
+same commit, and its area is signoff's ``CELL.area_um2`` figure, which is the
+area of that box. The rows come from ``build/signoff/primitives/spec/table.md``.
+A row without a mark is binding. The binding and stretch rows are locked in
+``signoff/primitives.limits.toml``, our own rows are in
+``signoff/primitives.toml``, and a stretch row gates nothing. The
+corners are tt (27 C), ss_hot (ss, 125 C, worst-case R and C) and ff_cold
+(ff, -40 C, best-case R and C), all at 1.2 V.
+
+The pictures are drawn by ``.venv/bin/python doc/pictures.py`` from
+``build/primitives/gds`` with the kit's layer colours (``sg13g2.lyp``), one
+grid cell of each primitive. The script must be run again, and the pictures
+committed, whenever a generator changes what it draws.
+
+Differential pair
+-----------------
+
+``dhara/cells/diffpair.py`` draws an input pair whose sides A and B share
+one centroid. The fingers sit in one or two ABBA rows with a dummy at each
+end, inside a guard ring on B (see the README, section Differential pair).
+
+.. list-table:: ``DiffPairParams``
+   :header-rows: 1
+   :widths: 15 40 45
+
+   * - Parameter
+     - Meaning
+     - Limit
+   * - ``type``
+     - ``n`` (NMOS) or ``p`` (PMOS)
+     - ``n`` or ``p``
+   * - ``w``
+     - finger width, um
+     - at least 0.15, on the 10 nm grid
+   * - ``l``
+     - gate length, um
+     - at least 0.13, on the 10 nm grid
+   * - ``fingers``
+     - fingers per side
+     - a whole number of at least 2, even, and a multiple of 4 with two rows
+   * - ``rows``
+     - rows of fingers
+     - 1 or 2
+   * - ``kit``
+     - PDK
+     - ``ihp-sg13g2`` only
+
+The generator sets no upper limit on ``w``, ``l`` or ``fingers``. The grid
+reaches 10 um fingers, 2 um long and 8 per side.
+
+.. list-table:: Ports
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Port
+     - Meaning
+   * - D1, D2
+     - drains of sides A and B
+   * - G1, G2
+     - gates of sides A and B
+   * - S
+     - common source
+   * - B
+     - bulk, tied to the guard ring (ptap around an NMOS pair, ntap in NWell
+       around a PMOS pair) and to every dummy terminal
+
+.. list-table:: Grid cells, ``python -m dhara.build`` and ``signoff run signoff/primitives.toml -j 2`` at 5f87d0b
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+   * - ``dpair_n_w4_l1_f4``
+     - 21.81 x 13.37
+     - 291.6
+   * - ``dpair_p_w4_l1_f4``
+     - 22.85 x 13.79
+     - 315.1
+   * - ``dpair_n_w0p15_l0p13_f2``
+     - 8.83 x 9.595
+     - 84.724
+   * - ``dpair_p_w0p15_l0p13_f8``
+     - 24.51 x 10.015
+     - 245.47
+   * - ``dpair_n_w10_l2_f8``
+     - 56.05 x 19.37
+     - 1085.7
+   * - ``dpair_p_w10_l0p5_f2``
+     - 11.73 x 19.79
+     - 232.14
+   * - ``dpair_n_w1_l0p5_f6``
+     - 22.93 x 10.37
+     - 237.78
+   * - ``dpair_p_w2_l2_f6``
+     - 44.97 x 11.79
+     - 530.2
+   * - ``dpair_n_w0p15_l2_f4``
+     - 32.41 x 9.595
+     - 310.97
+   * - ``dpair_p_w10_l0p13_f4``
+     - 14.15 x 19.79
+     - 280.03
+   * - ``dpair_n_w0p15_l0p13_f4_r2``
+     - 16.43 x 17.83
+     - 292.95
+   * - ``dpair_p_w1_l0p5_f8_r2``
+     - 24.83 x 19.8
+     - 491.63
+   * - ``dpair_n_w10_l2_f8_r2``
+     - 39.41 x 37.38
+     - 1473.1
+
+.. figure:: pictures/diffpair.png
+   :alt: layout of dpair_n_w4_l1_f4
+
+   The canonical pair ``dpair_n_w4_l1_f4``. The drain and source tracks lie
+   above the row and the gate tracks below it, all inside the ptap ring.
+
+The pair bench holds both drains at 0.8 V with a 20 uA tail and finds the
+input at which the drain currents are equal (``pair_offset``). The caps bench
+compares the two sides' drain and gate capacitance, as totals and as their
+coupling to S (``pair_side_balance``).
+
+.. list-table:: Rows on ``dpair_n_w4_l1_f4``, ``signoff run signoff/primitives.toml -j 2`` at 5f87d0b
+   :header-rows: 1
+   :widths: 28 22 16 22 12
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Status
+   * - ``pair_offset``
+     - -0.5 to 0.5 mV
+     - -0.0012509 mV
+     - ss_hot
+     - met
+   * - ``pair_side_balance`` (own)
+     - -2 to 2 %
+     - 0.13235 %
+     - tt
+     - met
+   * - ``pair_offset_mc`` (stretch)
+     - -3 to 3 mV, 3 sigma
+     - 4.6412 mV
+     - tt, 3 sigma of 30 samples
+     - missed
+
+LVS matches 10 devices and 6 ports, and extraction adds 33.23 fF and 131
+resistors of wiring. The Monte Carlo offset misses its stretch row, which is
+explained under Open items below.
+
+Current mirror
+--------------
+
+``dhara/cells/mirror.py`` draws a current mirror whose outputs carry
+whole-number multiples of the input current. Its unit fingers are
+interdigitated in one mirror-symmetric row with a dummy at each end, inside a
+guard ring on B (see the README, section Current mirror).
+
+.. list-table:: ``MirrorParams``
+   :header-rows: 1
+   :widths: 15 40 45
+
+   * - Parameter
+     - Meaning
+     - Limit
+   * - ``type``
+     - ``n`` or ``p``
+     - ``n`` or ``p``
+   * - ``w``
+     - unit finger width, um
+     - at least 0.15, on the 10 nm grid
+   * - ``l``
+     - gate length, um
+     - at least 0.13, on the 10 nm grid
+   * - ``ratios``
+     - unit count of the input, then of each output, for example ``(1, 4)``
+     - at least two counts, each a whole number of at least 1, and at most
+       64 units in the row after doubling
+   * - ``kit``
+     - PDK
+     - ``ihp-sg13g2`` only
+
+Where more than one count is odd, every count is doubled, so 3:5 is drawn as
+6:10 and counts against the 64 units as 16. As for the pair, ``w`` and ``l``
+have no upper limit.
+
+.. list-table:: Ports
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Port
+     - Meaning
+   * - IN
+     - input, the drain of the input branch and every gate
+   * - OUT1 to OUTn
+     - drains of the output branches, in the order of ``ratios``
+   * - S
+     - common source
+   * - B
+     - bulk, the guard ring and the dummies
+
+.. list-table:: Grid cells, ``python -m dhara.build`` and ``signoff run signoff/primitives.toml -j 2`` at 5f87d0b
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+   * - ``mirror_n_w2_l1_1to4``
+     - 18.52 x 9.87
+     - 182.79
+   * - ``mirror_n_w2_l1_1to1``
+     - 16.49 x 9.87
+     - 162.76
+   * - ``mirror_p_w2_l1_1to1``
+     - 16.91 x 10.29
+     - 174
+   * - ``mirror_n_w0p15_l0p13_2to3``
+     - 12.85 x 8.095
+     - 104.02
+   * - ``mirror_p_w10_l2_1to1to1``
+     - 28.97 x 19.04
+     - 551.59
+   * - ``mirror_n_w10_l0p13_1to1to1``
+     - 13.59 x 18.62
+     - 253.05
+   * - ``mirror_p_w0p15_l2_1to4``
+     - 26.36 x 8.515
+     - 224.46
+   * - ``mirror_n_w1_l0p5_3to5``
+     - 31.85 x 8.87
+     - 282.51
+   * - ``mirror_p_w4_l0p5_2to3``
+     - 15.44 x 12.29
+     - 189.76
+   * - ``mirror_n_w0p5_l2_1to2to8``
+     - 43.7 x 9.12
+     - 398.54
+
+.. figure:: pictures/mirror.png
+   :alt: layout of mirror_n_w2_l1_1to4
+
+   The canonical mirror ``mirror_n_w2_l1_1to4``. The Metal3 risers at both
+   ends join the IN drain track to the IN gate track, which makes the input
+   a diode.
+
+The mirror bench feeds 10 uA into IN, holds OUT1 at the voltage of IN and
+compares the OUT1 current with four times the input.
+
+.. list-table:: Rows on ``mirror_n_w2_l1_1to4``, ``signoff run signoff/primitives.toml -j 2`` at 5f87d0b
+   :header-rows: 1
+   :widths: 28 22 16 22 12
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Status
+   * - ``mirror_ratio_error``
+     - -0.5 to 0.5 %
+     - -0.0066171 %
+     - ff_cold
+     - met
+
+LVS matches 7 devices and 4 ports, and extraction adds 21.58 fF and 90
+resistors of wiring.
+
+Guard ring
+----------
+
+``dhara/cells/guardring.py`` draws a closed tap ring of Activ and Metal1 with
+contacts along all four sides. The pair, the mirror and the switch draw the
+same ring around their devices as their bulk tie. The standalone cells on the
+grid carry the kit's ptap1 or ntap1 marker and device, so that the ring can
+be judged on its own (see the README, section Guard ring).
+
+.. list-table:: ``GuardRingParams``
+   :header-rows: 1
+   :widths: 15 40 45
+
+   * - Parameter
+     - Meaning
+     - Limit
+   * - ``type``
+     - ``p``, a ptap ring on the substrate, or ``n``, an ntap ring in NWell
+     - ``p`` or ``n``
+   * - ``width``, ``height``
+     - inner box, um
+     - at least 0.6, on the 10 nm grid
+   * - ``ring``
+     - ring width, um
+     - at least 0.3, on the 10 nm grid
+   * - ``kit``
+     - PDK
+     - ``ihp-sg13g2`` only
+
+The 0.3 um ring takes one contact with its enclosure, and the 0.6 um box
+leaves the p ring's pSD hole the 0.25 um2 of rule pSD.l. The n ring is held
+to the same box limit. There is no upper limit. The NWell of an n ring
+reaches 0.24 um beyond the ring and the pSD of a p ring 0.03 um, which is why
+the sizes below exceed the inner box plus twice the ring.
+
+.. list-table:: Ports
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Port
+     - Meaning
+   * - B
+     - the ring, the only port
+
+.. list-table:: Grid cells, ``python -m dhara.build`` and ``signoff run signoff/primitives.toml -j 2`` at 5f87d0b
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+   * - ``gring_p_w5_h5_r0p5``
+     - 6.06 x 6.06
+     - 36.724
+   * - ``gring_p_w0p6_h0p6_r0p3``
+     - 1.26 x 1.26
+     - 1.5876
+   * - ``gring_n_w2_h2_r0p3``
+     - 3.08 x 3.08
+     - 9.4864
+   * - ``gring_n_w20_h4_r1``
+     - 22.48 x 6.48
+     - 145.67
+   * - ``gring_p_w40_h30_r2``
+     - 44.06 x 34.06
+     - 1500.7
+
+.. figure:: pictures/guardring.png
+   :alt: layout of gring_p_w5_h5_r0p5
+
+   ``gring_p_w5_h5_r0p5``, a 0.5 um ptap ring around a 5 um square box.
+
+No bench measures a ring, so there is no row. DRC and extraction pass on all
+five cells, and LVS is open on all five for the reason given under Open
+items. Our rings check stands in for LVS. It proves that each ring is one
+closed loop of tap and Metal1 on B, wholly under its marker, and reports how
+far the farthest part of the tap lies from a contact.
+
+.. list-table:: Standalone rings, ``signoff run signoff/primitives.toml -j 2`` and ``python -m dhara.checks.rings`` at 5f87d0b
+   :header-rows: 1
+   :widths: 30 10 12 18 30
+
+   * - Cell
+     - DRC
+     - LVS
+     - Wiring (fF)
+     - Rings check, farthest tap from a contact (um)
+   * - ``gring_p_w5_h5_r0p5``
+     - pass
+     - open
+     - 0
+     - pass, 0.293
+   * - ``gring_p_w0p6_h0p6_r0p3``
+     - pass
+     - open
+     - 0
+     - pass, 0.195
+   * - ``gring_n_w2_h2_r0p3``
+     - pass
+     - open
+     - 0.368
+     - pass, 0.178
+   * - ``gring_n_w20_h4_r1``
+     - pass
+     - open
+     - 2.017
+     - pass, 0.334
+   * - ``gring_p_w40_h30_r2``
+     - pass
+     - open
+     - 0
+     - pass, 0.322
+
+Switch
+------
+
+``dhara/cells/switch.py`` draws a CMOS transmission gate, optionally with
+half-size dummies on both terminals that take up the channel charge when the
+switch opens. The NMOS row sits in a ptap ring on VSS and the PMOS row above
+it in an ntap ring on VDD (see the README, section Switch).
+
+.. list-table:: ``SwitchParams``
+   :header-rows: 1
+   :widths: 15 40 45
+
+   * - Parameter
+     - Meaning
+     - Limit
+   * - ``wn``, ``wp``
+     - NMOS and PMOS width, um
+     - at least 0.3, on the 10 nm grid, and split into an even number of up
+       to 64 equal fingers of 0.15 to 5 um on the 10 nm grid, so at most
+       320 um
+   * - ``l``
+     - gate length, um
+     - at least 0.13, on the 10 nm grid
+   * - ``dummies``
+     - half-size dummies on A and B
+     - ``true`` or ``false``, and nothing else
+   * - ``kit``
+     - PDK
+     - ``ihp-sg13g2`` only
+
+Each width is split into the fewest even number of fingers that meets the
+limit, so 36 um becomes 8 fingers of 4.5 um. A width that does not split is
+refused with the nearest buildable widths (1.89 um gives 1.88 and 1.90 um).
+Without dummies the name ends in ``_nodummy``.
+
+.. list-table:: Ports
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Port
+     - Meaning
+   * - A, B
+     - switched terminals
+   * - CK
+     - NMOS gates and PMOS dummy gates, high closes the switch
+   * - CKB
+     - PMOS gates and NMOS dummy gates
+   * - VDD
+     - the ntap ring and the PMOS bulk
+   * - VSS
+     - the ptap ring and the NMOS bulk
+
+.. list-table:: Grid cells, ``python -m dhara.build`` and ``signoff run signoff/primitives.toml -j 2`` at 5f87d0b
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+   * - ``switch_wn36_wp72_l0p13``
+     - 43.3 x 22.49
+     - 973.82
+   * - ``switch_wn0p3_wp0p3_l0p13``
+     - 11.06 x 13.94
+     - 154.18
+   * - ``switch_wn2_wp5_l1``
+     - 14.3 x 16.99
+     - 242.96
+   * - ``switch_wn6_wp12_l0p13``
+     - 15.46 x 19.49
+     - 301.32
+   * - ``switch_wn6_wp12_l0p5``
+     - 18.42 x 19.49
+     - 359.01
+   * - ``switch_wn12_wp5_l0p13``
+     - 15.46 x 18.99
+     - 293.59
+   * - ``switch_wn36_wp72_l0p13_nodummy``
+     - 24.74 x 22.49
+     - 556.4
+   * - ``switch_wn12_wp24_l0p13_nodummy``
+     - 13.14 x 20.49
+     - 269.24
+   * - ``switch_wn0p3_wp0p3_l0p13_nodummy``
+     - 8.62 x 13.94
+     - 120.16
+   * - ``switch_wn2_wp5_l1_nodummy``
+     - 10.24 x 16.99
+     - 173.98
+
+.. figure:: pictures/switch.png
+   :alt: layout of switch_wn36_wp72_l0p13
+
+   The canonical switch ``switch_wn36_wp72_l0p13``, with the NMOS row below
+   and the wider PMOS row above. The Metal3 risers between the rows join
+   their A and B tracks.
+
+The switch bench measures the on-resistance with B 1 mV above A, the worst
+over inputs from 0.2 to 1.0 V, and the pedestal left on 0.5 pF when the
+switch opens with simultaneous 30 ps edges on CK and CKB.
+
+.. list-table:: Rows on ``switch_wn36_wp72_l0p13``, ``signoff run signoff/primitives.toml -j 2`` at 5f87d0b
+   :header-rows: 1
+   :widths: 28 22 16 22 12
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Status
+   * - ``switch_ron``
+     - at most 1000 Ohm
+     - 143.71 Ohm
+     - ss_hot
+     - met
+   * - ``switch_pedestal``
+     - -1 to 1 mV
+     - 0.81733 mV
+     - ff_cold
+     - met
+
+LVS matches 48 devices and 6 ports, and extraction adds 109.2 fF and 514
+resistors of wiring. Note that the pedestal row holds only at the bench's
+edges. With 100 ps edges, or with 5 ps of skew between CK and CKB, the
+pedestal exceeds 1 mV, as the README's tables show.
+
+Capacitor array
+---------------
+
+``dhara/cells/caparray.py`` draws a common-centroid array of ``cap_cmim``
+units for a set of capacitor ratios, with a ring of dummy units around it.
+Every column holds one group, and an isolated group's columns have dummy
+columns on both sides (see the README, section Capacitor array).
+
+.. list-table:: ``CapArrayParams``
+   :header-rows: 1
+   :widths: 15 40 45
+
+   * - Parameter
+     - Meaning
+     - Limit
+   * - ``counts``
+     - units of each group, for example ``(8, 16, 8)``
+     - 1 to 8 groups, each a whole number of at least 1, and at most 256
+       units after doubling
+   * - ``unit``
+     - capacitance of one unit, fF
+     - 14 to 1200
+   * - ``isolate``
+     - groups that must have only dummies beside them
+     - distinct group numbers from 1 to the number of groups
+   * - ``kit``
+     - PDK
+     - ``ihp-sg13g2`` only
+
+As in the mirror, more than one odd count doubles every count. When groups
+are isolated, a group left with an odd number of columns must be isolated as
+well, so 1:2 with group 2 isolated is refused while 1:2 with group 1
+isolated is built. A 14 fF unit is the smallest plate whose TopMetal1 takes
+a TopVia2, and a 1200 fF unit keeps the Metal5 plate under the 30 um slit
+limit. The unit's side is rounded to 10 nm, so 62.5 fF is drawn as a
+6.40 um square of 62.46 fF.
+
+.. list-table:: Ports
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Port
+     - Meaning
+   * - T1, T2, ...
+     - top plate (MIM and TopMetal1) of each group, in the order of
+       ``counts``
+   * - B1, B2, ...
+     - bottom plate (Metal5) of each group
+   * - D
+     - the dummy units, top and bottom plates tied
+
+.. list-table:: Grid cells, ``python -m dhara.build`` and ``signoff run signoff/primitives.toml -j 2`` at 5f87d0b
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+   * - ``caps_u62p5_8to16to8_i1``
+     - 115.6 x 74
+     - 8554.4
+   * - ``caps_u62p5_8to16to8``
+     - 97.6 x 74
+     - 7222.4
+   * - ``caps_u62p5_1to1``
+     - 61.6 x 39
+     - 2402.4
+   * - ``caps_u62p5_1to2``
+     - 43.6 x 39
+     - 1700.4
+   * - ``caps_u30_3to5``
+     - 131.98 x 33.06
+     - 4363.3
+   * - ``caps_u100_4``
+     - 52.15 x 46.84
+     - 2442.7
+   * - ``caps_u14_1``
+     - 15.4 x 20.8
+     - 320.32
+   * - ``caps_u1200_1to1``
+     - 214.41 x 104.49
+     - 22404
+
+.. figure:: pictures/caparray.png
+   :alt: layout of caps_u62p5_8to16to8_i1
+
+   The canonical array ``caps_u62p5_8to16to8_i1``, C1:C2:C3 = 8:16:8 units
+   of 62.5 fF with C1 isolated. The columns read C2 C3 C2 D C1 D C1 D C2 C3
+   C2 inside the dummy ring, with the top-plate buses above and the
+   bottom-plate buses below.
+
+The caps bench drives B1 and then B2 and reads C1 and C2 from the top
+plates, and it drives T1 on its own to read C1's couplings to the plates
+that sit at the virtual ground or at the output in the integrator.
+
+.. list-table:: Rows on ``caps_u62p5_8to16to8_i1``, ``signoff run signoff/primitives.toml -j 2`` at 5f87d0b
+   :header-rows: 1
+   :widths: 28 22 16 22 12
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Status
+   * - ``cap_ratio_error``
+     - -0.1 to 0.1 %
+     - 3.7748e-13 %
+     - ff_cold
+     - met
+   * - ``cap_ratio_budget`` (stretch)
+     - -0.02 to 0.02 %
+     - 3.7748e-13 %
+     - ff_cold
+     - met
+   * - ``cap_ratio_mc`` (stretch)
+     - -0.25 to 0.25 %, 3 sigma
+     - -0.17439 %
+     - tt, 3 sigma of 30 samples
+     - met
+   * - ``cap_c1_hand`` (own)
+     - -5 to 5 %
+     - 1.6782 %
+     - ff_cold
+     - met
+   * - ``cap_c1_coupling`` (own)
+     - at most 0.1 fF
+     - 1.6266e-14 fF
+     - ss_hot
+     - met
+
+LVS matches 78 devices and 7 ports, and extraction adds 277.4 fF and 376
+resistors of wiring. The ratio error and the coupling are numerical residue.
+Every column's own wiring is the same, so the ratio is exact, and no
+capacitor of the extracted array joins B1 to T2 or T3, or T1 to B2 or B3. ``cap_c1_hand`` compares C1
+with the kit's area and perimeter capacitance of the drawn units, so a factor
+of 2 in the bench or the extraction would show.
+
+Sign-off run
+------------
+
+The run at 5f87d0b ended with this verdict line:
+
+.. code-block:: text
+
+   SIGNOFF OPEN primitives (not signed off): 5 passed; open: lvs; not applicable: lef, rebuilt, goals
+
+.. list-table:: Checks, ``signoff run signoff/primitives.toml -j 2`` at 5f87d0b
+   :header-rows: 1
+   :widths: 15 20 65
+
+   * - Check
+     - Result
+     - Items
+   * - lock
+     - pass
+     - 3 of 3
+   * - drc
+     - pass
+     - 46 of 46, without density rules (no cell is marked for them) and
+       without antenna rules
+   * - lvs
+     - open
+     - 41 of 46 pass, the five standalone rings are open
+   * - pex
+     - pass
+     - 46 of 46
+   * - spec
+     - pass
+     - 9 of 9, the eight binding and own rows and the corners, with the three
+       stretch rows given as notes
+   * - faults
+     - pass
+     - 11 of 11 planted faults caught
+   * - lef, rebuilt, goals
+     - not applicable
+     - no LEF, no rebuilt view and no goal is configured
+
+OPEN means that everything that failed is listed in ``signoff/pending``, so
+the primitives are not signed off yet. Only ``SIGNOFF PASS`` is.
+
+Open items
+----------
+
+``pair_offset_mc`` is missed. The canonical pair gives 4.64 mV at 3 sigma
+over 30 samples at tt against the 3 mV stretch row (the samples' mean plus and
+minus 3 sigma are 4.6412 and -4.2141 mV). The figure follows from the kit's
+mismatch on the pair's 16 um2 of gate per side, which is a provisional size.
+The OTA's input pair will be sized for the row, and until then the miss is
+listed in ``signoff/pending`` as ``stretch:primitives:pair_offset_mc``.
+
+LVS of the five standalone rings (``primitives:lvs:gring_*``) is pending with
+a ``tool:`` reason. signoff's lvs refuses a schematic that holds no device,
+and it treats the kit's ptap1 and ntap1 as wires, so a ring whose schematic
+holds only its tap device is refused with "the schematic holds no device".
+The kit's KLayout LVS deck, run once outside the flow on the cells of
+bcc95bd, matched all five rings with the schematic's tap device (see the
+README, section Results), and the
+rings check judges the ring and its marker in every run of ``make test``.
+The same ring without a marker is compared by LVS as the bulk tie of every
+pair, mirror and switch.
