@@ -76,6 +76,19 @@ def test_refused_entries_are_one_line_each_and_the_rest_is_built(tmp_path):
                      "switch_wn2_wp5_l1.gds", "switch_wn2_wp5_l1.spice"]
 
 
+def test_sizes_given_as_a_flag_or_text_are_refused(tmp_path):
+    result = _build(GRIDS / "wrong_types.toml", tmp_path)
+    assert result.returncode == 1
+    assert "Traceback" not in result.stderr
+    assert result.stderr.splitlines() == [
+        "refused: diffpair entry 1 {type = 'n', w = True, l = 1.0, fingers = 4}: w: must be a length in um, got True",
+        "refused: diffpair entry 2 {type = 'n', w = 4.0, l = 1.0, fingers = 4, rows = True}: rows: must be 1 or 2, got True",
+        "refused: mirror entry 1 {type = 'p', w = '2', l = 1.0, ratios = [1, 1]}: w: must be a length in um, got '2'",
+        "refused: guardring entry 1 {type = 'p', width = 5.0, height = 5.0, ring = True}: ring: must be a length in um, got True",
+    ]
+    assert not any(path.is_file() for path in tmp_path.rglob("*"))
+
+
 @pytest.mark.parametrize("grid, says", [
     ("unknown_parameter.toml", "refused: guardring entry 1 {type = 'p', width = 5.0, height = 5.0, ring = 0.5, "
                                "colour = 'red'}: unknown parameter colour; guardring takes height, kit, ring, type, width"),

@@ -87,7 +87,15 @@ def check_on_grid(name, value, step=0.01):
         raise ParameterError(f"{name}: {value} um is not a multiple of {step} um")
 
 
+def check_length(name, value):
+    """A size in um must be a real number; True would otherwise pass as 1 um."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ParameterError(f"{name}: must be a length in um, got {value!r}")
+
+
 def check_mos_size(width, length):
+    check_length("w", width)
+    check_length("l", length)
     if not width >= RULES["finger_width_min"]:
         raise ParameterError(
             f"w: finger width {width} um is below the kit minimum {RULES['finger_width_min']} um"

@@ -33,10 +33,12 @@ class GuardRingParams:
             raise pdk.ParameterError(f"type: must be 'p' (substrate) or 'n' (n-well), got {self.type!r}")
         for name in ("width", "height"):
             value = getattr(self, name)
-            if not isinstance(value, (int, float)) or not value >= INNER_MIN:
+            common.check_length(name, value)
+            if not value >= INNER_MIN:
                 raise pdk.ParameterError(f"{name}: inner box side must be at least {INNER_MIN} um, got {value!r}")
             common.check_on_grid(name, value)
-        if not isinstance(self.ring, (int, float)) or not self.ring >= RING_MIN:
+        common.check_length("ring", self.ring)
+        if not self.ring >= RING_MIN:
             raise pdk.ParameterError(f"ring: width must be at least {RING_MIN} um, got {self.ring!r}")
         common.check_on_grid("ring", self.ring)
 
