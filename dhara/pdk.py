@@ -76,7 +76,12 @@ RULES = {
     "activ_cont_to_poly": 0.11,
     "m1_width": 0.16,
     "m1_space": 0.18,
+    "m1_wide_width": 0.30,
+    "m1_wide_run": 1.0,
     "m1_wide_space": 0.22,
+    "m1_very_wide_width": 10.0,
+    "m1_very_wide_run": 10.0,
+    "m1_very_wide_space": 0.60,
     "m1_endcap": 0.05,
     "m1_area": 0.09,
     "via1_size": 0.19,
@@ -85,7 +90,13 @@ RULES = {
     "via1_in_m1_end": 0.05,
     "m2_width": 0.20,
     "m2_space": 0.21,
+    # the m2 wide-line rules hold for Metal2 to Metal5
+    "m2_wide_width": 0.39,
+    "m2_wide_run": 1.0,
     "m2_wide_space": 0.24,
+    "m2_very_wide_width": 10.0,
+    "m2_very_wide_run": 10.0,
+    "m2_very_wide_space": 0.60,
     "via1_in_m2": 0.005,
     "via1_in_m2_end": 0.05,
     "m2_area": 0.144,
@@ -115,6 +126,9 @@ RULES = {
     "topvia2_in_metal": 0.50,
     "tm2_width": 2.00,
     "tm2_space": 2.00,
+    "tm2_wide_width": 5.0,
+    "tm2_wide_run": 50.0,
+    "tm2_wide_space": 5.0,
 }
 
 MODELS = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}
