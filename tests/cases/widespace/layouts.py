@@ -32,8 +32,8 @@ class Sketch:
 
 
 def pair(name, layer, width, space, run, neighbour=None):
-    """A wide line width um across and run um long, with a narrow neighbour of the same run space um
-    to its right."""
+    """A wide line width um across and run um long, with a neighbour of the same run space um to its right,
+    neighbour um wide or else the narrowest legal line."""
     sketch = Sketch(name)
     sketch.box(layer, 0.0, 0.0, width, run)
     sketch.box(layer, width + space, 0.0, width + space + (neighbour or NARROW[layer]), run)
