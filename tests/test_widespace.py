@@ -220,3 +220,11 @@ def test_cells_the_kit_misses_fail_here(tmp_path):
     for name, fails, note in cases:
         result = widespace.check_cell(tmp_path / f"{name}.gds", name)
         assert fails and not result.passed, note
+
+
+def test_broken_names_every_rule_broken_in_the_cell(tmp_path):
+    sketch = layouts.pair("two_rules", "Metal2", 0.40, 0.23, 1.01)
+    sketch.box("Metal3", 0.0, 0.0, 10.01, 10.01)
+    sketch.box("Metal3", 10.60, 0.0, 10.80, 10.01)
+    result = widespace.check_cell(sketch.write(tmp_path), sketch.name)
+    assert widespace.broken(result) == {"M2.e", "M3.f"}

@@ -54,6 +54,7 @@ class LayerResult:
     worst: Pair | None
     below: int
     note: str = ""
+    broken: frozenset = frozenset()
 
 
 @dataclass
@@ -121,7 +122,8 @@ def judge_layer(layer, metal):
         return LayerResult(layer, None, 0, f"no line wider than {_um(narrowest)} um")
     if not pairs:
         return LayerResult(layer, None, 0, f"no metal faces a wide line within {SEARCH:.3f} um beyond the rule space")
-    return LayerResult(layer, min(pairs, key=_order), sum(pair.margin < 0 for pair in pairs))
+    below = [pair for pair in pairs if pair.margin < 0]
+    return LayerResult(layer, min(pairs, key=_order), len(below), broken=frozenset(pair.rule for pair in below))
 
 
 def _edge(edge):
@@ -178,6 +180,11 @@ def _count(number, noun):
 
 def _um(value):
     return f"{value * pdk.DBU:.3f}"
+
+
+def broken(result):
+    """Names of the rules broken anywhere in a cell."""
+    return set().union(*(layer.broken for layer in result.layers))
 
 
 def describe_pair(pair):
