@@ -258,6 +258,24 @@ Crossings between a group's own plates, between two bottom-plate nets and betwee
 
 The three probes of the review are kept as faults in `signoff/primitives.toml`, each a patch of the layout side of `caparray.py` on which signoff runs the check on a copy. `caps_c2_on_ring` draws the outer C2 columns of the canonical array in the side columns of the dummy ring, with dummies in the columns they leave, so both centroids stay exact. `caps_ring_removed` leaves out the dummy ring of every array. `caps_b1_under_t2` adds a B1 Metal5 strap under the whole T2 bus, outside every unit footprint, fed by a Metal4 riser from the B1 bus. The same patch is also run as `caps_b1_under_t2_coupling`, which must fail the caps row `cap_c1_coupling`.
 
+## Wide-metal spacing check
+
+`python -m dhara.checks.widespace` measures the kit's wide-metal spacing rules on every built layout:
+
+| Rule | Layers | Line wider than | Parallel run above | Space at least |
+|---|---|---|---|---|
+| M1.e | Metal1 | 0.3 um | 1 um | 0.22 um |
+| M1.f | Metal1 | 10 um | 10 um | 0.6 um |
+| Mn.e | Metal2 to Metal5 | 0.39 um | 1 um | 0.24 um |
+| Mn.f | Metal2 to Metal5 | 10 um | 10 um | 0.6 um |
+| TM2.bR | TopMetal2 | 5 um | 50 um | 5 um |
+
+The kit applies the 1 um run to Metal1 as well, and so do we. The wide part of a layer is found as the kit's deck finds it, by shrinking the merged metal by half the width and growing it back, so a line of exactly 0.3 um is not wide and one of 0.301 um is. Every edge of a wide part is then paired with each metal edge of the same layer that faces it, another shape or the same polygon across a notch, up to 1 um beyond the rule's space. The run is the overlap of the two edges' projections, and a pair counts when it is above the rule's run. A space equal to the rule's passes. The margin is the space less the rule's, and the report `build/checks/widespace.txt` gives the smallest margin of each cell and layer with its rule, space, run and the midpoint of the pair, and the smallest over all cells. A layer with no wide line, or with no metal facing one, says so. A negative margin fails, and so do an edge off the 0 and 90 degree axes, a cell with no metal on any judged layer, and a layout or grid that can't be read.
+
+We do not let other metal between the two edges hide a pair. The kit's deck runs its separation shielded, and a wide line then hides the wide line that faces it, so the deck reports neither two wide lines too close together nor a notch between two wide arms of one polygon (see the comparison below). Our check is stricter than the deck in one case only. Under M1.f or Mn.f a narrow line can sit between a wide line and a far neighbour 0.52 um away, where the deck would see the narrow line alone. The kit leaves TopMetal2 under an inductor out of TM2.bR, and we do not. No primitive holds an inductor.
+
+The fault `tracks_close` draws the Metal2 tracks of every row 0.23 um apart instead of 0.35 um. The tracks are 0.40 um wide, so M2.e asks for 0.24 um, and the widespace check must fail on the patched copy with `pairs below the space`. It fails the 33 pairs, mirrors and switches. signoff's drc passed the patched canonical pair, mirror and switch in a scratch run outside CI, because both tracks of each pair are wide.
+
 ## Met rows
 
 `signoff/met` lists every item that has passed in a sign-off run so far, by its key (for example `primitives:spec:mirror_ratio_error` or `primitives:lvs:mirror_n_w2_l1_1to4`). It is written by `python -m dhara.pending --write-met` from the three `build/signoff/NAME/report.json`, which adds what the last runs met to what the file held. Stretch rows stay out of it, because the pending script handles them. A key once met stays in the file, so that a later miss can't be hidden by listing the row again.
