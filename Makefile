@@ -45,6 +45,7 @@ checks: venv
 	$(PY) -m dhara.checks.rings || status=1; \
 	$(PY) -m dhara.checks.plates || status=1; \
 	$(PY) -m dhara.checks.widespace || status=1; \
+	$(PY) -m dhara.checks.latchup || status=1; \
 	echo "stage checks: $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 

@@ -101,7 +101,7 @@ def test_the_worse_of_two_cells_is_named_in_the_summary(tmp_path, first, second)
     status, lines = run(tmp_path, *cells)
     worse = "lub_first" if first > second else "lub_second"
     assert status == 0
-    assert lines[-1] == f"latchup (worst {worse}, 7.500 um): 2 cells, 0 failures: PASS"
+    assert lines[-2:] == [f"farthest over all cells: {worse}, 7.500 um", "latchup: 2 cells, 0 failures: PASS"]
 
 
 def test_cell_without_nplus_passes_and_says_so(tmp_path):
@@ -110,7 +110,8 @@ def test_cell_without_nplus_passes_and_says_so(tmp_path):
     status, lines = run(tmp_path, gds)
     assert status == 0
     assert lines == ["lub_well: no N+ area outside a well: pass",
-                     "latchup (no N+ area outside a well in any cell): 1 cells, 0 failures: PASS"]
+                     "farthest over all cells: no N+ area outside a well in any cell",
+                     "latchup: 1 cells, 0 failures: PASS"]
 
 
 def test_nplus_without_a_tie_fails(tmp_path):
@@ -121,7 +122,7 @@ def test_nplus_without_a_tie_fails(tmp_path):
     status, lines = run(tmp_path, layouts.beside(tmp_path, "lub_near", 5.0), bare)
     assert status == 1
     assert "lub_bare: 1.000 um2 of N+ outside a well, no substrate tie: FAIL" in lines
-    assert lines[-1] == "latchup (worst lub_bare, no substrate tie): 2 cells, 1 failures: FAIL"
+    assert lines[-2:] == ["farthest over all cells: lub_bare, no substrate tie", "latchup: 2 cells, 1 failures: FAIL"]
 
 
 def _missing(gds):
@@ -156,7 +157,7 @@ def test_layout_that_cannot_be_read_fails(tmp_path, spoil, expected):
     status, lines = run(tmp_path, gds, tmp_path / "lub_inside.gds")
     assert status == 1
     assert re.match(f"lub_past: FAIL .*({expected})", lines[0])
-    assert lines[-1] == "latchup (worst lub_inside, 19.990 um): 2 cells, 1 failures: FAIL"
+    assert lines[-2:] == ["farthest over all cells: lub_inside, 19.990 um", "latchup: 2 cells, 1 failures: FAIL"]
 
 
 def test_layout_without_its_cell_fails(tmp_path):
@@ -187,10 +188,10 @@ def test_every_grid_cell_passes(tmp_path):
     status, lines = run(tmp_path, grid=build.GRID)
     names = build.cell_names()
     assert status == 0 and len(names) == 46
-    assert [line.split(":")[0] for line in lines[:-1]] == names
+    assert [line.split(":")[0] for line in lines[:-2]] == names
     measured = {line.split(":")[0]: float(re.search(r"farthest N\+ ([0-9.]+) um", line).group(1))
                 for line in lines if "farthest N+" in line}
     # only the N-type pairs and mirrors and the switches hold N+ outside a well
     assert set(measured) == {name for name in names if name.startswith(("dpair_n", "mirror_n", "switch"))}
     worst = max(measured, key=measured.get)
-    assert lines[-1] == f"latchup (worst {worst}, {measured[worst]:.3f} um): 46 cells, 0 failures: PASS"
+    assert lines[-2:] == [f"farthest over all cells: {worst}, {measured[worst]:.3f} um", "latchup: 46 cells, 0 failures: PASS"]

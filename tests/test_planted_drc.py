@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from dhara.checks import widespace
+from dhara.checks import latchup, widespace
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "tests" / "cases" / "planted_drc.toml"
@@ -30,14 +30,18 @@ KIT_MISSES = {
     **{cell: "the deck runs its wide-metal separation shielded, so a wide line hides the wide line facing it"
        for cell in ("wide_m1e_both", "wide_m2e_both", "wide_m3f_both", "wide_tm2_both")},
     "wide_m2e_notch": "the deck runs its wide-metal separation shielded, so the arms of a notch hide each other",
+    "lub_lshape": "the deck passes an N+ shape once any part of it lies within the grown ties",
+    "lub_skew": "the deck grows the ties in octagon steps, which reach about 21.7 um on a diagonal",
 }
 
 
 def _write(out_dir):
     """(cell, expected to fail, our check) of every planted layout, written to out_dir."""
-    spacing = _load("widespace")
-    cases = [(cell, fails, widespace) for cell, fails, _ in spacing.write_planted(out_dir)]
-    cases += [(cell, fails, widespace) for cell, fails, _ in spacing.write_kit_misses(out_dir)]
+    cases = []
+    for name, check in (("widespace", widespace), ("latchup", latchup)):
+        drawn = _load(name)
+        for cell, fails, _ in drawn.write_planted(out_dir) + drawn.write_kit_misses(out_dir):
+            cases.append((cell, fails, check))
     return cases
 
 
@@ -93,11 +97,17 @@ def test_the_kit_and_our_check_agree(kit, cell):
     assert verdicts[cell] == ours
 
 
+@pytest.mark.parametrize("cell", KIT_MISSES)
+def test_our_check_flags_each_case_the_kit_misses(kit, cell):
+    cases, _ = kit
+    fails, check = cases[cell]
+    assert fails and _ours(check, cell)
+
+
+# listed misses of the kit's deck: each is expected to fail until the deck reports the case
 @pytest.mark.parametrize("cell", [pytest.param(cell, marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=reason))
                                   for cell, reason in KIT_MISSES.items()])
 def test_the_kit_flags_what_our_check_flags(kit, cell):
     cases, verdicts = kit
-    fails, check = cases[cell]
-    ours = _ours(check, cell)
-    assert fails and ours
-    assert verdicts[cell] == ours
+    _, check = cases[cell]
+    assert verdicts[cell] == _ours(check, cell)

@@ -27,13 +27,14 @@ def built_layouts(grid_path, build_dir, extra=()):
     return cells + [(Path(path).stem, Path(path)) for path in extra]
 
 
-def finish(check, lines, cells, failed, report):
-    """Write the report, print its failures and verdict; returns the exit status."""
+def finish(check, lines, cells, failed, report, summary=()):
+    """Write the report, print its failures, the summary lines and the verdict; returns the exit status."""
+    lines += summary
     lines.append(f"{check}: {cells} cells, {failed} failures: {'FAIL' if failed else 'PASS'}")
     report = Path(report)
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text("\n".join(lines) + "\n")
-    print("\n".join(line for line in lines if "FAIL" in line or line.startswith(f"{check}:")))
+    print("\n".join(line for line in lines if "FAIL" in line or line in summary or line.startswith(f"{check}:")))
     return 1 if failed else 0
 
 

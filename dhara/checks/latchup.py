@@ -224,6 +224,11 @@ def check_cell(gds_path, cell_name):
     return Result(cell_name, area, distance, far, tie, faults)
 
 
+def broken(result):
+    """LU.b where the cell breaks it, else nothing."""
+    return set() if result.passed else {"LU.b"}
+
+
 def _point(point):
     return f"({point.x:.3f}, {point.y:.3f})"
 
@@ -246,14 +251,14 @@ def format_result(result):
 
 
 def worst(results):
-    """The summary's words on the cell whose N+ lies farthest from a tie, where no tie counts as farthest."""
+    """The cell whose N+ lies farthest from a tie, in words, where no tie counts as farthest."""
     measured = [result for result in results if result.nplus]
     if not measured:
         return "no N+ area outside a well in any cell"
     far = max(measured, key=lambda result: math.inf if result.distance is None else result.distance)
     if far.distance is None:
-        return f"worst {far.cell}, no substrate tie"
-    return f"worst {far.cell}, {far.distance * pdk.DBU:.3f} um"
+        return f"{far.cell}, no substrate tie"
+    return f"{far.cell}, {far.distance * pdk.DBU:.3f} um"
 
 
 def main(argv=None):
@@ -275,9 +280,8 @@ def main(argv=None):
     if not cells:
         lines.append("FAIL no layout to judge")
         failed += 1
-    # finish() has no room for a figure, so the worst cell rides in the check's name
-    name = f"latchup ({worst(results)})" if results else "latchup"
-    return checks.finish(name, lines, len(cells), failed, args.report)
+    summary = [f"farthest over all cells: {worst(results)}"] if results else []
+    return checks.finish("latchup", lines, len(cells), failed, args.report, summary)
 
 
 if __name__ == "__main__":

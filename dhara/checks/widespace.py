@@ -241,9 +241,9 @@ def main(argv=None):
         return [result]
 
     judged, count = checks.judge_cells(cells, judge, format_result, WidespaceError)
-    lines += judged + summary(results)
+    lines += judged
     failed += count
-    return checks.finish("widespace", lines, len(cells), failed, args.report)
+    return checks.finish("widespace", lines, len(cells), failed, args.report, summary(results))
 
 
 if __name__ == "__main__":

@@ -19,6 +19,10 @@ cells = [
     "wide_m3f_both",
     "wide_tm2_both",
     "wide_m2e_notch",
+    "lub_past",
+    "lub_inside",
+    "lub_lshape",
+    "lub_skew",
 ]
 layout = "build/planted/{cell}.gds"
 parasitics = "rc"

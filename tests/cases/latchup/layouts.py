@@ -94,3 +94,10 @@ def write_planted(out_dir):
         ("lub_lshape", True, f"L-shaped N+ whose near arm lies within {near_arm_reach():.2f} um of the tie"
                               f" and whose far arm ends 20.5 um from it"),
     ]
+
+
+def write_kit_misses(out_dir):
+    """Write a case that breaks LU.b where the kit's deck, whose grown ties reach up to about 21.7 um
+    on a diagonal, reports nothing; returns (cell, expected to fail, note) as write_planted does."""
+    diagonal(out_dir, "lub_skew", 9.0, 20.3)
+    return [("lub_skew", True, "1 x 1 um N+ box off the tie's corner, its far corner 22.21 um from it")]
