@@ -10,7 +10,7 @@ Two commands do all the set-up on a fresh machine:
 
 ```
 make        # venv, every netlist and layout, sign-off of the integrator, its datasheet
-make test   # venv, build, pytest, the centroid, rings and plates checks, the three sign-off runs, the pending script, then signoff/pending
+make test   # venv, build, pytest, our five layout checks, the three sign-off runs, the pending script, then signoff/pending
 ```
 
 The machine must provide:
@@ -180,7 +180,7 @@ The caps bench `benches/primitives/caps.sp` holds every plate net at 0 V through
 
 ## Results
 
-From `signoff run signoff/primitives.toml` (signoff 1.6c) at commit aee22cf, and again in `.ci/run` on a clean clone of commit 572a405, which gave the same figures, on the netlists that Magic extracts with wire resistance and capacitance (`parasitics = "rc"`):
+From `signoff run signoff/primitives.toml` (signoff 1.6c) at commit b1bd64c, which gave the same figures as the runs at aee22cf and 572a405, and from the checks of `make checks` at b1bd64c, on the netlists that Magic extracts with wire resistance and capacitance (`parasitics = "rc"`):
 
 | Item | Result |
 |---|---|
@@ -205,8 +205,11 @@ From `signoff run signoff/primitives.toml` (signoff 1.6c) at commit aee22cf, and
 | fault caps_b1_under_t2_coupling | caught by spec:cap_c1_coupling, 7.22 fF at each corner |
 | faults pair_outer_s_removed and pair_inner_s_removed | caught by spec:pair_side_balance, +104.2 to +104.9 % and -99.9 to -100.6 %, in the drains' coupling to S |
 | fault ring_tap_label_removed | caught: the rings check on the patched copy exits 1 and prints `so the kit's deck does not read the ring as one` |
+| faults tracks_close and guard_ring_removed_latchup | caught: the widespace and latch-up checks on the patched copies exit 1 and print `pairs below the space` and `no substrate tie` |
 | centroid check | all 31 pairs, mirrors and arrays pass, with every group's centroid offset at 0.0000 um in x and y |
 | rings check | all 38 cells pass: one ring in each pair, mirror and standalone ring, and two in each switch. The five standalone rings lie wholly under their tap markers and no other ring under any. The part of a tap farthest from a contact lies 0.299 um from it on the canonical pair and 0.334 um at most (`gring_n_w20_h4_r1`). The 20 shield tracks of the ten switches cover the whole span of their gates |
+| widespace check | all 46 cells pass. The smallest margins are 0.250 um on Metal1 (M1.e, the pair's drain columns), 0.110 um on Metal2 (M2.e, between the 0.40 um row tracks, 0.35 um apart) and 0.000 um on Metal5 (M5.f in `caps_u1200_1to1`, whose 0.6 um gap beside a 32 um run of wide plate metal is exactly the rule's). No cell has a wide line on Metal3 or TopMetal2, and no metal faces a wide Metal4 line within the window |
+| latchup check | all 46 cells pass. The 23 NMOS pairs and mirrors and switches hold N+ outside a well, and the farthest lies 14.430 um from a tie, in `dpair_n_w10_l2_f8_r2` at (11.770, -7.460) um, straight above the ring's lower side. The other 23 cells hold none |
 | plates check | all 8 arrays pass. Each of the 96 active units has a unit at the pitch on all four sides, no foreign metal lies over or under any plate, and no bottom plate crosses another group's top plate |
 
 The hand value of C1 is 8 units of a 6.40 um square, 8 x (1.5 fF/um2 x 40.96 um2 + 0.04 fF/um x 25.6 um) = 499.7 fF at tt, with the area term scaled by 1.1 at ss_hot and 0.9 at ff_cold. The 1.5 % above it is the wiring between each group's own plates, which is the same for every column of the array, so it leaves the ratio alone.
@@ -276,6 +279,45 @@ We do not let other metal between the two edges hide a pair. The kit's deck runs
 
 The fault `tracks_close` draws the Metal2 tracks of every row 0.23 um apart instead of 0.35 um. The tracks are 0.40 um wide, so M2.e asks for 0.24 um, and the widespace check must fail on the patched copy with `pairs below the space`. It fails the 33 pairs, mirrors and switches. signoff's drc passed the patched canonical pair, mirror and switch in a scratch run outside CI, because both tracks of each pair are wide.
 
+## Latch-up check
+
+`python -m dhara.checks.latchup` measures rule LU.b on every built layout. Every part of an N+ area outside a well (Activ outside pSD and outside NWell) must lie within 20 um of a substrate tie (Activ under pSD outside NWell). The figure of a cell is the distance from its farthest point of N+ to the nearest tie, not from the nearest edge of each N+ shape, so an N+ shape with one arm out of reach fails although its other arm lies beside a tie. The check grows the ties by a polygon inscribed in a circle and bisects on its radius, on a grid 16 times finer than the database unit, for the least radius that covers every N+ area and edge. The polygon has a vertex on each axis, so the figure is exact where the farthest part squarely faces a tie edge. Where an N+ corner is farthest, that corner's distance to the nearest tie point is computed directly, so a box that faces a tie's corner is exact too. Elsewhere the figure can be up to 1.41 dbu high or 1/16 dbu low, and a test holds it to that.
+
+The report `build/checks/latchup.txt` gives, for each cell, the farthest distance, that point and the nearest tie point, and the farthest cell over all. A cell with no N+ outside a well says so and passes, which is the case for the PMOS pairs and mirrors, the standalone rings and the capacitor arrays. A distance above 20.000 um fails, and so do N+ with no tie in the cell, a layout that can't be read, a cell with no shapes and a grid that can't be read. The check ignores the kit's nSD block, PWell block and digital substrate layers, which no primitive draws.
+
+The fault `guard_ring_removed_latchup` runs the patch of `guard_ring_removed` again, with the latch-up check as the command. Without its ring an NMOS pair holds no tie, and the check must print `no substrate tie`.
+
+## Planted layouts in the kit's deck
+
+The test layouts of both checks were also run through the kit's DRC deck with `signoff run tests/cases/planted_drc.toml --only drc`, a scratch configuration that lists them, by `tests/test_planted_drc.py`, which writes them to `build/planted` first. signoff names each broken rule of a cell, and the test compares those names with the rules our checks find broken in that cell. In `make test` at b1bd64c the deck and our checks agree on every cell planted past or inside a limit:
+
+| Cell | Drawn | Our checks | Kit's deck |
+|---|---|---|---|
+| `wide_m1e_fail`, `wide_m1e_pass` | Metal1 0.31 um wide, neighbour 0.21 or 0.23 um away over 1.01 um | M1.e at -0.010 um, pass | M1.e, pass |
+| `wide_m2e_fail`, `wide_m2e_pass` | Metal2 0.40 um wide, 0.23 or 0.25 um over 1.01 um | M2.e at -0.010 um, pass | M2.e, pass |
+| `wide_m3f_fail`, `wide_m3f_pass` | Metal3 10.01 um wide, 0.59 or 0.61 um over 10.01 um | M3.f at -0.010 um, pass | M3.f, pass |
+| `wide_tm2_fail`, `wide_tm2_pass` | TopMetal2 5.01 um wide, 4.99 or 5.01 um over 50.01 um | TM2.bR at -0.010 um, pass | TM2.bR, pass |
+| `lub_past`, `lub_inside` | 1 um N+ box whose far edge lies 21.01 or 19.99 um from a tie | LU.b at 21.010 um, pass at 19.990 um | LU.b, pass |
+
+The deck reports the wide-metal violations at the same places as our check. Its messages print half the width of each rule ("wider than 0.15 um" for M1.e), while the check itself uses the whole width.
+
+Seven more cells break a rule that the deck does not report. They are listed misses of the deck. The test expects each comparison to fail and fails if one passes, and a separate test requires our checks to flag all seven:
+
+| Cell | Drawn | Why the deck misses it |
+|---|---|---|
+| `wide_m1e_both`, `wide_m2e_both`, `wide_m3f_both`, `wide_tm2_both` | two wide lines of each rule, just too close | the separation is run shielded, so a wide line hides the wide line facing it |
+| `wide_m2e_notch` | one Metal2 polygon, its 0.40 um arms 0.23 um apart over 1.5 um | the same, across the notch |
+| `lub_lshape` | an L of N+ whose near arm lies within 13.6 um of the tie and whose far arm ends 20.5 um away | an N+ shape passes once any part of it lies within the grown ties |
+| `lub_skew` | a 1 um N+ box off the tie's corner, nearest point 20.89 um and farthest 22.21 um away | the ties are grown in forty octagon steps of 0.5 um, which reach up to about 21.7 um on a diagonal |
+
+The first kind matters for the primitives. Every row's Metal2 tracks are 0.40 um wide, so the fault `tracks_close` puts two wide lines 0.23 um apart, and the deck passes it.
+
+## Primitives datasheet
+
+`doc/primitives.rst` gives, for each primitive, its purpose, its parameters and limits, its ports, the sizes on the grid and a picture, with the figures of the sign-off run at 5f87d0b. The pictures in `doc/pictures/` are drawn by `doc/pictures.py` from the built layouts with the kit's layer colours, and must be drawn again when a generator changes what it draws.
+
+`signoff run signoff/primitives.toml --release` was run once at 5f87d0b and ended `SIGNOFF FAIL`, on lvs alone. The release bars accept nothing open, and the five `primitives:lvs:gring_*` rows are open as faults of signoff itself, which the lock check notes as not yet confirmed on the locked list. Every other group passed as in the plain run. The primitives can't be released until signoff's lvs accepts a cell that holds only a tap, and no release is cut while `signoff/pending` holds the OTA and integrator rows.
+
 ## Met rows
 
 `signoff/met` lists every item that has passed in a sign-off run so far, by its key (for example `primitives:spec:mirror_ratio_error` or `primitives:lvs:mirror_n_w2_l1_1to4`). It is written by `python -m dhara.pending --write-met` from the three `build/signoff/NAME/report.json`, which adds what the last runs met to what the file held. Stretch rows stay out of it, because the pending script handles them. A key once met stays in the file, so that a later miss can't be hidden by listing the row again.
@@ -284,7 +326,7 @@ The pending script then fails when a row of `signoff/pending` names a met key, a
 
 ## Tests
 
-`make test` runs pytest, the centroid, rings and plates checks on every grid cell, `signoff run` on `signoff/primitives.toml`, `signoff/ota.toml` and `signoff/integrator.toml`, and `python -m dhara.pending`, and then prints `signoff/pending`. `.ci/run` checks that the tools are present and calls `make test`, which prints the time of each stage.
+`make test` runs pytest, the centroid, rings, plates, widespace and latchup checks on every grid cell, `signoff run` on `signoff/primitives.toml`, `signoff/ota.toml` and `signoff/integrator.toml`, and `python -m dhara.pending`, and then prints `signoff/pending`. `.ci/run` checks that the tools are present and calls `make test`, which prints the time of each stage.
 
 pytest covers the bad parameters of every generator (each raises `ParameterError` and writes nothing), the device lists of schematic and layout, the mirror's row patterns (symmetric, with every ratio kept and the doubling rule) and the grid against the sign-off configuration. It also runs the pair bench in ngspice on the schematic at tt with side A made 2 percent wider, and compares the offset with the imbalance current over the pair's transconductance from two more runs (-1.34 mV against -1.34 mV), so a wrong sign or a factor of 2 in the bench fails.
 
@@ -310,9 +352,17 @@ The switch without dummies is tested for its name, the device roles and widths, 
 
 `tests/test_guardring.py` checks that each standalone ring's netlist holds exactly one `ptap1` or `ntap1` line on B with the drawn tap area and perimeter, for every grid ring, and that the marker shapes and label are drawn. The rings check must fail a ring with its label missing or wrong, with its Substrate 5 nm short, and a pair's ring under a full marker or a 5 nm sliver of one.
 
-`tests/test_build.py` builds a grid with two refused entries between good ones, which must give exactly two lines, no traceback and exit 1, with the good cells built and nothing written for the refused ones. An unknown parameter, an unknown kind, a garbled file, a kind that is not an array of tables and a missing file each fail in one line and write nothing.
+`tests/test_build.py` builds a grid with two refused entries between good ones, which must give exactly two lines, no traceback and exit 1, with the good cells built and nothing written for the refused ones. A size given as a flag or as text (a pair's `w` or `rows`, a mirror's `w`, a ring's `ring`) is refused in one line each. An unknown parameter, an unknown kind, a garbled file, a kind that is not an array of tables and a missing file each fail in one line and write nothing.
 
 The kit's PCell library writes each preprocessed module into the temporary folder under a fixed name, so `dhara.pdk.pcell_library` first gives its process a new temporary folder of its own, removed at exit. The checks do not load the library. `tests/test_build.py` runs two builds of the whole grid at once into separate folders, with a folder standing in the shared temporary folder where the kit would write its bondpad module, so a build that wrote there would crash. Both must finish, with every layout equal by XOR and every netlist equal.
+
+The widespace check is tested on lines that `tests/cases/widespace/layouts.py` draws from plain boxes. Each rule is run just past and just inside its width, run and space, for example Metal2 0.40 um wide with 0.23 um (fails by 0.010 um) and 0.25 um (passes) over a 1.01 um run, 0.391 um wide at 0.239 um over 1.001 um (fails by 0.001 um), 0.39 um wide (not wide) and runs of 1.00 and 0.99 um (not counted). A space equal to the rule's passes with a margin of 0. The margin must equal the drawn space less the kit's, worked out in the test. A notch of one polygon, two wide lines facing each other, a far neighbour outside the search window, two neighbours at unequal spaces in both orders (the nearer is reported) and two cells with unequal margins in both orders (the smaller is named) are covered, and a cell that breaks M2.e and M3.f must name both. A slanted edge, a cell with no judged metal, a missing, empty or garbled GDS, a wrong cell, a grid that can't be read and nothing to judge each fail.
+
+The latch-up check is tested on boxes that `tests/cases/latchup/layouts.py` draws. An N+ box whose far edge lies 19.99 or 20.000 um from a tie passes and one at 20.001 or 20.01 um fails, each at that distance to the nm and at the right point. The L-shape fails at its far arm, while its near arm alone lies within 13.6 um. A box facing a tie's corner must give the hypotenuse worked out in the test, rounded up to the nm (12 and 16 um give 20.000 um and pass, 12.001 and 16 um fail), and a bar between two ties, whose farthest point is no corner, must lie within the stated resolution of 9 um times the square root of 2. Two cells at 5 and 7.5 um in both orders must name the farther, a cell with no N+ passes and says so, and N+ with no tie, a missing, empty, garbled or blank GDS, a wrong cell, four bad grids and nothing to judge each fail. The check is also run on the whole grid built into a temporary folder, where exactly the NMOS pairs and mirrors and the switches hold N+ and every cell passes.
+
+`tests/test_planted_drc.py` runs the kit's deck on the planted layouts as described in section Planted layouts in the kit's deck. The configuration must list exactly the cells the generators write, and every cell must be judged.
+
+`tests/test_pictures.py` builds the five pictured cells into a temporary folder and runs `doc/pictures.py` on them. Each PNG must be 800 x 600 pixels and under 150 kB. Each layout missing in turn, and a garbled, empty or truncated GDS or another cell's GDS, must exit non-zero and write nothing.
 
 `tests/test_pending.py` runs the pending script on a small project in `tests/cases/pending/`. A missed row that is not listed fails and a listed row that was met fails, each with two stretch rows in both orders. A reason without the last figure, a row not measured and not named by an `unbuilt:` row, a listed row that is no stretch row, a missing, garbled or spec-less report, and a missing `signoff/pending` each fail. A met row added to pending fails as the key, as a wildcard and as a `NAME:CHECK` prefix, and the clean list passes. The writer keeps an old met row that the new report lacks and leaves out stretch rows and failed items, and a missing or garbled report or `signoff/met` line fails.
 
@@ -337,12 +387,12 @@ Stage times of `.ci/run` with an empty HOME on clean clones of commit 572a405, o
 | `dhara/layout/` | drawing helpers: boxes, vias, contacts, labels and pins |
 | `dhara/cells/` | one module per primitive, each with `netlist()` and `layout()` |
 | `dhara/build.py` | builds the grid into `build/primitives` |
-| `dhara/checks/` | our own layout checks: centroid, rings and plates, and the reader of a capacitor array's nets (`mim.py`) |
+| `dhara/checks/` | our own layout checks: centroid, rings, plates, widespace and latchup, and the reader of a capacitor array's nets (`mim.py`) |
 | `dhara/pending.py` | holds `signoff/pending` to the stretch rows and to `signoff/met`, and writes `signoff/met` |
 | `benches/` | ngspice decks, by design |
 | `signoff/` | configurations, the locked limits, `pending` and `met` |
-| `tests/cases/` | our own inputs, the test grid among them |
+| `tests/cases/` | our own inputs: the test grid, bad grids, the drawn layouts of the checks' tests and the scratch configuration `planted_drc.toml` |
 | `tests/faults/` | planted faults, as patches applied to a copy |
-| `doc/` | `design_review.rst` |
+| `doc/` | `design_review.rst`, the primitives datasheet `primitives.rst`, and its pictures in `pictures/` with their script `pictures.py` |
 
 Built files go to `build/`, which is not committed.
