@@ -180,7 +180,8 @@ def test_grid_that_cannot_be_read_fails(tmp_path, grid):
 def test_nothing_to_judge_fails(tmp_path):
     status, lines = run(tmp_path)
     assert status == 1
-    assert lines == ["FAIL no layout to judge", "latchup: 0 cells, 1 failures: FAIL"]
+    assert lines == ["FAIL no layout to judge: the grid is empty and no layout was given",
+                     "latchup: 0 cells, 1 failures: FAIL"]
 
 
 def test_every_grid_cell_passes(tmp_path):

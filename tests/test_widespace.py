@@ -204,14 +204,15 @@ def test_grid_that_cannot_be_read_fails(tmp_path, grid):
     path = tmp_path / grid if grid == "missing.toml" else ROOT / "tests" / "cases" / "grids" / grid
     status, lines = run(tmp_path, grid=path)
     assert status == 1
-    assert lines[0].startswith("FAIL ")
+    assert lines[0].startswith("FAIL cannot read the grid (")
     assert lines[-1] == "widespace: 0 cells, 1 failures: FAIL"
 
 
 def test_nothing_to_judge_fails(tmp_path):
     status, lines = run(tmp_path)
     assert status == 1
-    assert lines[0].startswith("FAIL no cell to judge")
+    assert lines == ["FAIL no layout to judge: the grid is empty and no layout was given",
+                     "widespace: 0 cells, 1 failures: FAIL"]
 
 
 def test_cells_the_kit_misses_fail_here(tmp_path):

@@ -103,3 +103,26 @@ def extractor(layout, top):
 def net_names(net):
     """The label names of an extracted net, which KLayout joins with commas."""
     return frozenset(net.name.split(",")) if net is not None and net.name else frozenset()
+
+
+def judge_layouts(check, args, judge, describe, error, summarize):
+    """Judge every built layout and each one given with --layout, write the report and return the exit status.
+
+    judge(gds, cell) returns one result with a passed flag, describe(result) its report lines, and
+    summarize(results) the summary lines over the cells judged."""
+    try:
+        cells = built_layouts(args.grid, args.build, args.layout)
+    except (TypeError, ValueError) as failure:
+        return finish(check, [f"FAIL cannot read the grid ({failure})"], 0, 1, args.report)
+
+    results = []
+
+    def keep(name, gds):
+        results.append(judge(gds, name))
+        return results[-1:]
+
+    lines, failed = judge_cells(cells, keep, describe, error)
+    if not cells:
+        lines.append("FAIL no layout to judge: the grid is empty and no layout was given")
+        failed += 1
+    return finish(check, lines, len(cells), failed, args.report, summarize(results) if results else [])

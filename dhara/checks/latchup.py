@@ -263,25 +263,8 @@ def worst(results):
 
 def main(argv=None):
     args = checks.arguments(__doc__, REPORT, argv)
-
-    try:
-        cells = checks.built_layouts(args.grid, args.build, args.layout)
-    except (OSError, TypeError, ValueError) as error:
-        return checks.finish("latchup", [f"FAIL cannot read the grid ({error})"], 0, 1, args.report)
-
-    results = []
-
-    def judge(name, gds):
-        result = check_cell(gds, name)
-        results.append(result)
-        return [result]
-
-    lines, failed = checks.judge_cells(cells, judge, format_result, LatchupError)
-    if not cells:
-        lines.append("FAIL no layout to judge")
-        failed += 1
-    summary = [f"farthest over all cells: {worst(results)}"] if results else []
-    return checks.finish("latchup", lines, len(cells), failed, args.report, summary)
+    return checks.judge_layouts("latchup", args, check_cell, format_result, LatchupError,
+                                lambda results: [f"farthest over all cells: {worst(results)}"])
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from dhara import build, checks, pdk
+from dhara import checks, pdk
 from dhara.pdk import RULES
 
 ROOT = checks.ROOT
@@ -223,27 +223,7 @@ def summary(results):
 
 def main(argv=None):
     args = checks.arguments(__doc__, REPORT, argv)
-
-    try:
-        cells = checks.built_layouts(args.grid, args.build, args.layout)
-    except build.GridError as error:
-        return checks.finish("widespace", [f"FAIL {error}"], 0, 1, args.report)
-    lines, failed = [], 0
-    if not cells:
-        lines.append("FAIL no cell to judge: the grid is empty and no layout was given")
-        failed += 1
-
-    results = []
-
-    def judge(name, gds):
-        result = check_cell(gds, name)
-        results.append(result)
-        return [result]
-
-    judged, count = checks.judge_cells(cells, judge, format_result, WidespaceError)
-    lines += judged
-    failed += count
-    return checks.finish("widespace", lines, len(cells), failed, args.report, summary(results))
+    return checks.judge_layouts("widespace", args, check_cell, format_result, WidespaceError, summary)
 
 
 if __name__ == "__main__":
