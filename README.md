@@ -316,7 +316,7 @@ The first kind matters for the primitives. Every row's Metal2 tracks are 0.40 um
 
 `doc/primitives.rst` gives, for each primitive, its purpose, its parameters and limits, its ports, the sizes on the grid and a picture, with the figures of the sign-off run at 5f87d0b. The pictures in `doc/pictures/` are drawn by `doc/pictures.py` from the built layouts with the kit's layer colours, and must be drawn again when a generator changes what it draws.
 
-`signoff run signoff/primitives.toml --release` was run once at 5f87d0b and ended `SIGNOFF FAIL`, on lvs alone. The release bars accept nothing open, and the five `primitives:lvs:gring_*` rows are open as faults of signoff itself, which the lock check notes as not yet confirmed on the locked list. Every other group passed as in the plain run. The primitives can't be released until signoff's lvs accepts a cell that holds only a tap, and no release is cut while `signoff/pending` holds the OTA and integrator rows.
+`signoff run signoff/primitives.toml --release` was run at 5f87d0b and again at 95de698, and ended `SIGNOFF FAIL` on lvs alone both times. The release bars accept nothing open, and the five `primitives:lvs:gring_*` rows are open as faults of signoff itself, which the lock check notes as not yet confirmed on the locked list. Every other group passed as in the plain run, with 13 of 13 faults caught at 95de698. The primitives can't be released until signoff's lvs accepts a cell that holds only a tap, and no release is cut while `signoff/pending` holds the OTA and integrator rows.
 
 ## Met rows
 
