@@ -727,3 +727,9 @@ README, section Results), and the
 rings check judges the ring and its marker in every run of ``make test``.
 The same ring without a marker is compared by LVS as the bulk tie of every
 pair, mirror and switch.
+
+Because of these five rows, ``signoff run signoff/primitives.toml --release``
+ends ``SIGNOFF FAIL`` on lvs alone (run at 95de698), and the primitives are
+not released. The latch-up and wide-metal spacing checks of ``make test``
+pass on all 46 grid cells (see the README, sections Latch-up check and
+Wide-metal spacing check).
