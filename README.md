@@ -289,7 +289,7 @@ The fault `guard_ring_removed_latchup` runs the patch of `guard_ring_removed` ag
 
 ## Planted layouts in the kit's deck
 
-The test layouts of both checks were also run through the kit's DRC deck with `signoff run tests/cases/planted_drc.toml --only drc`, a scratch configuration that lists them, by `tests/test_planted_drc.py`, which writes them to `build/planted` first. signoff names each broken rule of a cell, and the test compares those names with the rules our checks find broken in that cell. In `make test` at b1bd64c the deck and our checks agree on every cell planted past or inside a limit:
+The test layouts of both checks were also run through the kit's DRC deck with `signoff run tests/cases/planted_drc.toml --only drc`, a scratch configuration that lists them, by `tests/test_planted_drc.py`, which writes them to `build/planted` first. signoff names each broken rule of a cell, and the test compares those names with the rules our checks find broken in that cell. In `.ci/run` at 49d6430 the deck and our checks agree on every cell planted past or inside a limit:
 
 | Cell | Drawn | Our checks | Kit's deck |
 |---|---|---|---|
