@@ -11,7 +11,7 @@ import klayout.lay as lay
 ROOT = Path(__file__).resolve().parent.parent
 
 CELLS = {
-    "diffpair": "dpair_n_w4_l1_f4",
+    "diffpair": "dpair_n_w5_l1_f8",
     "mirror": "mirror_n_w2_l1_1to4",
     "guardring": "gring_p_w5_h5_r0p5",
     "switch": "switch_wn36_wp72_l0p13",

@@ -10,7 +10,7 @@ from dhara.layout import Drawing
 from dhara.pdk import ParameterError
 from devices import labels
 
-PAIR = diffpair.DiffPairParams("n", 4.0, 1.0, 4)
+PAIR = diffpair.DiffPairParams("n", 5.0, 1.0, 8)
 SWITCH = SwitchParams(36.0, 72.0, 0.13)
 
 
@@ -117,7 +117,7 @@ def test_smallest_p_ring_leaves_the_implant_hole_legal():
 
 
 def test_pair_and_mirror_declare_their_ring():
-    assert diffpair.rings(PAIR) == [common.Ring("p", "B", 10)]
+    assert diffpair.rings(PAIR) == [common.Ring("p", "B", 18)]
     assert diffpair.rings(diffpair.DiffPairParams("p", 1.0, 0.5, 8, rows=2)) == [common.Ring("n", "B", 20)]
     assert mirror.rings(mirror.MirrorParams("p", ratios=(1, 1))) == [common.Ring("n", "B", 6)]
     for params in build.grid()["guardring"]:
@@ -155,7 +155,7 @@ def _faults(tmp_path, edit):
 def test_canonical_pair_passes(tmp_path):
     [result] = rings.check_cell(_canonical(tmp_path), PAIR.name, diffpair.rings(PAIR))
     assert result.passed, result.faults
-    assert result.candidate.gates == 10
+    assert result.candidate.gates == 18
 
 
 def test_canonical_pair_without_its_ring_fails(tmp_path):

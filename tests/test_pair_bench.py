@@ -8,15 +8,15 @@ from devices import bench_at_tt, ngspice, value
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "primitives" / "pair.sp"
-CANONICAL = diffpair.DiffPairParams("n", 4.0, 1.0, 4)
+CANONICAL = diffpair.DiffPairParams("n", 5.0, 1.0, 8)
 
 
 def _circuit(widen_a):
     """Bench circuit at tt with the canonical schematic; side A widened by a factor."""
     subckt = common.spice(diffpair.netlist(CANONICAL))
     if widen_a != 1:
-        subckt = re.sub(r"(xma\d+\n\+ [^\n]*\n\+ sg13_lv_nmos\n\+ w=')4u'",
-                        lambda m: m.group(1) + f"{4 * widen_a:.6g}u'", subckt)
+        subckt = re.sub(rf"(xma\d+\n\+ [^\n]*\n\+ sg13_lv_nmos\n\+ w='){CANONICAL.w:g}u'",
+                        lambda m: m.group(1) + f"{CANONICAL.w * widen_a:.6g}u'", subckt)
     return bench_at_tt(BENCH, subckt)
 
 

@@ -8,7 +8,7 @@ from devices import bench_at_tt, ngspice, value
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "primitives" / "pair_caps.sp"
-CANONICAL = diffpair.DiffPairParams("n", 4.0, 1.0, 4)
+CANONICAL = diffpair.DiffPairParams("n", 5.0, 1.0, 8)
 NETS = ("d1", "d2", "g1", "g2")
 FIGURES = ("d1_ff", "d2_ff", "g1_ff", "g2_ff", "d_imbalance_pct", "g_imbalance_pct",
            "d1_s_ff", "d2_s_ff", "g1_s_ff", "g2_s_ff", "d_s_imbalance_pct", "g_s_imbalance_pct",
@@ -95,7 +95,7 @@ def test_just_inside_and_just_past_the_row(tmp_path, nominal, net, percent):
 def test_g1_and_d1_match_the_operating_point_capacitances(tmp_path, nominal):
     # Cgg of the kit's PSP model is the intrinsic part, so the overlaps are added to it.
     circuit, _ = bench_at_tt(BENCH, common.spice(diffpair.netlist(CANONICAL)))
-    devices = [f"@n.xdut.xma{index}.nsg13_lv_nmos" for index in range(4)]
+    devices = [f"@n.xdut.xma{index}.nsg13_lv_nmos" for index in range(CANONICAL.fingers)]
     gate = " + ".join(f"{d}[cgg] + {d}[cgsol] + {d}[cgdol]" for d in devices)
     drain = " + ".join(f"{d}[cdd] + {d}[cgdol] + {d}[cjd]" for d in devices)
     probe = "\n".join([".control", "op", f"let gate_ff = ({gate}) * 1e15",
@@ -107,7 +107,7 @@ def test_g1_and_d1_match_the_operating_point_capacitances(tmp_path, nominal):
 
 def test_pair_without_capacitance_prints_no_figure(tmp_path):
     # no capacitance on any net: each imbalance divides by zero and must not read as a balanced 0
-    subckt = ".subckt dpair_n_w4_l1_f4 D1 D2 G1 G2 S B\n" + "".join(
+    subckt = f".subckt {CANONICAL.name} D1 D2 G1 G2 S B\n" + "".join(
         f"r{net} {net} B 1meg\n" for net in ("D1", "D2", "G1", "G2")) + ".ends\n"
     circuit, control = bench_at_tt(BENCH, subckt)
     output = ngspice(circuit + control, tmp_path)

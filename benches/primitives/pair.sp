@@ -1,6 +1,7 @@
 * dhara-cells pair bench: systematic input offset of the canonical pair
 
-.param vcm=0.6 vdrain=0.8 itail=20u
+* the OTA's input stage: 25 uA tail, drains held by its NMOS cascodes at about 0.45 V
+.param vcm=0.6 vdrain=0.45 itail=25u
 
 vdd vdd 0 {vdd}
 vcm cm 0 {vcm}
@@ -12,7 +13,7 @@ vd2 dr d2 0
 vdr dr 0 {vdrain}
 itail s 0 {itail}
 
-xdut d1 d2 g1 g2 s 0 dpair_n_w4_l1_f4
+xdut d1 d2 g1 g2 s 0 dpair_n_w5_l1_f8
 
 .control
 dc vid -20m 20m 0.1m

@@ -1,6 +1,12 @@
 # Sizes built and signed off; signoff/primitives.toml lists the same cells.
 
-canonical = { diffpair = "dpair_n_w4_l1_f4", mirror = "mirror_n_w2_l1_1to4", caparray = "caps_u62p5_8to16to8_i1", switch = "switch_wn36_wp72_l0p13" }
+canonical = { diffpair = "dpair_n_w5_l1_f8", mirror = "mirror_n_w2_l1_1to4", caparray = "caps_u62p5_8to16to8_i1", switch = "switch_wn36_wp72_l0p13" }
+
+[[diffpair]]
+type = "n"
+w = 5.0
+l = 1.0
+fingers = 8
 
 [[diffpair]]
 type = "n"
