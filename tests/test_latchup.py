@@ -188,11 +188,11 @@ def test_every_grid_cell_passes(tmp_path):
     assert build.main(["--out", str(tmp_path / "build")]) == 0
     status, lines = run(tmp_path, grid=build.GRID)
     names = build.cell_names()
-    assert status == 0 and len(names) == 46
+    assert status == 0 and len(names) == 47
     assert [line.split(":")[0] for line in lines[:-2]] == names
     measured = {line.split(":")[0]: float(re.search(r"farthest N\+ ([0-9.]+) um", line).group(1))
                 for line in lines if "farthest N+" in line}
     # only the N-type pairs and mirrors and the switches hold N+ outside a well
     assert set(measured) == {name for name in names if name.startswith(("dpair_n", "mirror_n", "switch"))}
     worst = max(measured, key=measured.get)
-    assert lines[-2:] == [f"farthest over all cells: {worst}, {measured[worst]:.3f} um", "latchup: 46 cells, 0 failures: PASS"]
+    assert lines[-2:] == [f"farthest over all cells: {worst}, {measured[worst]:.3f} um", "latchup: 47 cells, 0 failures: PASS"]

@@ -122,9 +122,9 @@ def test_missing_pair_fails_the_run(tmp_path):
 
 
 
-# The schematic has no wiring, so D1-S and D2-S are about -0.01 fF. These tests add 3 fF to both,
-# near the extracted 3.19 fF, so that a change to one side reads as a sensible percentage.
-DRAIN_TO_S = {"d1_s": 3.0, "d2_s": 3.0}
+# The schematic has no wiring, so D1-S and D2-S are about -0.37 fF. These tests add 6.5 fF to both,
+# which gives about the extracted 6.29 fF, so that a change to one side reads as a sensible percentage.
+DRAIN_TO_S = {"d1_s": 6.5, "d2_s": 6.5}
 
 
 def with_drain_to_s(added):
