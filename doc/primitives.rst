@@ -15,13 +15,16 @@ The sizes that we build and sign off are the grid
 ``tests/cases/primitives.toml``. ``python -m dhara.build`` writes each grid
 cell to ``build/primitives/gds/CELL.gds`` and
 ``build/primitives/netlist/CELL.spice``, and ``signoff/primitives.toml``
-lists the same 46 cells. DRC, LVS and extraction run on every grid cell,
+lists the same 47 cells. DRC, LVS and extraction run on every grid cell,
 while the benches measure only the canonical pair, mirror, switch and array,
 so every row of the specification is judged on those four cells.
 
 The figures in this sheet come from one run, ``signoff run
 signoff/primitives.toml -j 2`` with signoff 1.6c at commit 5f87d0b, unless a
-table names another command as well. The benches there run on the
+table names another command as well. The run was repeated at commit
+0f753dc, after ``dpair_n_w5_l1_f8`` became the canonical pair. It gave the
+same figures for every other cell, and the tables of the pair and of the
+sign-off run below name that commit. The benches there run on the
 netlists that Magic extracts with wire resistance and capacitance. A cell's
 size is the bounding box of its GDS from ``python -m dhara.build`` at the
 same commit, and its area is signoff's ``CELL.area_um2`` figure, which is the
@@ -89,12 +92,15 @@ reaches 10 um fingers, 2 um long and 8 per side.
      - bulk, tied to the guard ring (ptap around an NMOS pair, ntap in NWell
        around a PMOS pair) and to every dummy terminal
 
-.. list-table:: Grid cells, ``python -m dhara.build`` and ``signoff run signoff/primitives.toml -j 2`` at 5f87d0b
+.. list-table:: Grid cells, ``python -m dhara.build`` and ``signoff run signoff/primitives.toml -j 2`` at 0f753dc
    :header-rows: 1
 
    * - Cell
      - Size (um)
      - Area (um2)
+   * - ``dpair_n_w5_l1_f8``
+     - 38.05 x 14.37
+     - 546.78
    * - ``dpair_n_w4_l1_f4``
      - 21.81 x 13.37
      - 291.6
@@ -136,17 +142,21 @@ reaches 10 um fingers, 2 um long and 8 per side.
      - 1473.1
 
 .. figure:: pictures/diffpair.png
-   :alt: layout of dpair_n_w4_l1_f4
+   :alt: layout of dpair_n_w5_l1_f8
 
-   The canonical pair ``dpair_n_w4_l1_f4``. The drain and source tracks lie
-   above the row and the gate tracks below it, all inside the ptap ring.
+   The canonical pair ``dpair_n_w5_l1_f8``, eight 5 um fingers per side in
+   one row between two dummies. The drain and source tracks lie above the
+   row and the gate tracks below it, all inside the ptap ring.
 
-The pair bench holds both drains at 0.8 V with a 20 uA tail and finds the
-input at which the drain currents are equal (``pair_offset``). The caps bench
+The canonical pair is the OTA's input pair, 40 um2 of gate per side at
+L = 1 um. Its benches run it at the OTA's operating point: inputs at 0.6 V,
+a 25 uA tail, and drains at 0.45 V, where the OTA's NMOS cascodes hold them.
+The source then sits at 0.319 V at tt. The pair bench finds the input at
+which the drain currents are equal (``pair_offset``). The caps bench
 compares the two sides' drain and gate capacitance, as totals and as their
 coupling to S (``pair_side_balance``).
 
-.. list-table:: Rows on ``dpair_n_w4_l1_f4``, ``signoff run signoff/primitives.toml -j 2`` at 5f87d0b
+.. list-table:: Rows on ``dpair_n_w5_l1_f8``, ``signoff run signoff/primitives.toml -j 2`` at 0f753dc
    :header-rows: 1
    :widths: 28 22 16 22 12
 
@@ -157,23 +167,28 @@ coupling to S (``pair_side_balance``).
      - Status
    * - ``pair_offset``
      - -0.5 to 0.5 mV
-     - -0.0012509 mV
+     - -0.00095402 mV
      - ss_hot
      - met
    * - ``pair_side_balance`` (own)
      - -2 to 2 %
-     - 0.13235 %
+     - 0.050884 %
      - tt
      - met
    * - ``pair_offset_mc`` (stretch)
      - -3 to 3 mV, 3 sigma
-     - 4.6412 mV
+     - 2.4323 mV
      - tt, 3 sigma of 30 samples
-     - missed
+     - met
 
-LVS matches 10 devices and 6 ports, and extraction adds 33.23 fF and 131
-resistors of wiring. The Monte Carlo offset misses its stretch row, which is
-explained under Open items below.
+LVS matches 18 devices and 6 ports, and extraction adds 68.86 fF and 227
+resistors of wiring. The 30 samples give a mean of 0.098 mV and a sigma of
+0.778 mV. The size is the smallest of the candidates that reached 2.85 mV or
+less at 3 sigma (see the README, section Differential pair, for the study).
+Note that a sigma from 30 samples scatters by about 13 %, and scaling the
+16 um2 pair's figure by the square root of the area would give 2.8 mV, so
+``dpair_n_w6_l1_f8`` (48 um2) is the next size if the OTA needs more
+margin.
 
 Current mirror
 --------------
@@ -667,13 +682,13 @@ of 2 in the bench or the extraction would show.
 Sign-off run
 ------------
 
-The run at 5f87d0b ended with this verdict line:
+The run at 0f753dc ended with this verdict line:
 
 .. code-block:: text
 
    SIGNOFF OPEN primitives (not signed off): 5 passed; open: lvs; not applicable: lef, rebuilt, goals
 
-.. list-table:: Checks, ``signoff run signoff/primitives.toml -j 2`` at 5f87d0b
+.. list-table:: Checks, ``signoff run signoff/primitives.toml -j 2`` at 0f753dc
    :header-rows: 1
    :widths: 15 20 65
 
@@ -685,21 +700,21 @@ The run at 5f87d0b ended with this verdict line:
      - 3 of 3
    * - drc
      - pass
-     - 46 of 46, without density rules (no cell is marked for them) and
+     - 47 of 47, without density rules (no cell is marked for them) and
        without antenna rules
    * - lvs
      - open
-     - 41 of 46 pass, the five standalone rings are open
+     - 42 of 47 pass, the five standalone rings are open
    * - pex
      - pass
-     - 46 of 46
+     - 47 of 47
    * - spec
      - pass
      - 9 of 9, the eight binding and own rows and the corners, with the three
        stretch rows given as notes
    * - faults
      - pass
-     - 11 of 11 planted faults caught
+     - 13 of 13 planted faults caught
    * - lef, rebuilt, goals
      - not applicable
      - no LEF, no rebuilt view and no goal is configured
@@ -709,13 +724,6 @@ the primitives are not signed off yet. Only ``SIGNOFF PASS`` is.
 
 Open items
 ----------
-
-``pair_offset_mc`` is missed. The canonical pair gives 4.64 mV at 3 sigma
-over 30 samples at tt against the 3 mV stretch row (the samples' mean plus and
-minus 3 sigma are 4.6412 and -4.2141 mV). The figure follows from the kit's
-mismatch on the pair's 16 um2 of gate per side, which is a provisional size.
-The OTA's input pair will be sized for the row, and until then the miss is
-listed in ``signoff/pending`` as ``stretch:primitives:pair_offset_mc``.
 
 LVS of the five standalone rings (``primitives:lvs:gring_*``) is pending with
 a ``tool:`` reason. signoff's lvs refuses a schematic that holds no device,
@@ -731,5 +739,5 @@ pair, mirror and switch.
 Because of these five rows, ``signoff run signoff/primitives.toml --release``
 ends ``SIGNOFF FAIL`` on lvs alone (run at 95de698), and the primitives are
 not released. The latch-up and wide-metal spacing checks of ``make test``
-pass on all 46 grid cells (see the README, sections Latch-up check and
+pass on all 47 grid cells (see the README, sections Latch-up check and
 Wide-metal spacing check).

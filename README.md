@@ -67,9 +67,24 @@ Fingers per side must be even (a multiple of 4 for two rows), finger width at le
 
 The sizes that are built and signed off, of every primitive, are listed in `tests/cases/primitives.toml`. `signoff/primitives.toml` lists the same cells, and a test keeps the two equal. For the pair the grid covers both types, one and two rows, lengths of 0.13, 0.5, 1 and 2 um, finger widths from 0.15 to 10 um and 2 to 8 fingers per side.
 
-The canonical pair is `dpair_n_w4_l1_f4`, a provisional size until the OTA fixes its input pair. Its bench `benches/primitives/pair.sp` holds both drains at 0.8 V, sinks 20 uA from the source, sweeps the differential input around 0.6 V and prints, as `offset_mv`, the input at which the two drain currents are equal. The sign is that of G1 against G2.
+The canonical pair is `dpair_n_w5_l1_f8`, the OTA's input pair: NMOS, 1 um long, with eight 5 um fingers and 40 um2 of gate per side. Its bench `benches/primitives/pair.sp` runs it at the OTA's operating point, given as `.param`s: inputs at `vcm` = 0.6 V, a tail of `itail` = 25 uA, and both drains at `vdrain` = 0.45 V, where the OTA's NMOS cascodes hold them. It sweeps the differential input around `vcm` and prints, as `offset_mv`, the input at which the two drain currents are equal. The sign is that of G1 against G2. The earlier provisional pair `dpair_n_w4_l1_f4` (16 um2 per side) stays on the grid as an ordinary size.
 
-The bench `benches/primitives/pair_caps.sp` holds every net of the canonical pair with its own source at that operating point (gates at 0.6 V, drains at 0.8 V, S at 0.3 V, where the 20 uA tail puts it at tt, B at 0 V), drives one net at a time with 1 V AC at 1 MHz and reads its capacitance from its own source's current (`d1_ff`, `d2_ff`, `g1_ff`, `g2_ff`). It also reads the part of each that goes to S from the current in S's source (`d1_s_ff` and so on). S follows the input common mode, so unequal coupling to it turns common mode into a differential signal, and a track beside one drain that moves from S to B leaves that drain's total unchanged. Each pair of sides is compared in percent of its mean, and `side_imbalance_pct` is the largest of the four by magnitude, with its sign. The own row `pair_side_balance` holds it within 2 %.
+The size was chosen for the stretch row `pair_offset_mc`, which asks for 3 mV at 3 sigma about the mean of 30 samples at tt. The 16 um2 pair gave 4.64 mV (sigma 1.48 mV), so about 2.4 times the area was needed. We built four NMOS candidates at L = 1 um, the 16 um2 pair and a two-row variant of the longest candidate into a scratch grid, and ran the pair bench on each at the OTA's operating point, extracted with `parasitics = "rc"`. Each had a scratch configuration of its own with the two pair rows, run as `signoff run build/pairstudy/CELL.toml -j 2 --only drc,lvs,pex,spec` with signoff 1.6c on the tree of commit b198ef4. Every cell passed drc, lvs and pex.
+
+| Cell | Gate per side, um2 | Size, um | Offset at tt, uV | Mean, mV | Sigma, mV | 3 sigma, mV |
+|---|---|---|---|---|---|---|
+| `dpair_n_w4_l1_f4` | 16 | 21.81 x 13.37 | -1.58 | +0.214 | 1.477 | +4.64 |
+| `dpair_n_w5_l1_f8` | 40 | 38.05 x 14.37 | -0.80 | +0.098 | 0.778 | +2.43 |
+| `dpair_n_w6_l1_f8` | 48 | 38.05 x 15.37 | -0.80 | +0.089 | 0.711 | +2.22 |
+| `dpair_n_w4_l1_f12` | 48 | 54.29 x 13.37 | -0.53 | -0.014 | 0.962 | -2.90 |
+| `dpair_n_w8_l1_f8` | 64 | 38.05 x 17.37 | -0.82 | +0.077 | 0.616 | +1.93 |
+| `dpair_n_w4_l1_f12_r2` | 48 | 37.53 x 25.38 | +0.91 | +0.067 | 0.778 | +2.40 |
+
+The 3 sigma figure is signoff's, the end of mean plus or minus 3 sigma that lies farther from zero. The 16 um2 pair reads the same 4.64 mV here as at the bench's earlier operating point (drains at 0.8 V, 20 uA). We took the smallest candidate at or below 2.85 mV, which keeps some margin to the 3 mV of the row, and the full sign-off run at 0f753dc gives the same 2.43 mV on it. Note that a sigma estimated from 30 samples scatters by about 13 % (one sigma), which is why `dpair_n_w4_l1_f12` reads higher than the smaller `dpair_n_w5_l1_f8`. The three pairs of eight fingers give the same sigma times the square root of the gate area (4.92 to 4.93 mV um), which suggests that they draw the same samples device by device, while `dpair_n_w4_l1_f12` reads 6.66 mV um and the 16 um2 pair 5.91 mV um. Scaled from the 16 um2 pair by the square root of the area, 40 um2 would give about 0.93 mV of sigma, or 2.8 mV at 3 sigma, so the margin of the chosen size rests partly on its samples, and `dpair_n_w6_l1_f8` is the next size up if the OTA needs more.
+
+The bench `benches/primitives/pair_caps.sp` holds every net of the canonical pair with its own source at that operating point (gates at 0.6 V, drains at 0.45 V, S at 0.319 V, where the 25 uA tail puts it at tt, B at 0 V), drives one net at a time with 1 V AC at 1 MHz and reads its capacitance from its own source's current (`d1_ff`, `d2_ff`, `g1_ff`, `g2_ff`). It also reads the part of each that goes to S from the current in S's source (`d1_s_ff` and so on). S follows the input common mode, so unequal coupling to it turns common mode into a differential signal, and a track beside one drain that moves from S to B leaves that drain's total unchanged. Each pair of sides is compared in percent of its mean, and `side_imbalance_pct` is the largest of the four by magnitude, with its sign. The own row `pair_side_balance` holds it within 2 %.
+
+The source voltage was read with an operating-point deck on the extracted pair at tt (`signoff sim` on a scratch configuration, 0.3187 V, and the same on the schematic with `--schematic`).
 
 Two faults hold the row to the pair's tracks. `pair_outer_s_removed` leaves out the S track beyond D2, so that D2 lies beside B, and `pair_inner_s_removed` leaves out the S track between the devices and D1. signoff runs each on a patched copy and both must fail `pair_side_balance`.
 
@@ -180,15 +195,15 @@ The caps bench `benches/primitives/caps.sp` holds every plate net at 0 V through
 
 ## Results
 
-From `signoff run signoff/primitives.toml` (signoff 1.6c) at commit b1bd64c, which gave the same figures as the runs at aee22cf and 572a405, and from the checks of `make checks` at b1bd64c, on the netlists that Magic extracts with wire resistance and capacitance (`parasitics = "rc"`):
+From `signoff run signoff/primitives.toml -j 2` (signoff 1.6c) at commit 0f753dc, the first with `dpair_n_w5_l1_f8` as the canonical pair and its Monte Carlo row off `signoff/pending` (the run at bd411f6, before that, gave the same figures), and from the checks of `make checks` on the same build, on the netlists that Magic extracts with wire resistance and capacitance (`parasitics = "rc"`). Every figure that does not concern the canonical pair or the count of grid cells is the same as in the runs at b1bd64c, aee22cf and 572a405.
 
 | Item | Result |
 |---|---|
-| drc, pex | pass on all 46 grid cells: 13 pairs, 10 mirrors, 5 standalone rings, 8 capacitor arrays and 10 switches (6 with dummies, 4 without) |
-| lvs | pass on the 41 cells with transistors or capacitors; the 5 standalone rings are refused (see below) |
-| wiring of the canonical cells | `dpair_n_w4_l1_f4` 33.2 fF, `mirror_n_w2_l1_1to4` 21.6 fF, `caps_u62p5_8to16to8_i1` 277 fF (8554 um2), `switch_wn36_wp72_l0p13` 109 fF (974 um2), `switch_wn36_wp72_l0p13_nodummy` 72.6 fF (556 um2) |
-| pair_offset (binding, 0.5 mV) | met at tt, ss_hot and ff_cold: -1.22, -1.25 and -1.19 uV, worst at ss_hot |
-| pair_side_balance (own row, 2 %) | met: +0.132, +0.125 and +0.124 % at tt, ss_hot and ff_cold, G1 against G2 each time. At tt D1 and D2 are 21.313 and 21.320 fF, G1 and G2 85.022 and 84.910 fF, their couplings to S 3.1942 and 3.1944 fF and 37.505 and 37.502 fF |
+| drc, pex | pass on all 47 grid cells: 14 pairs, 10 mirrors, 5 standalone rings, 8 capacitor arrays and 10 switches (6 with dummies, 4 without) |
+| lvs | pass on the 42 cells with transistors or capacitors; the 5 standalone rings are refused (see below) |
+| wiring of the canonical cells | `dpair_n_w5_l1_f8` 68.9 fF (547 um2), `mirror_n_w2_l1_1to4` 21.6 fF, `caps_u62p5_8to16to8_i1` 277 fF (8554 um2), `switch_wn36_wp72_l0p13` 109 fF (974 um2), `switch_wn36_wp72_l0p13_nodummy` 72.6 fF (556 um2) |
+| pair_offset (binding, 0.5 mV) | met at tt, ss_hot and ff_cold: -0.80, -0.95 and -0.77 uV, worst at ss_hot |
+| pair_side_balance (own row, 2 %) | met: +0.051, +0.045 and +0.049 % at tt, ss_hot and ff_cold, G1 against G2 each time. At tt D1 and D2 are 52.364 and 52.375 fF, G1 and G2 189.829 and 189.732 fF, their couplings to S 6.2851 and 6.2852 fF and 80.640 and 80.627 fF |
 | mirror_ratio_error (binding, 0.5 %) | met at tt, ss_hot and ff_cold: -0.0054, -0.0041 and -0.0066 %, worst at ff_cold |
 | cap_ratio_error (binding, 0.1 %) | met at tt, ss_hot and ff_cold, below 1e-12 % (C1 507.4, 556.7 and 458.1 fF) |
 | cap_ratio_budget (stretch, 0.02 %) | met, the same figures |
@@ -197,19 +212,19 @@ From `signoff run signoff/primitives.toml` (signoff 1.6c) at commit b1bd64c, whi
 | cap_c1_coupling (own row, 0.1 fF) | met: 1.4e-14, 1.6e-14 and 1.1e-14 fF at tt, ss_hot and ff_cold, which is numerical residue, because no capacitor of the extracted canonical array joins C1's plates to those nets |
 | switch_ron (binding, 1 kOhm) | met: 122.2, 143.7 and 89.0 Ohm at tt, ss_hot and ff_cold |
 | switch_pedestal (binding, 1 mV) | met: +0.68, +0.60 and +0.82 mV at tt, ss_hot and ff_cold, each at 0.2 V |
-| pair_offset_mc (stretch, 3 mV at 3 sigma) | missed, 4.64 mV at 3 sigma over 30 samples at tt (mean plus and minus 3 sigma at 4.64 and -4.21 mV, so sigma is 1.48 mV) |
+| pair_offset_mc (stretch, 3 mV at 3 sigma) | met, 2.43 mV at 3 sigma over 30 samples at tt (mean plus and minus 3 sigma at 2.43 and -2.24 mV, so sigma is 0.778 mV) |
 | fault guard_ring_removed | caught: the rings check on the patched copy exits 1 and prints `no closed p ring` |
 | fault switch_terminal_open | caught by lvs on `switch_wn36_wp72_l0p13` (in the layout, port A has 7 more NMOS sources and drains than the schematic and port B one fewer) |
 | faults ring_side_contacts and switch_shields_removed | caught: the rings check on each patched copy exits 1 and prints `from the nearest contact, more than 1 um` and `track between the gates and CK, CKB` |
 | faults caps_c2_on_ring, caps_ring_removed and caps_b1_under_t2 | caught: the plates check on each patched copy exits 1 and prints `away on its left side`, `away on its left and bottom sides` and `B1 on Metal5 crosses T2 on TopMetal1` |
 | fault caps_b1_under_t2_coupling | caught by spec:cap_c1_coupling, 7.22 fF at each corner |
-| faults pair_outer_s_removed and pair_inner_s_removed | caught by spec:pair_side_balance, +104.2 to +104.9 % and -99.9 to -100.6 %, in the drains' coupling to S |
+| faults pair_outer_s_removed and pair_inner_s_removed | caught by spec:pair_side_balance, +100.9 to +227.6 % and -96.6 to -217.9 %, in the drains' coupling to S, largest at ss_hot |
 | fault ring_tap_label_removed | caught: the rings check on the patched copy exits 1 and prints `so the kit's deck does not read the ring as one` |
 | faults tracks_close and guard_ring_removed_latchup | caught: the widespace and latch-up checks on the patched copies exit 1 and print `pairs below the space` and `no substrate tie` |
-| centroid check | all 31 pairs, mirrors and arrays pass, with every group's centroid offset at 0.0000 um in x and y |
-| rings check | all 38 cells pass: one ring in each pair, mirror and standalone ring, and two in each switch. The five standalone rings lie wholly under their tap markers and no other ring under any. The part of a tap farthest from a contact lies 0.299 um from it on the canonical pair and 0.334 um at most (`gring_n_w20_h4_r1`). The 20 shield tracks of the ten switches cover the whole span of their gates |
-| widespace check | all 46 cells pass. The smallest margins are 0.250 um on Metal1 (M1.e, the pair's drain columns), 0.110 um on Metal2 (M2.e, between the 0.40 um row tracks, 0.35 um apart) and 0.000 um on Metal5 (M5.f in `caps_u1200_1to1`, whose 0.6 um gap beside a 32 um run of wide plate metal is exactly the rule's). No cell has a wide line on Metal3 or TopMetal2, and no metal faces a wide Metal4 line within the window |
-| latchup check | all 46 cells pass. The 23 NMOS pairs and mirrors and switches hold N+ outside a well, and the farthest lies 14.430 um from a tie, in `dpair_n_w10_l2_f8_r2` at (11.770, -7.460) um, straight above the ring's lower side. The other 23 cells hold none |
+| centroid check | all 32 pairs, mirrors and arrays pass, with every group's centroid offset at 0.0000 um in x and y |
+| rings check | all 39 cells pass: one ring in each pair, mirror and standalone ring, and two in each switch. The five standalone rings lie wholly under their tap markers and no other ring under any. The part of a tap farthest from a contact lies 0.290 um from it on the canonical pair and 0.334 um at most (`gring_n_w20_h4_r1`). The 20 shield tracks of the ten switches cover the whole span of their gates |
+| widespace check | all 47 cells pass. The smallest margins are 0.250 um on Metal1 (M1.e, the pair's drain columns), 0.110 um on Metal2 (M2.e, between the 0.40 um row tracks, 0.35 um apart) and 0.000 um on Metal5 (M5.f in `caps_u1200_1to1`, whose 0.6 um gap beside a 32 um run of wide plate metal is exactly the rule's). No cell has a wide line on Metal3 or TopMetal2, and no metal faces a wide Metal4 line within the window |
+| latchup check | all 47 cells pass. The 24 NMOS pairs and mirrors and switches hold N+ outside a well, and the farthest lies 14.430 um from a tie, in `dpair_n_w10_l2_f8_r2` at (11.770, -7.460) um, straight above the ring's lower side. The other 23 cells hold none |
 | plates check | all 8 arrays pass. Each of the 96 active units has a unit at the pitch on all four sides, no foreign metal lies over or under any plate, and no bottom plate crosses another group's top plate |
 
 The hand value of C1 is 8 units of a 6.40 um square, 8 x (1.5 fF/um2 x 40.96 um2 + 0.04 fF/um x 25.6 um) = 499.7 fF at tt, with the area term scaled by 1.1 at ss_hot and 0.9 at ff_cold. The 1.5 % above it is the wiring between each group's own plates, which is the same for every column of the array, so it leaves the ratio alone.
@@ -222,7 +237,7 @@ The switch bench was also run once outside CI at ss, -40 C and 1.08 V, with `sig
 
 signoff's lvs refuses a schematic that holds no device, and it treats the kit's ptap1 and ntap1 as wires, so a standalone guard ring is refused even with its tap device in the schematic. This was tried at bcc95bd with the R form and two X forms of the device line, each with and without the marker. The five `primitives:lvs:gring_*` items therefore stay in `signoff/pending` with reasons that start with `tool:`. The rings check stands in for them, proving that each ring is one closed loop of tap and Metal1 on net B, under its marker. The kit's KLayout LVS deck (`run_lvs.py`), run once outside the flow on the cells of bcc95bd, matched all five rings and extracted `ptap1 A=11p P=44u`, `ptap1 A=1.08p P=7.2u`, `ntap1 A=2.76p P=18.4u`, `ntap1 A=52p P=104u` and `ptap1 A=296p P=296u`, equal to the schematic lines. Its compare of A and P is tight, so an area 0.45 % off fails. The same ring, without the marker, is also compared by lvs as the bulk tie of every pair and mirror.
 
-The Monte Carlo figure of the pair follows from the kit's mismatch on 16 um2 of gate per side. The miss is listed in `signoff/pending` as `stretch:primitives:pair_offset_mc`, and the OTA's input pair will be sized for the row. Until then the row stays on the list that CI prints.
+The Monte Carlo figure of the pair follows from the kit's mismatch on its 40 um2 of gate per side, and the row is met, so `stretch:primitives:pair_offset_mc` is off `signoff/pending`. The margin to the row rests partly on the 30 samples (see section Differential pair).
 
 A stretch row gates nothing, and signoff accepts no `NAME:spec:ROW` pending row for one. So `python -m dhara.pending` runs after the three sign-off runs and holds the list to `build/signoff/NAME/report.json`. It fails when a missed stretch row is not listed as `stretch:NAME:ROW`, when a listed one was met, when a listed reason does not give the figure of the last run to three significant digits, and when a stretch row that was not measured has no `unbuilt:` row naming it. The rows that are not measured yet are `psrr_1mhz`, `noise_1mhz` and `slew_rate` (no OTA), and `snr` and `gain_error` (no integrator).
 
@@ -314,7 +329,7 @@ The first kind matters for the primitives. Every row's Metal2 tracks are 0.40 um
 
 ## Primitives datasheet
 
-`doc/primitives.rst` gives, for each primitive, its purpose, its parameters and limits, its ports, the sizes on the grid and a picture, with the figures of the sign-off run at 5f87d0b. The pictures in `doc/pictures/` are drawn by `doc/pictures.py` from the built layouts with the kit's layer colours, and must be drawn again when a generator changes what it draws.
+`doc/primitives.rst` gives, for each primitive, its purpose, its parameters and limits, its ports, the sizes on the grid and a picture, with the figures of the sign-off run at 5f87d0b. The canonical pair's tables and the summary of the run come from the run at 0f753dc, which gave the same figures for every other cell. The pictures in `doc/pictures/` are drawn by `doc/pictures.py` from the built layouts with the kit's layer colours, and must be drawn again when a generator changes what it draws.
 
 `signoff run signoff/primitives.toml --release` was run at 5f87d0b and again at 95de698, and ended `SIGNOFF FAIL` on lvs alone both times. The release bars accept nothing open, and the five `primitives:lvs:gring_*` rows are open as faults of signoff itself, which the lock check notes as not yet confirmed on the locked list. Every other group passed as in the plain run, with 13 of 13 faults caught at 95de698. The primitives can't be released until signoff's lvs accepts a cell that holds only a tap, and no release is cut while `signoff/pending` holds the OTA and integrator rows.
 
@@ -328,9 +343,9 @@ The pending script then fails when a row of `signoff/pending` names a met key, a
 
 `make test` runs pytest, the centroid, rings, plates, widespace and latchup checks on every grid cell, `signoff run` on `signoff/primitives.toml`, `signoff/ota.toml` and `signoff/integrator.toml`, and `python -m dhara.pending`, and then prints `signoff/pending`. `.ci/run` checks that the tools are present and calls `make test`, which prints the time of each stage.
 
-pytest covers the bad parameters of every generator (each raises `ParameterError` and writes nothing), the device lists of schematic and layout, the mirror's row patterns (symmetric, with every ratio kept and the doubling rule) and the grid against the sign-off configuration. It also runs the pair bench in ngspice on the schematic at tt with side A made 2 percent wider, and compares the offset with the imbalance current over the pair's transconductance from two more runs (-1.34 mV against -1.34 mV), so a wrong sign or a factor of 2 in the bench fails.
+pytest covers the bad parameters of every generator (each raises `ParameterError` and writes nothing), the device lists of schematic and layout, the mirror's row patterns (symmetric, with every ratio kept and the doubling rule) and the grid against the sign-off configuration. It also runs the pair bench in ngspice on the schematic at tt with side A made 2 percent wider, and compares the offset with the imbalance current over the pair's transconductance from two more runs (-1.256 mV against -1.259 mV), so a wrong sign or a factor of 2 in the bench fails.
 
-The centroid check is tested on small layouts that `tests/cases/centroid/layouts.py` draws without PCells. A group 1 dbu off passes and 2 dbu off fails, a declared spread of 500 dbu passes at 499 and fails at 502, and an offset in y fails. Three groups with unequal offsets in three orders must name the same two extremes, and two groups in both orders must name the offset one. A count that differs from the schematic, a group that no device reaches, a missing, truncated or empty GDS, a wrong cell name, an unreadable netlist and a cell with no grouping each fail. `tests/faults/pair_abab.patch` is applied to a copy of the tree, and the check must then fail on exactly the ten one-row cells, by the device pitch that the clean layout shows (2.03 um on the canonical pair).
+The centroid check is tested on small layouts that `tests/cases/centroid/layouts.py` draws without PCells. A group 1 dbu off passes and 2 dbu off fails, a declared spread of 500 dbu passes at 499 and fails at 502, and an offset in y fails. Three groups with unequal offsets in three orders must name the same two extremes, and two groups in both orders must name the offset one. A count that differs from the schematic, a group that no device reaches, a missing, truncated or empty GDS, a wrong cell name, an unreadable netlist and a cell with no grouping each fail. `tests/faults/pair_abab.patch` is applied to a copy of the tree, and the check must then fail on exactly the eleven one-row cells, by the device pitch that the clean layout shows (2.03 um on the canonical pair).
 
 pytest also runs the mirror bench on the schematic at tt with the four output devices made 1 percent wider. The ratio error must come out at 1 percent within 20 percent. The kit's effective width is about 0.2 um less than the drawn 2 um, so the test gives 1.117 percent (pytest at 9618c1b), and a wrong sign or a factor of 2 fails. With equal devices the error must be under 0.001 percent.
 
@@ -348,7 +363,7 @@ The switch's tests cover its bad parameters, the finger split, the same devices 
 
 The switch without dummies is tested for its name, the device roles and widths, the alternating source side, the same main fingers as the switch with dummies, the same devices in schematic and layout for every grid switch, a drawn GDS that holds only main fingers, and a `dummies` value that is not a bool (`"none"`, `0`, `None`), which is refused. A width that does not split must name its neighbours, for 1.89, 2.15, 6.005, 10.05 and 10.06 um (10.04 and 10.08 um for the last two) and at both ends (0.29 and 320.01 um), and every width so named must build. `tests/test_switch_caps.py` runs the switch_caps bench on the schematics at tt. A 50 fF capacitor added on each driven node must raise that figure alone, by 50 fF within 0.01 fF, and the off figure without dummies must lie within 25 % of the hand calculation of `switch_caps_hand.py`, which fails on a missing or garbled model card. `tests/test_switch_edges.py` measures the bench's clock edges: `tskew` = 10 ps must make CKB cross 10 ps after CK and -5 ps 5 ps before, within 0.05 ps, and the 10 to 90 % time must be 0.8 times `tedge`.
 
-`tests/test_pair_caps_bench.py` runs the pair_caps bench on the canonical schematic at tt. A 1 fF capacitor added on each net must raise that net's figure alone by 1 fF, and one added from each net to S must raise both its total and its coupling to S. 1 fF moved from D2-S to D2-B must leave the drain totals equal and show in the coupling to S. The largest of the four imbalances is picked by magnitude in both orders, totals against couplings, with its sign, and an imbalance of 1.99 % lies inside the row and 2.01 % outside it, on each net's total and on the couplings of D1 and G2. On the schematic the bench's G1 and D1 must equal the sum over the four side-A fingers of the operating-point capacitances (cgg with both overlaps, and cdd with the drain overlap and junction) within 0.2 % (81.003 against 81.003 fF, 14.529 against 14.527 fF). A pair with no capacitance prints no figure, and a missing pair fails the run.
+`tests/test_pair_caps_bench.py` runs the pair_caps bench on the canonical schematic at tt. A 1 fF capacitor added on each net must raise that net's figure alone by 1 fF, and one added from each net to S must raise both its total and its coupling to S. 1 fF moved from D2-S to D2-B must leave the drain totals equal and show in the coupling to S. The largest of the four imbalances is picked by magnitude in both orders, totals against couplings, with its sign, and an imbalance of 1.99 % lies inside the row and 2.01 % outside it, on each net's total and on the couplings of D1 and G2. On the schematic the bench's G1 and D1 must equal the sum over the eight side-A fingers of the operating-point capacitances (cgg with both overlaps, and cdd with the drain overlap and junction) within 0.2 % (183.222 against 183.222 fF, 38.981 against 38.979 fF). A pair with no capacitance prints no figure, and a missing pair fails the run.
 
 `tests/test_guardring.py` checks that each standalone ring's netlist holds exactly one `ptap1` or `ntap1` line on B with the drawn tap area and perimeter, for every grid ring, and that the marker shapes and label are drawn. The rings check must fail a ring with its label missing or wrong, with its Substrate 5 nm short, and a pair's ring under a full marker or a 5 nm sliver of one.
 
