@@ -1,4 +1,4 @@
-"""Build every primitive on the test grid into build/primitives."""
+"""Build every primitive on the test grid into build/primitives, and the OTA's schematic into build/ota."""
 
 import argparse
 import dataclasses
@@ -78,6 +78,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=str(ROOT / "build" / "primitives"))
     parser.add_argument("--grid", default=str(GRID))
+    parser.add_argument("--ota-out", default=str(ROOT / "build" / "ota"))
     args = parser.parse_args(argv)
 
     try:
@@ -97,7 +98,18 @@ def main(argv=None):
             continue
         spice_path, gds_path = GENERATORS[kind][1](params, args.out)
         print(f"{params.name}: {spice_path.name} {gds_path.name}")
-    return 1 if refused else 0
+    if refused:
+        return 1
+
+    # imported here, because the sizing reads the grid's canonical pair
+    from dhara.ota import circuit, sizing
+    try:
+        params = sizing.size().params
+    except (sizing.SpecError, pdk.ParameterError) as error:
+        print(f"refused: the OTA: {error}", file=sys.stderr)
+        return 1
+    print(f"{params.name}: {circuit.write(params, args.ota_out).name}")
+    return 0
 
 
 if __name__ == "__main__":

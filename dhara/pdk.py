@@ -109,6 +109,7 @@ RULES = {
     "nwell_to_ptap": 0.24,
     "tap_width": 1.0,
     "latchup_tie_distance": 20.0,
+    "rppd_width_min": 0.50,
     "via4_size": 0.19,
     "via4_space": 0.22,
     "via4_in_metal_end": 0.05,

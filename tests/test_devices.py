@@ -1,11 +1,11 @@
 import pytest
 
-from dhara.ota.devices import CORNERS, DEVICES, FIGURES, LENGTHS, TABLE, corners, lengths, load, lookup
+from dhara.ota.devices import CORNERS, DEVICES, FIGURES, LENGTHS, TABLE, WIDTH, corners, lengths, load, lookup
 from devices import ngspice, value
 
 
 def operating_point(folder, device, corner, vgs):
-    """gm/ID and drain current per um of width of one 10 um by 1 um device at |VDS| = 0.6 V."""
+    """gm/ID and drain current per um of width of one 1 um long device of the table's width at |VDS| = 0.6 V."""
     section, temperature = CORNERS[corner]
     model = DEVICES[device]
     if device == "nmos":
@@ -13,9 +13,9 @@ def operating_point(folder, device, corner, vgs):
     else:
         bias = ["vs s 0 dc 1.2", "vd d 0 dc 0.6", f"vg g 0 dc {1.2 - vgs}"]
     deck = "\n".join([f"* {model} at {corner}", f".lib cornerMOSlv.lib {section}", f".temp {temperature}", *bias,
-                      f"xm1 d g s s {model} w=10u l=1u ng=1",
+                      f"xm1 d g s s {model} w={WIDTH:g}u l=1u ng=1",
                       ".control", "op", "let id_a = abs(i(vd))", f"let gm_s = @n.xm1.n{model}[gm]",
-                      "let gm_id = gm_s / id_a", "let id_w_ua = id_a / 10 * 1e6", "print gm_id id_w_ua",
+                      "let gm_id = gm_s / id_a", f"let id_w_ua = id_a / {WIDTH:g} * 1e6", "print gm_id id_w_ua",
                       ".endc", ".end", ""])
     output = ngspice(deck, folder)
     return value(output, "gm_id"), value(output, "id_w_ua")
@@ -35,7 +35,7 @@ def test_table_covers_every_device_corner_and_length():
         (device, corner, length) for device in DEVICES for corner in CORNERS for length in LENGTHS}
     assert lengths() == list(LENGTHS)
     assert corners() == list(CORNERS)
-    assert {row["gm_id"] for row in rows} <= set(range(5, 26))
+    assert {row["gm_id"] for row in rows} <= set(range(5, 33))
 
 
 def test_lookup_is_linear_between_tabulated_points():

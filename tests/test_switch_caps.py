@@ -14,15 +14,16 @@ BENCH = ROOT / "benches" / "primitives" / "switch_caps.sp"
 HAND = ROOT / "benches" / "primitives" / "switch_caps_hand.py"
 CANONICAL = SwitchParams(36.0, 72.0, 0.13)
 PLAIN = SwitchParams(36.0, 72.0, 0.13, dummies=False)
+SMALL = SwitchParams(12.0, 24.0, 0.13, dummies=False)
 FIGURES = {"on_dummies_ff": "on_dummies", "off_dummies_ff": "off_dummies", "on_plain_ff": "on_plain",
-           "off_plain_ff": "off_plain"}
+           "off_plain_ff": "off_plain", "on_small_ff": "on_small", "off_small_ff": "off_small"}
 
 sys.path.insert(0, str(HAND.parent))
 import switch_caps_hand  # noqa: E402
 
 
 def run(folder, added=""):
-    subckt = common.spice(switch.netlist(CANONICAL)) + common.spice(switch.netlist(PLAIN))
+    subckt = "".join(common.spice(switch.netlist(params)) for params in (CANONICAL, PLAIN, SMALL))
     circuit, control = bench_at_tt(BENCH, added + subckt)
     return ngspice(circuit + control, folder)
 
@@ -32,17 +33,20 @@ def schematic_run(tmp_path_factory):
     return run(tmp_path_factory.mktemp("switch_caps"))
 
 
-def test_bench_holds_the_canonical_switch_with_and_without_dummies():
+def test_bench_holds_the_canonical_switch_with_and_without_dummies_and_the_phase_i_switch():
     names = re.findall(r"^x\w+ .* (\S+)$", BENCH.read_text(), re.M)
-    assert sorted(set(names)) == [CANONICAL.name, PLAIN.name]
-    assert names.count(CANONICAL.name) == 2 and names.count(PLAIN.name) == 2
-    assert {CANONICAL.name, PLAIN.name} <= set(build.cell_names())
+    assert sorted(set(names)) == sorted([CANONICAL.name, PLAIN.name, SMALL.name])
+    assert all(names.count(params.name) == 2 for params in (CANONICAL, PLAIN, SMALL))
+    assert {CANONICAL.name, PLAIN.name, SMALL.name} <= set(build.cell_names())
 
 
 def test_dummies_add_to_both_cases(schematic_run):
     figures = {name: value(schematic_run, name) for name in FIGURES}
     assert figures["on_dummies_ff"] > figures["on_plain_ff"] > figures["off_plain_ff"] > 0
     assert figures["on_dummies_ff"] > figures["off_dummies_ff"] > figures["off_plain_ff"]
+    # a third of the width gives about a third of the capacitance
+    for state in ("on", "off"):
+        assert figures[f"{state}_small_ff"] == pytest.approx(figures[f"{state}_plain_ff"] / 3, rel=0.25)
 
 
 def test_off_terminal_matches_the_hand_estimate(schematic_run):

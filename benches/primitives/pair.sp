@@ -1,7 +1,7 @@
 * dhara-cells pair bench: systematic input offset of the canonical pair
 
-* the OTA's input stage: 25 uA tail, drains held by its NMOS cascodes at about 0.45 V
-.param vcm=0.6 vdrain=0.45 itail=25u
+* the OTA's input stage: 35 uA tail, drains held by its NMOS cascodes at 0.58 V (op bench at tt)
+.param vcm=0.6 vdrain=0.58 itail=35u
 
 vdd vdd 0 {vdd}
 vcm cm 0 {vcm}

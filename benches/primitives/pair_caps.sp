@@ -1,14 +1,14 @@
 * dhara-cells pair caps bench: capacitance of each side's drain and gate in the canonical pair
 
 * Every net is held by its own source at the pair bench's operating point: gates at 0.6 V, drains
-* at 0.45 V and the source at 0.319 V, where 25 uA of tail puts it at tt. B is at 0 V. One net at a
-* time is driven with 1 V AC, and its capacitance to everything else is read from its own source's
-* current.
-vd1 d1 0 0.45 ac 1
-vd2 d2 0 0.45 ac 0
+* at 0.58 V and the source at 0.313 V, where the OTA's 35 uA of tail puts it at tt. B is at 0 V.
+* One net at a time is driven with 1 V AC, and its capacitance to everything else is read from its
+* own source's current.
+vd1 d1 0 0.58 ac 1
+vd2 d2 0 0.58 ac 0
 vg1 g1 0 0.6 ac 0
 vg2 g2 0 0.6 ac 0
-vs s 0 0.319
+vs s 0 0.313
 vb b 0 0
 
 xdut d1 d2 g1 g2 s b dpair_n_w5_l1_f8

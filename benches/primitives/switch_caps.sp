@@ -1,4 +1,5 @@
-* dhara-cells switch_caps bench: terminal capacitance of the canonical switch at 0.6 V, with and without dummies
+* dhara-cells switch_caps bench: terminal capacitance of the canonical switch at 0.6 V, with and without
+* dummies, and of the 12/24 um phase-I switch without them
 
 .param vin=0.6
 
@@ -18,6 +19,13 @@ voff_plain off_plain 0 {vin} ac 1
 vhold_plain hold_plain 0 {vin}
 xoff_plain off_plain hold_plain 0 vdd vdd 0 switch_wn36_wp72_l0p13_nodummy
 
+* the phase-I size, without dummies
+von_small on_small 0 {vin} ac 1
+xon_small on_small on_small vdd 0 vdd 0 switch_wn12_wp24_l0p13_nodummy
+voff_small off_small 0 {vin} ac 1
+vhold_small hold_small 0 {vin}
+xoff_small off_small hold_small 0 vdd vdd 0 switch_wn12_wp24_l0p13_nodummy
+
 .control
 ac lin 1 1meg 1meg
 let scale = -1e15 / (2 * pi * 1meg)
@@ -25,6 +33,8 @@ let on_dummies_ff = imag(i(von_dummies)) * scale
 let off_dummies_ff = imag(i(voff_dummies)) * scale
 let on_plain_ff = imag(i(von_plain)) * scale
 let off_plain_ff = imag(i(voff_plain)) * scale
-print on_dummies_ff off_dummies_ff on_plain_ff off_plain_ff
+let on_small_ff = imag(i(von_small)) * scale
+let off_small_ff = imag(i(voff_small)) * scale
+print on_dummies_ff off_dummies_ff on_plain_ff off_plain_ff on_small_ff off_small_ff
 .endc
 .end

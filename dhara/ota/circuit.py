@@ -1,0 +1,156 @@
+"""Miller-compensated two-stage OTA as an Hdl21 module, from the sized parameters."""
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import hdl21 as h
+from hdl21.prefix import µ
+from ihp_hdl21.pdk_data import IhpResParams
+from ihp_hdl21.primitives.primitives import RPPD
+
+from dhara import pdk
+from dhara.cells import caparray, common, diffpair, mirror
+from dhara.cells.caparray import CapArrayParams
+from dhara.cells.diffpair import DiffPairParams
+from dhara.cells.mirror import MirrorParams
+
+PORTS = ("VDD", "VSS", "IBIAS", "INP", "INN", "OUT")
+
+
+@dataclass(frozen=True)
+class Devices:
+    """A group of identical single-finger kit transistors, repeated `fingers` times."""
+
+    type: str
+    w: float
+    l: float
+    fingers: int
+
+    def check(self, name):
+        common.check_type(self.type)
+        try:
+            common.check_mos_size(self.w, self.l)
+            common.check_count("fingers", self.fingers)
+        except pdk.ParameterError as error:
+            raise pdk.ParameterError(f"{name}.{error}") from None
+
+    @property
+    def width(self):
+        return self.w * self.fingers
+
+
+@dataclass(frozen=True)
+class OtaParams:
+    """Every device of the OTA.
+
+    The bias mirror's ratios are IBIAS's diode, the tail and the second-stage sink. Each cascode
+    side and the second stage are `Devices`. The cascode bias is a stack of diodes, from IBIAS
+    down to the bias mirror's input, and IBIAS itself is the cascodes' gate. Cc is a one-group
+    capacitor array, and Rz one rppd strip of width rz_w and length rz_l."""
+
+    pair: DiffPairParams = field(default_factory=lambda: DiffPairParams("n", 6.0, 1.0, 8))
+    cascode: Devices = Devices("n", 4.0, 0.5, 4)
+    load: MirrorParams = field(default_factory=lambda: MirrorParams("p", 4.0, 1.0, (4, 4)))
+    driver: Devices = Devices("p", 5.0, 0.5, 16)
+    bias: MirrorParams = field(default_factory=lambda: MirrorParams("n", 2.0, 2.0, (2, 5, 28)))
+    cascode_bias: tuple = (Devices("n", 5.0, 1.0, 4), Devices("n", 5.0, 1.0, 4))
+    cc: CapArrayParams = field(default_factory=lambda: CapArrayParams((8,), 62.5))
+    rz_w: float = 1.0
+    rz_l: float = 18.0
+    name: str = "ota"
+    kit: str = pdk.KIT
+
+    def check(self):
+        common.check_kit(self.kit)
+        for part, kind in (("pair", "n"), ("load", "p"), ("bias", "n")):
+            params = getattr(self, part)
+            try:
+                params.check()
+            except pdk.ParameterError as error:
+                raise pdk.ParameterError(f"{part}.{error}") from None
+            if params.type != kind:
+                raise pdk.ParameterError(f"{part}.type: must be '{kind}', got {params.type!r}")
+        if not isinstance(self.cascode_bias, tuple) or not self.cascode_bias \
+                or not all(isinstance(item, Devices) for item in self.cascode_bias):
+            raise pdk.ParameterError(f"cascode_bias: need a tuple of Devices, got {self.cascode_bias!r}")
+        parts = [("cascode", self.cascode, "n"), ("driver", self.driver, "p")]
+        parts += [(f"cascode_bias[{index}]", item, "n") for index, item in enumerate(self.cascode_bias)]
+        for part, devices, kind in parts:
+            devices.check(part)
+            if devices.type != kind:
+                raise pdk.ParameterError(f"{part}.type: must be '{kind}', got {devices.type!r}")
+        if len(self.load.ratios) != 2 or self.load.ratios[0] != self.load.ratios[1]:
+            raise pdk.ParameterError(f"load.ratios: the load is a 1:1 mirror, got {self.load.ratios!r}")
+        if len(self.bias.ratios) != 3:
+            raise pdk.ParameterError(
+                f"bias.ratios: need the diode, the tail and the sink, got {self.bias.ratios!r}")
+        try:
+            self.cc.check()
+        except pdk.ParameterError as error:
+            raise pdk.ParameterError(f"cc.{error}") from None
+        if len(self.cc.counts) != 1:
+            raise pdk.ParameterError(f"cc.counts: Cc is one group, got {self.cc.counts!r}")
+        for name in ("rz_w", "rz_l"):
+            value = getattr(self, name)
+            common.check_length(name, value)
+            if not value >= pdk.RULES["rppd_width_min"]:
+                raise pdk.ParameterError(
+                    f"{name}: {value} um is below the kit's rppd minimum {pdk.RULES['rppd_width_min']} um")
+            common.check_on_grid(name, value)
+
+
+
+def netlist(params):
+    params.check()
+    module = h.Module(name=params.name)
+    for port in PORTS:
+        module.add(h.Inout(name=port))
+    for net in ("tail", "d1", "d2", "x", "o1", "z", "nbias"):
+        module.add(h.Signal(name=net))
+    m = module
+
+    # input pair: side A (INN) feeds the load's diode, side B (INP) the first-stage output
+    pair = diffpair.netlist(params.pair)
+    m.add(pair(D1=m.d1, D2=m.d2, G1=m.INN, G2=m.INP, S=m.tail, B=m.VSS), name="xpair")
+
+    # cascodes, gates at IBIAS
+    device = common.mos("n", params.cascode.w, params.cascode.l)
+    for side, (source, drain) in enumerate(((m.d1, m.x), (m.d2, m.o1)), start=1):
+        for index in range(params.cascode.fingers):
+            m.add(device(d=drain, g=m.IBIAS, s=source, b=m.VSS), name=f"mcas{side}_{index}")
+
+    load = mirror.netlist(params.load)
+    m.add(load(IN=m.x, OUT1=m.o1, S=m.VDD, B=m.VDD), name="xload")
+
+    # second stage
+    device = common.mos("p", params.driver.w, params.driver.l)
+    for index in range(params.driver.fingers):
+        m.add(device(d=m.OUT, g=m.o1, s=m.VDD, b=m.VDD), name=f"mdrv_{index}")
+
+    # bias: IBIAS flows down the stacked diodes into the mirror's input
+    bias = mirror.netlist(params.bias)
+    m.add(bias(IN=m.nbias, OUT1=m.tail, OUT2=m.OUT, S=m.VSS, B=m.VSS), name="xbias")
+    stack = [m.IBIAS]
+    for level in range(1, len(params.cascode_bias)):
+        stack.append(m.add(h.Signal(name=f"stack{level}")))
+    stack.append(m.nbias)
+    for level, devices in enumerate(params.cascode_bias):
+        device = common.mos("n", devices.w, devices.l)
+        upper, lower = stack[level], stack[level + 1]
+        for index in range(devices.fingers):
+            m.add(device(d=upper, g=upper, s=lower, b=m.VSS), name=f"mcb{level}_{index}")
+
+    # Miller branch: OUT to Cc's bottom plates, Rz from Cc's top plates to the first-stage output
+    cc = caparray.netlist(params.cc)
+    m.add(cc(T1=m.z, B1=m.OUT, D=m.VSS), name="xcc")
+    rz = RPPD(IhpResParams(w=params.rz_w * µ, l=params.rz_l * µ))
+    m.add(rz(p=m.z, n=m.o1, b=m.VSS), name="rz")
+    return module
+
+
+def write(params, out_dir):
+    """build/ota/netlist/NAME.spice; the layout is not drawn yet."""
+    path = Path(out_dir) / "netlist" / f"{params.name}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"* {params.name}: written by dhara.build from dhara/ota/sizing.py\n" + common.spice(netlist(params)))
+    return path

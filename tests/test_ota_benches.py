@@ -1,0 +1,126 @@
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from dhara.cells import common
+from dhara.ota import circuit, sizing
+from devices import ngspice, value
+
+ROOT = Path(__file__).resolve().parent.parent
+OPENLOOP = ROOT / "benches" / "ota" / "openloop.sp"
+OP = ROOT / "benches" / "ota" / "op.sp"
+HEADER = """.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.temp 27
+"""
+
+
+def deck(bench, added=""):
+    """A bench at tt and 1.2 V on the sized schematic, as signoff would run it."""
+    text = bench.read_text().replace("{vdd}", "1.2")
+    circuit_part, control = text.split(".control", 1)
+    subckt = common.spice(circuit.netlist(sizing.size().params))
+    return circuit_part + HEADER + subckt + added + ".control" + control
+
+
+@pytest.fixture(scope="module")
+def openloop(tmp_path_factory):
+    return ngspice(deck(OPENLOOP), tmp_path_factory.mktemp("openloop"))
+
+
+@pytest.fixture(scope="module")
+def op(tmp_path_factory):
+    # the first finger of each group, for the second methods below
+    probes = "\n".join(f"print @n.xdut.{path}.nsg13_lv_{kind}[{name}]"
+                       for path, kind in (("xxpair.xmb0", "nmos"), ("xmdrv_0", "pmos"),
+                                          ("xxbias.xmout1_0", "nmos"), ("xxbias.xmout2_0", "nmos"),
+                                          ("xxload.xmout1_0", "pmos"), ("xmcas2_0", "nmos"))
+                       for name in ("ids", "gm", "gds"))
+    text = deck(OP).replace(".endc", probes + "\n.endc")
+    return ngspice(text, tmp_path_factory.mktemp("op"))
+
+
+def figure(output, name):
+    match = re.search(rf"^{re.escape(name)}\s+=\s+(\S+)", output, re.M)
+    assert match, f"{name} missing from ngspice output"
+    return float(match.group(1))
+
+
+def test_clef_of_the_bench_is_the_sizing_figure():
+    clef = float(re.search(r"clef=([\d.]+)p", OPENLOOP.read_text()).group(1)) * 1e-12
+    low = next(part for part in sizing.size().loops if part.mode.name == "phase P, DAMP low")
+    assert clef == pytest.approx(low.clef, abs=1e-15)
+
+
+def test_dc_loop_resonates_far_below_the_gain_frequency():
+    text = OPENLOOP.read_text()
+    for kind in ("gain", "ugf"):
+        inductance = re.search(rf"^l{kind} \S+ \S+ (\S+)$", text, re.M).group(1)
+        capacitance = re.search(rf"^chold_{kind} \S+ 0 (\S+)$", text, re.M).group(1)
+        henry = float(inductance.rstrip("g")) * (1e9 if inductance.endswith("g") else 1)
+        resonance = 1 / (2 * math.pi * math.sqrt(henry * float(capacitance)))
+        assert resonance < 1e-3, kind
+
+
+def test_output_sits_at_vcm(openloop):
+    assert value(openloop, "out_v") == pytest.approx(0.6, abs=1e-3)
+
+
+def test_dc_gain_against_the_operating_point(openloop, op):
+    # second method: gm over gds of each stage at the operating point, with the cascoded side
+    # taken as gds_pair gds_cascode / gm_cascode
+    params = sizing.size().params
+    read = lambda path, kind, name: figure(op, f"@n.xdut.{path}.nsg13_lv_{kind}[{name}]")
+    gm1 = read("xxpair.xmb0", "nmos", "gm") * params.pair.fingers
+    pair_gds = read("xxpair.xmb0", "nmos", "gds") * params.pair.fingers
+    cascode_gm = read("xmcas2_0", "nmos", "gm") * params.cascode.fingers
+    cascode_gds = read("xmcas2_0", "nmos", "gds") * params.cascode.fingers
+    load_gds = read("xxload.xmout1_0", "pmos", "gds") * params.load.ratios[1]
+    gm2 = read("xmdrv_0", "pmos", "gm") * params.driver.fingers
+    driver_gds = read("xmdrv_0", "pmos", "gds") * params.driver.fingers
+    sink_gds = read("xxbias.xmout2_0", "nmos", "gds") * params.bias.ratios[2]
+    first = gm1 / (load_gds + pair_gds * cascode_gds / cascode_gm)
+    second = gm2 / (driver_gds + sink_gds)
+    assert value(openloop, "dc_gain_db") == pytest.approx(20 * math.log10(first * second), abs=1.5)
+
+
+def test_unity_gain_frequency_against_gm1_over_cc(openloop, op):
+    params = sizing.size().params
+    gm1 = figure(op, "@n.xdut.xxpair.xmb0.nsg13_lv_nmos[gm]") * params.pair.fingers
+    cc = params.cc.counts[0] * params.cc.unit * 1e-15
+    ratio = value(openloop, "ugf_mhz") * 1e6 / (gm1 / (2 * math.pi * cc))
+    # the load mirror's doublet and the Rz zero move it, by far less than a factor of 2
+    assert 0.7 < ratio < 1.3
+
+
+def test_supply_current_against_the_branches(op):
+    params = sizing.size().params
+    tail = figure(op, "@n.xdut.xxbias.xmout1_0.nsg13_lv_nmos[ids]") * params.bias.ratios[1]
+    sink = figure(op, "@n.xdut.xxbias.xmout2_0.nsg13_lv_nmos[ids]") * params.bias.ratios[2]
+    assert value(op, "idd_ua") == pytest.approx((tail + sink + 10e-6) * 1e6, rel=0.01)
+
+
+def test_saturation_margins_are_the_smallest_of_the_groups(op):
+    groups = [value(op, f"sat_{name}_mv") for name in ("pair", "cascode", "load", "driver", "tail", "sink")]
+    assert value(op, "sat_min_mv") == pytest.approx(min(groups))
+    assert min(groups) > 0
+
+
+def test_a_device_out_of_saturation_shows_negative(tmp_path):
+    # unity feedback at 1.15 V leaves the second stage 50 mV across its drain and source
+    text = deck(OP).replace(".param vcm=0.6 ", ".param vcm=1.15 ")
+    assert text != deck(OP)
+    output = ngspice(text, tmp_path)
+    assert value(output, "sat_driver_mv") < 0
+    assert value(output, "sat_min_mv") <= value(output, "sat_driver_mv")
+
+
+def test_pair_benches_run_at_the_ota_tail_and_input_pair():
+    result = sizing.size()
+    bench = (ROOT / "benches" / "primitives" / "pair.sp").read_text()
+    itail = float(re.search(r"itail=([\d.]+)u", bench).group(1)) * 1e-6
+    assert itail == pytest.approx(result.tail)
+    assert re.search(rf"^xdut .* {result.params.pair.name}$", bench, re.M)

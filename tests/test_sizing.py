@@ -1,0 +1,132 @@
+import dataclasses
+import math
+from pathlib import Path
+
+import pytest
+
+from dhara.ota import sizing
+from dhara.ota.sizing import Mode, Spec, SpecError, Terminal
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# The section 3.3.3 case: C1 0.5 pF, C2 1 pF, CL 1 pF and 0.38 pF at the virtual ground, with the
+# switches left out so that Cm is the wiring alone.
+BARE = Mode("phase P", ("c2",), ("c1",), (), (), True)
+HAND = Spec(wiring=0.38e-12, ota_input=0.0, modes=(BARE,))
+
+
+def test_k_and_clef_against_section_3_3_3_by_hand():
+    part = sizing.loop(HAND, BARE)
+    # K = 1 / (1 + 0.5 + 0.38) and CLef = 1 + 1 (0.5 + 0.38) / 1.88
+    assert part.k == pytest.approx(0.5319, abs=5e-5)
+    assert part.clef == pytest.approx(1.4681e-12, rel=1e-4)
+
+
+def test_requirements_worked_out_for_the_hand_case():
+    gain, ft, part = sizing.required(HAND)
+    # A0 = 1 / (0.5319 x 0.0005); the step factor is 1 + 1 / (0.88 x 2 + 1) = 1.3623, so the exponent
+    # must reach ln(1.3623 / 0.0003) = 8.4210 within 44 ns at K 0.5319
+    assert gain == pytest.approx(1 / (0.53191 * 5e-4), rel=1e-4)
+    assert ft == pytest.approx(8.4210 / (2 * math.pi * 0.53191 * 44e-9), rel=1e-4)
+    assert ft == pytest.approx(57.27e6, rel=1e-3)
+    assert part.mode is BARE
+
+
+def test_gm1_and_rz_against_a_hand_calculation():
+    result = sizing.size()
+    wt = 2 * math.pi * result.ft_design
+    # gm1 = wT Cc with Cc 9 units of 62.5 fF, and Rz = 1/gm2 + 1/(1.2 wT Cc)
+    assert result.cc == pytest.approx(0.5625e-12)
+    assert result.gm1 == pytest.approx(wt * 0.5625e-12, rel=1e-9)
+    assert result.rz == pytest.approx(1 / result.gm2 + 1 / (1.2 * wt * 0.5625e-12), rel=1e-9)
+    # the same numbers from the printed page
+    assert result.ft_design == pytest.approx(1.3 * result.ft)
+    assert result.gm1 == pytest.approx(2 * math.pi * 80.10e6 * 0.5625e-12, rel=1e-3)
+    assert result.rz == pytest.approx(482.4 + 1 / (1.2 * 2 * math.pi * 80.10e6 * 0.5625e-12), rel=2e-3)
+
+
+def test_the_default_modes_give_the_plan_figures():
+    parts = {part.mode.name: part for part in sizing.size().loops}
+    low, high, hold = parts["phase P, DAMP low"], parts["phase P, DAMP high"], parts["phase I"]
+    assert (low.k, high.k, hold.k) == pytest.approx((0.491, 0.564, 0.709), abs=2e-3)
+    assert (low.clef, high.clef, hold.clef) == pytest.approx((1.653e-12, 1.921e-12, 1.436e-12), rel=2e-3)
+
+
+@pytest.mark.parametrize("change, parameter", [
+    (dict(cl=-1e-12), "cl"),
+    (dict(fs=0), "fs"),
+    (dict(window=0), "window"),
+    (dict(window=-44e-9), "window"),
+    (dict(window=60e-9), "window"),
+    (dict(c2=0), "c2"),
+    (dict(vcm=1.3), "vcm"),
+    (dict(static_error=True), "static_error"),
+    (dict(wiring=-1e-15), "wiring"),
+    (dict(swing=(0.3, 0.5)), "swing"),
+])
+def test_bad_specifications_name_the_parameter(change, parameter):
+    with pytest.raises(SpecError, match=f"^{parameter}: "):
+        sizing.required(dataclasses.replace(Spec(), **change))
+
+
+def test_a_switch_size_without_figures_is_refused():
+    mode = Mode("phase P", ("c2",), ("c1",), (Terminal("odd switch", "huge", "on"),), (), True)
+    with pytest.raises(SpecError, match="^switch_caps: no on figure for size 'huge'"):
+        sizing.required(dataclasses.replace(Spec(), modes=(mode,)))
+
+
+def test_no_settling_mode_is_refused():
+    hold = dataclasses.replace(BARE, settles=False)
+    with pytest.raises(SpecError, match="^modes: "):
+        sizing.required(dataclasses.replace(HAND, modes=(hold,)))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_mode_with_the_least_k_sets_both_requirements_in_either_order(order):
+    small = Mode("small K", ("c2",), ("c1",), (), (), True)
+    large = Mode("large K", ("c2", "c3"), ("c1",), (), (), True)
+    modes = tuple((small, large)[index] for index in order)
+    gain, ft, part = sizing.required(dataclasses.replace(HAND, modes=modes))
+    assert part.mode is small
+    assert gain == pytest.approx(1 / (sizing.loop(HAND, small).k * 5e-4))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_largest_clef_sets_gm2_in_either_order(order):
+    light, heavy = sizing.MODES[0], sizing.MODES[1]
+    modes = tuple((light, heavy)[index] for index in order)
+    spec = dataclasses.replace(Spec(), modes=modes)
+    result = sizing.size(spec)
+    wt = 2 * math.pi * result.ft_design
+    assert result.gm2 == pytest.approx(wt * sizing.loop(spec, heavy).clef / math.tan(math.radians(25)))
+
+
+@pytest.mark.parametrize("text, words", [
+    ("", "no \\[size.NAME\\] tables"),
+    ("[size.large]\non_ff = 193.75\n", "needs numbers on_ff and off_ff"),
+    ("[size.large]\non_ff = 193.75\noff_ff = \"x\"\n", "needs numbers on_ff and off_ff"),
+    ("[size.large\n", "can't read"),
+])
+def test_a_missing_or_garbled_switch_file_is_refused(tmp_path, text, words):
+    path = tmp_path / "switch_caps.toml"
+    path.write_text(text)
+    with pytest.raises(SpecError, match=f"^switch_caps: .*{words}"):
+        sizing.read_switch_caps(path)
+    with pytest.raises(SpecError, match="^switch_caps: can't read"):
+        sizing.read_switch_caps(tmp_path / "absent.toml")
+
+
+def test_committed_page_is_the_generated_one():
+    assert (ROOT / "doc" / "ota_sizing.rst").read_text() == sizing.render(sizing.size())
+
+
+def test_switch_file_says_how_it_was_made():
+    first = sizing.SWITCH_CAPS.read_text().splitlines()[0]
+    assert first.startswith("# generated by python -m dhara.ota.sizing --read-switches")
+
+
+def test_sized_devices_sit_inside_the_table_at_every_corner():
+    result = sizing.size()
+    for corner, figures in result.predicted.items():
+        assert figures["gain_db"] > 20 * math.log10(result.gain), corner
+        assert figures["sink_vdsat"] < result.spec.swing[0], corner
