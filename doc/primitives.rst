@@ -150,13 +150,13 @@ reaches 10 um fingers, 2 um long and 8 per side.
 
 The canonical pair is the OTA's input pair, 40 um2 of gate per side at
 L = 1 um. Its benches run it at the OTA's operating point: inputs at 0.6 V,
-a 25 uA tail, and drains at 0.45 V, where the OTA's NMOS cascodes hold them.
-The source then sits at 0.319 V at tt. The pair bench finds the input at
+a 35 uA tail, and drains at 0.58 V, where the OTA's NMOS cascodes hold them.
+The source then sits at 0.313 V at tt. The pair bench finds the input at
 which the drain currents are equal (``pair_offset``). The caps bench
 compares the two sides' drain and gate capacitance, as totals and as their
 coupling to S (``pair_side_balance``).
 
-.. list-table:: Rows on ``dpair_n_w5_l1_f8``, ``signoff run signoff/primitives.toml -j 2`` at 0f753dc
+.. list-table:: Rows on ``dpair_n_w5_l1_f8``, ``signoff run signoff/primitives.toml -j 4`` at 6f3a5f6
    :header-rows: 1
    :widths: 28 22 16 22 12
 
@@ -167,23 +167,23 @@ coupling to S (``pair_side_balance``).
      - Status
    * - ``pair_offset``
      - -0.5 to 0.5 mV
-     - -0.00095402 mV
+     - -0.0011274 mV
      - ss_hot
      - met
    * - ``pair_side_balance`` (own)
      - -2 to 2 %
-     - 0.050884 %
+     - 0.04953 %
      - tt
      - met
    * - ``pair_offset_mc`` (stretch)
      - -3 to 3 mV, 3 sigma
-     - 2.4323 mV
+     - 2.4281 mV
      - tt, 3 sigma of 30 samples
      - met
 
 LVS matches 18 devices and 6 ports, and extraction adds 68.86 fF and 227
 resistors of wiring. The 30 samples give a mean of 0.098 mV and a sigma of
-0.778 mV. The size is the smallest of the candidates that reached 2.85 mV or
+0.777 mV. The size is the smallest of the candidates that reached 2.85 mV or
 less at 3 sigma (see the README, section Differential pair, for the study).
 Note that a sigma from 30 samples scatters by about 13 %, and scaling the
 16 um2 pair's figure by the square root of the area would give 2.8 mV, so

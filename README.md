@@ -40,7 +40,7 @@ The venv holds these pinned packages (`requirements.txt`). None differs from the
 
 No cell uses a Jinja2 netlist yet. Every schematic so far comes from Hdl21.
 
-`python -m dhara.build` reads the grid `tests/cases/primitives.toml` (another with `--grid`) and writes each cell's netlist and GDS under `build/primitives` (`--out`). An entry that its generator refuses is reported on one line, with the kind, its number among the entries of that kind, its values and the generator's message, and nothing is written for it. The other entries are still built, and the build exits with 1. For example:
+`python -m dhara.build` reads the grid `tests/cases/primitives.toml` (another with `--grid`) and writes each cell's netlist and GDS under `build/primitives` (`--out`), and then the OTA's netlist under `build/ota` (`--ota-out`). An entry that its generator refuses is reported on one line, with the kind, its number among the entries of that kind, its values and the generator's message, and nothing is written for it. The other entries are still built, and the build exits with 1. For example:
 
 ```
 refused: switch entry 1 {wn = 1.89, wp = 3.0, l = 0.13}: wn: 1.89 um does not split into an even number of up to 64 equal fingers of 0.15 to 5 um on the 10 nm grid; nearest buildable widths 1.88 and 1.90 um
@@ -67,9 +67,9 @@ Fingers per side must be even (a multiple of 4 for two rows), finger width at le
 
 The sizes that are built and signed off, of every primitive, are listed in `tests/cases/primitives.toml`. `signoff/primitives.toml` lists the same cells, and a test keeps the two equal. For the pair the grid covers both types, one and two rows, lengths of 0.13, 0.5, 1 and 2 um, finger widths from 0.15 to 10 um and 2 to 8 fingers per side.
 
-The canonical pair is `dpair_n_w5_l1_f8`, the OTA's input pair: NMOS, 1 um long, with eight 5 um fingers and 40 um2 of gate per side. Its bench `benches/primitives/pair.sp` runs it at the OTA's operating point, given as `.param`s: inputs at `vcm` = 0.6 V, a tail of `itail` = 25 uA, and both drains at `vdrain` = 0.45 V, where the OTA's NMOS cascodes hold them. It sweeps the differential input around `vcm` and prints, as `offset_mv`, the input at which the two drain currents are equal. The sign is that of G1 against G2. The earlier provisional pair `dpair_n_w4_l1_f4` (16 um2 per side) stays on the grid as an ordinary size.
+The canonical pair is `dpair_n_w5_l1_f8`, the OTA's input pair: NMOS, 1 um long, with eight 5 um fingers and 40 um2 of gate per side. Its bench `benches/primitives/pair.sp` runs it at the OTA's operating point, given as `.param`s: inputs at `vcm` = 0.6 V, a tail of `itail` = 35 uA, and both drains at `vdrain` = 0.58 V, where the OTA's NMOS cascodes hold them (`benches/ota/op.sp` on the schematic at tt). It sweeps the differential input around `vcm` and prints, as `offset_mv`, the input at which the two drain currents are equal. The sign is that of G1 against G2. The earlier provisional pair `dpair_n_w4_l1_f4` (16 um2 per side) stays on the grid as an ordinary size.
 
-The size was chosen for the stretch row `pair_offset_mc`, which asks for 3 mV at 3 sigma about the mean of 30 samples at tt. The 16 um2 pair gave 4.64 mV (sigma 1.48 mV), so about 2.4 times the area was needed. We built four NMOS candidates at L = 1 um, the 16 um2 pair and a two-row variant of the longest candidate into a scratch grid, and ran the pair bench on each at the OTA's operating point, extracted with `parasitics = "rc"`. Each had a scratch configuration of its own with the two pair rows, run as `signoff run build/pairstudy/CELL.toml -j 2 --only drc,lvs,pex,spec` with signoff 1.6c on the tree of commit b198ef4. Every cell passed drc, lvs and pex.
+The size was chosen for the stretch row `pair_offset_mc`, which asks for 3 mV at 3 sigma about the mean of 30 samples at tt. The 16 um2 pair gave 4.64 mV (sigma 1.48 mV), so about 2.4 times the area was needed. We built four NMOS candidates at L = 1 um, the 16 um2 pair and a two-row variant of the longest candidate into a scratch grid, and ran the pair bench on each at the operating point that the OTA was first given (25 uA of tail, drains at 0.45 V), extracted with `parasitics = "rc"`. Each had a scratch configuration of its own with the two pair rows, run as `signoff run build/pairstudy/CELL.toml -j 2 --only drc,lvs,pex,spec` with signoff 1.6c on the tree of commit b198ef4. Every cell passed drc, lvs and pex.
 
 | Cell | Gate per side, um2 | Size, um | Offset at tt, uV | Mean, mV | Sigma, mV | 3 sigma, mV |
 |---|---|---|---|---|---|---|
@@ -80,11 +80,11 @@ The size was chosen for the stretch row `pair_offset_mc`, which asks for 3 mV at
 | `dpair_n_w8_l1_f8` | 64 | 38.05 x 17.37 | -0.82 | +0.077 | 0.616 | +1.93 |
 | `dpair_n_w4_l1_f12_r2` | 48 | 37.53 x 25.38 | +0.91 | +0.067 | 0.778 | +2.40 |
 
-The 3 sigma figure is signoff's, the end of mean plus or minus 3 sigma that lies farther from zero. The 16 um2 pair reads the same 4.64 mV here as at the bench's earlier operating point (drains at 0.8 V, 20 uA). We took the smallest candidate at or below 2.85 mV, which keeps some margin to the 3 mV of the row, and the full sign-off run at 0f753dc gives the same 2.43 mV on it. Note that a sigma estimated from 30 samples scatters by about 13 % (one sigma), which is why `dpair_n_w4_l1_f12` reads higher than the smaller `dpair_n_w5_l1_f8`. The three pairs of eight fingers give the same sigma times the square root of the gate area (4.92 to 4.93 mV um), which suggests that they draw the same samples device by device, while `dpair_n_w4_l1_f12` reads 6.66 mV um and the 16 um2 pair 5.91 mV um. Scaled from the 16 um2 pair by the square root of the area, 40 um2 would give about 0.93 mV of sigma, or 2.8 mV at 3 sigma, so the margin of the chosen size rests partly on its samples, and `dpair_n_w6_l1_f8` is the next size up if the OTA needs more.
+The 3 sigma figure is signoff's, the end of mean plus or minus 3 sigma that lies farther from zero. The 16 um2 pair reads the same 4.64 mV here as at the bench's earlier operating point (drains at 0.8 V, 20 uA). We took the smallest candidate at or below 2.85 mV, which keeps some margin to the 3 mV of the row, and the full sign-off run at 0f753dc gives the same 2.43 mV on it. The sized OTA then put the tail at 35 uA and the drains at 0.58 V, and at that point the run at 6f3a5f6 gives 2.43 mV again (mean plus and minus 3 sigma at 2.428 and -2.232 mV). Note that a sigma estimated from 30 samples scatters by about 13 % (one sigma), which is why `dpair_n_w4_l1_f12` reads higher than the smaller `dpair_n_w5_l1_f8`. The three pairs of eight fingers give the same sigma times the square root of the gate area (4.92 to 4.93 mV um), which suggests that they draw the same samples device by device, while `dpair_n_w4_l1_f12` reads 6.66 mV um and the 16 um2 pair 5.91 mV um. Scaled from the 16 um2 pair by the square root of the area, 40 um2 would give about 0.93 mV of sigma, or 2.8 mV at 3 sigma, so the margin of the chosen size rests partly on its samples, and `dpair_n_w6_l1_f8` is the next size up if the OTA needs more.
 
-The bench `benches/primitives/pair_caps.sp` holds every net of the canonical pair with its own source at that operating point (gates at 0.6 V, drains at 0.45 V, S at 0.319 V, where the 25 uA tail puts it at tt, B at 0 V), drives one net at a time with 1 V AC at 1 MHz and reads its capacitance from its own source's current (`d1_ff`, `d2_ff`, `g1_ff`, `g2_ff`). It also reads the part of each that goes to S from the current in S's source (`d1_s_ff` and so on). S follows the input common mode, so unequal coupling to it turns common mode into a differential signal, and a track beside one drain that moves from S to B leaves that drain's total unchanged. Each pair of sides is compared in percent of its mean, and `side_imbalance_pct` is the largest of the four by magnitude, with its sign. The own row `pair_side_balance` holds it within 2 %.
+The bench `benches/primitives/pair_caps.sp` holds every net of the canonical pair with its own source at that operating point (gates at 0.6 V, drains at 0.58 V, S at 0.313 V, where the OTA's 35 uA tail puts it at tt, B at 0 V), drives one net at a time with 1 V AC at 1 MHz and reads its capacitance from its own source's current (`d1_ff`, `d2_ff`, `g1_ff`, `g2_ff`). It also reads the part of each that goes to S from the current in S's source (`d1_s_ff` and so on). S follows the input common mode, so unequal coupling to it turns common mode into a differential signal, and a track beside one drain that moves from S to B leaves that drain's total unchanged. Each pair of sides is compared in percent of its mean, and `side_imbalance_pct` is the largest of the four by magnitude, with its sign. The own row `pair_side_balance` holds it within 2 %.
 
-The source voltage was read with an operating-point deck on the extracted pair at tt (`signoff sim` on a scratch configuration, 0.3187 V, and the same on the schematic with `--schematic`).
+The source voltage is the OTA's tail node in `benches/ota/op.sp` at tt on the schematic (0.3127 V).
 
 Two faults hold the row to the pair's tracks. `pair_outer_s_removed` leaves out the S track beyond D2, so that D2 lies beside B, and `pair_inner_s_removed` leaves out the S track between the devices and D1. signoff runs each on a patched copy and both must fail `pair_side_balance`.
 
@@ -161,6 +161,8 @@ Only the 30 ps edges without skew meet the 1 mV row. At VCM every case stays wit
 
 `benches/primitives/switch_caps.sp` gives the terminal capacitance of the canonical size at 0.6 V, from a 1 MHz AC source, with and without dummies. On, A and B are joined and driven together with CK high. Off, A is driven and B held, with CK low, so the A-side dummies, if any, are on. The figures in fF come from `signoff sim signoff/primitives.toml switch_caps` at e6ed002, and the same again at 9c7a481, on the extracted cells. No row uses this bench, so `signoff run` does not run it.
 
+The bench also reads the 12/24 um phase-I switch without dummies, `switch_wn12_wp24_l0p13_nodummy`, as `on_small_ff` and `off_small_ff`: 65.7 and 36.8 fF at tt on the extracted cell, from `signoff sim signoff/primitives.toml switch_caps --corner tt` at 6f3a5f6. The OTA's sizing reads all of these at tt (section OTA).
+
 | Corner | On, dummies | Off, dummies | On, no dummies | Off, no dummies |
 |---|---|---|---|---|
 | tt | 347.4 | 209.5 | 193.8 | 107.4 |
@@ -195,15 +197,15 @@ The caps bench `benches/primitives/caps.sp` holds every plate net at 0 V through
 
 ## Results
 
-From `signoff run signoff/primitives.toml -j 2` (signoff 1.6c) at commit 0f753dc, the first with `dpair_n_w5_l1_f8` as the canonical pair and its Monte Carlo row off `signoff/pending` (the run at bd411f6, before that, gave the same figures), and from the checks of `make checks` on the same build, on the netlists that Magic extracts with wire resistance and capacitance (`parasitics = "rc"`). Every figure that does not concern the canonical pair or the count of grid cells is the same as in the runs at b1bd64c, aee22cf and 572a405.
+From `signoff run signoff/primitives.toml -j 4` (signoff 1.6c) at commit 6f3a5f6, with the canonical pair `dpair_n_w5_l1_f8` at the sized OTA's operating point, and from the checks of `make checks` on the same build, on the netlists that Magic extracts with wire resistance and capacitance (`parasitics = "rc"`). Every figure that does not concern the canonical pair or the count of grid cells is the same as in the runs at b1bd64c, aee22cf and 572a405.
 
 | Item | Result |
 |---|---|
 | drc, pex | pass on all 47 grid cells: 14 pairs, 10 mirrors, 5 standalone rings, 8 capacitor arrays and 10 switches (6 with dummies, 4 without) |
 | lvs | pass on the 42 cells with transistors or capacitors; the 5 standalone rings are refused (see below) |
 | wiring of the canonical cells | `dpair_n_w5_l1_f8` 68.9 fF (547 um2), `mirror_n_w2_l1_1to4` 21.6 fF, `caps_u62p5_8to16to8_i1` 277 fF (8554 um2), `switch_wn36_wp72_l0p13` 109 fF (974 um2), `switch_wn36_wp72_l0p13_nodummy` 72.6 fF (556 um2) |
-| pair_offset (binding, 0.5 mV) | met at tt, ss_hot and ff_cold: -0.80, -0.95 and -0.77 uV, worst at ss_hot |
-| pair_side_balance (own row, 2 %) | met: +0.051, +0.045 and +0.049 % at tt, ss_hot and ff_cold, G1 against G2 each time. At tt D1 and D2 are 52.364 and 52.375 fF, G1 and G2 189.829 and 189.732 fF, their couplings to S 6.2851 and 6.2852 fF and 80.640 and 80.627 fF |
+| pair_offset (binding, 0.5 mV) | met at tt, ss_hot and ff_cold: -1.09, -1.13 and -1.06 uV, worst at ss_hot |
+| pair_side_balance (own row, 2 %) | met: +0.050, +0.046 and +0.047 % at tt, ss_hot and ff_cold, G1 against G2 each time. At tt D1 and D2 are 50.976 and 50.987 fF, G1 and G2 196.888 and 196.790 fF, their couplings to S 6.6206 and 6.6209 fF and 85.696 and 85.679 fF |
 | mirror_ratio_error (binding, 0.5 %) | met at tt, ss_hot and ff_cold: -0.0054, -0.0041 and -0.0066 %, worst at ff_cold |
 | cap_ratio_error (binding, 0.1 %) | met at tt, ss_hot and ff_cold, below 1e-12 % (C1 507.4, 556.7 and 458.1 fF) |
 | cap_ratio_budget (stretch, 0.02 %) | met, the same figures |
@@ -212,7 +214,7 @@ From `signoff run signoff/primitives.toml -j 2` (signoff 1.6c) at commit 0f753dc
 | cap_c1_coupling (own row, 0.1 fF) | met: 1.4e-14, 1.6e-14 and 1.1e-14 fF at tt, ss_hot and ff_cold, which is numerical residue, because no capacitor of the extracted canonical array joins C1's plates to those nets |
 | switch_ron (binding, 1 kOhm) | met: 122.2, 143.7 and 89.0 Ohm at tt, ss_hot and ff_cold |
 | switch_pedestal (binding, 1 mV) | met: +0.68, +0.60 and +0.82 mV at tt, ss_hot and ff_cold, each at 0.2 V |
-| pair_offset_mc (stretch, 3 mV at 3 sigma) | met, 2.43 mV at 3 sigma over 30 samples at tt (mean plus and minus 3 sigma at 2.43 and -2.24 mV, so sigma is 0.778 mV) |
+| pair_offset_mc (stretch, 3 mV at 3 sigma) | met, 2.43 mV at 3 sigma over 30 samples at tt (mean plus and minus 3 sigma at 2.428 and -2.232 mV, so sigma is 0.777 mV) |
 | fault guard_ring_removed | caught: the rings check on the patched copy exits 1 and prints `no closed p ring` |
 | fault switch_terminal_open | caught by lvs on `switch_wn36_wp72_l0p13` (in the layout, port A has 7 more NMOS sources and drains than the schematic and port B one fewer) |
 | faults ring_side_contacts and switch_shields_removed | caught: the rings check on each patched copy exits 1 and prints `from the nearest contact, more than 1 um` and `track between the gates and CK, CKB` |
@@ -333,6 +335,14 @@ The first kind matters for the primitives. Every row's Metal2 tracks are 0.40 um
 
 `signoff run signoff/primitives.toml --release` was run at 5f87d0b and again at 95de698, and ended `SIGNOFF FAIL` on lvs alone both times. The release bars accept nothing open, and the five `primitives:lvs:gring_*` rows are open as faults of signoff itself, which the lock check notes as not yet confirmed on the locked list. Every other group passed as in the plain run, with 13 of 13 faults caught at 95de698. The primitives can't be released until signoff's lvs accepts a cell that holds only a tap, and no release is cut while `signoff/pending` holds the OTA and integrator rows.
 
+## OTA
+
+The Miller-compensated two-stage OTA is described in `doc/ota.rst`. `dhara/ota/sizing.py` sizes it from the integrator's capacitors, the switches' measured capacitance in every switch state, the settling window and the kit's device table, and `python -m dhara.ota.sizing --doc doc/ota_sizing.rst` writes every number of the sizing to `doc/ota_sizing.rst`, which a test holds equal to the code's output. `python -m dhara.ota.sizing --read-switches` first runs the switch capacitance bench on the extracted switches and rewrites `dhara/ota/switch_caps.toml`. The device table `dhara/ota/devices.csv` is written by `python -m dhara.ota.devices -j 2` (about 1 s). `dhara/ota/circuit.py` builds the schematic from the sized parameters with the canonical pair, two mirrors and a one-group capacitor array as its cells, and `python -m dhara.build` writes it to `build/ota/netlist/ota.spice`. The layout is not drawn yet.
+
+`signoff/ota.toml` runs `benches/ota/openloop.sp` (DC gain at 1 Hz with CL = 1 pF, the output held by a 1 GH inductor, and the unity-gain frequency with CLef) and `benches/ota/op.sp` (supply current and VDS minus VDSAT of every device group). Besides the locked rows it holds four own rows: `gain_swing` (64.6 dB at 0.3 and 0.9 V output, which the integrator's THD row needs), `dc_gain_budget` (72.2 dB, the settling row's static share), `unity_gain_freq` (61.6 MHz, its dynamic share) and `saturation_margin`. Their `ROW/schematic` items pass at tt, ss_hot and ff_cold and are not listed, while the rows stay in `signoff/pending` until the layout exists. Two own stretch rows hold the plan's margins and are missed: the gain at the ends of the swing reaches 70.2 dB against 72 dB, and the current 194 uA against 185 uA. The phase-margin rows wait for the loop benches.
+
+At two crossings of the specification's ranges, ss at -40 C and 1.08 V and ff at 125 C and 1.08 V, the OTA misses the 60 dB `dc_gain` row (54.2 and 42.0 dB at the worse end of the swing), because its cascode bias is held against VSS. `doc/ota.rst` gives the crossings table and the analysis. These runs were made once, outside CI.
+
 ## Met rows
 
 `signoff/met` lists every item that has passed in a sign-off run so far, by its key (for example `primitives:spec:mirror_ratio_error` or `primitives:lvs:mirror_n_w2_l1_1to4`). It is written by `python -m dhara.pending --write-met` from the three `build/signoff/NAME/report.json`, which adds what the last runs met to what the file held. Stretch rows stay out of it, because the pending script handles them. A key once met stays in the file, so that a later miss can't be hidden by listing the row again.
@@ -366,6 +376,8 @@ The switch without dummies is tested for its name, the device roles and widths, 
 `tests/test_pair_caps_bench.py` runs the pair_caps bench on the canonical schematic at tt. A 1 fF capacitor added on each net must raise that net's figure alone by 1 fF, and one added from each net to S must raise both its total and its coupling to S. 1 fF moved from D2-S to D2-B must leave the drain totals equal and show in the coupling to S. The largest of the four imbalances is picked by magnitude in both orders, totals against couplings, with its sign, and an imbalance of 1.99 % lies inside the row and 2.01 % outside it, on each net's total and on the couplings of D1 and G2. On the schematic the bench's G1 and D1 must equal the sum over the eight side-A fingers of the operating-point capacitances (cgg with both overlaps, and cdd with the drain overlap and junction) within 0.2 % (183.222 against 183.222 fF, 38.981 against 38.979 fF). A pair with no capacitance prints no figure, and a missing pair fails the run.
 
 `tests/test_guardring.py` checks that each standalone ring's netlist holds exactly one `ptap1` or `ntap1` line on B with the drawn tap area and perimeter, for every grid ring, and that the marker shapes and label are drawn. The rings check must fail a ring with its label missing or wrong, with its Substrate 5 nm short, and a pair's ring under a full marker or a 5 nm sliver of one.
+
+`tests/test_devices.py` compares one nmos point at tt and one pmos point at ss_hot of the device table with a direct ngspice operating point (gm/ID within 2 %, current per um within 3 %), and checks the lookup's interpolation and its refusals. `tests/test_sizing.py` works K, CLef, the DC gain and the unity-gain frequency out by hand for C1 = 0.5 pF, C2 = 1 pF, CL = 1 pF and Cm = 0.38 pF (K = 0.532, CLef = 1.468 pF, 57.3 MHz), and gm1 = wT Cc and Rz = 1/gm2 + 1/(1.2 wT Cc) for the sized OTA. A negative load, a zero clock, a window that is zero, negative or longer than half a period, and six other bad inputs each raise an error that names the parameter, and a switch file that is missing or garbled fails. Two modes in both orders must give the least K and the largest CLef. `tests/test_ota_circuit.py` checks the ports, the cells used, that no own subcircuit carries a parameter, which side each input drives, the device counts and ten bad parameter sets. `tests/test_ota_benches.py` runs both OTA benches at tt on the schematic: the DC gain must lie within 1.5 dB of the stages' gm/gds at the operating point, the unity-gain frequency within 30 % of gm1/(2 pi Cc), the supply current within 1 % of its branches, and unity feedback at 1.15 V must show the second stage out of saturation. The bench's CLef must be the sizing's and its DC loop must resonate below 1 mHz.
 
 `tests/test_build.py` builds a grid with two refused entries between good ones, which must give exactly two lines, no traceback and exit 1, with the good cells built and nothing written for the refused ones. A size given as a flag or as text (a pair's `w` or `rows`, a mirror's `w`, a ring's `ring`) is refused in one line each. An unknown parameter, an unknown kind, a garbled file, a kind that is not an array of tables and a missing file each fail in one line and write nothing.
 
@@ -403,13 +415,14 @@ Both runs had 609 pytest cases passed and the 7 listed misses of the kit's deck 
 | `dhara/pdk.py` | layers, the rules the generators use, PCell access |
 | `dhara/layout/` | drawing helpers: boxes, vias, contacts, labels and pins |
 | `dhara/cells/` | one module per primitive, each with `netlist()` and `layout()` |
-| `dhara/build.py` | builds the grid into `build/primitives` |
+| `dhara/build.py` | builds the grid into `build/primitives` and the OTA's schematic into `build/ota` |
+| `dhara/ota/` | the OTA: device table and its generator, sizing, the switch capacitances it reads, and the Hdl21 circuit |
 | `dhara/checks/` | our own layout checks: centroid, rings, plates, widespace and latchup, and the reader of a capacitor array's nets (`mim.py`) |
 | `dhara/pending.py` | holds `signoff/pending` to the stretch rows and to `signoff/met`, and writes `signoff/met` |
 | `benches/` | ngspice decks, by design |
 | `signoff/` | configurations, the locked limits, `pending` and `met` |
 | `tests/cases/` | our own inputs: the test grid, bad grids, the drawn layouts of the checks' tests and the scratch configuration `planted_drc.toml` |
 | `tests/faults/` | planted faults, as patches applied to a copy |
-| `doc/` | `design_review.rst`, the primitives datasheet `primitives.rst`, and its pictures in `pictures/` with their script `pictures.py` |
+| `doc/` | `design_review.rst`, the primitives datasheet `primitives.rst`, its pictures in `pictures/` with their script `pictures.py`, the OTA's description `ota.rst` and its generated sizing page `ota_sizing.rst` |
 
 Built files go to `build/`, which is not committed.
