@@ -98,16 +98,13 @@ class OtaParams:
                     f"{name}: {value} um is below the kit's rppd minimum {pdk.RULES['rppd_width_min']} um")
             common.check_on_grid(name, value)
 
-
-
 def netlist(params):
     params.check()
-    module = h.Module(name=params.name)
+    m = h.Module(name=params.name)
     for port in PORTS:
-        module.add(h.Inout(name=port))
+        m.add(h.Inout(name=port))
     for net in ("tail", "d1", "d2", "x", "o1", "z", "nbias"):
-        module.add(h.Signal(name=net))
-    m = module
+        m.add(h.Signal(name=net))
 
     # input pair: side A (INN) feeds the load's diode, side B (INP) the first-stage output
     pair = diffpair.netlist(params.pair)
@@ -145,7 +142,7 @@ def netlist(params):
     m.add(cc(T1=m.z, B1=m.OUT, D=m.VSS), name="xcc")
     rz = RPPD(IhpResParams(w=params.rz_w * µ, l=params.rz_l * µ))
     m.add(rz(p=m.z, n=m.o1, b=m.VSS), name="rz")
-    return module
+    return m
 
 
 def write(params, out_dir):

@@ -1,10 +1,4 @@
-"""Sizing of the Miller OTA from the integrator's specification and the kit's device table.
-
-The integrator sets what the OTA must do: the feedback factor K and the effective load CLef in every
-switch state give the DC gain and the unity-gain frequency that settling needs ("Switched-capacitor
-integrators", sections 3.3.3, 3.3.5 and 3.5.1). The two-pole model of "General structure of an
-amplifier" (sections Compensation strategy and RC dipole compensation) then gives gm1, gm2, Cc and Rz,
-and the device table turns those into lengths, widths and currents."""
+"""Sizing of the Miller OTA from the integrator's specification and the kit's device table."""
 
 import argparse
 import math
@@ -12,13 +6,12 @@ import re
 import subprocess
 import sys
 import tomllib
-from dataclasses import dataclass, field, fields, replace
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from dhara import build
-from dhara.cells import caparray, common
 from dhara.cells.caparray import CapArrayParams
 from dhara.cells.mirror import MirrorParams
 from dhara.ota import devices
@@ -228,7 +221,6 @@ class Choices:
     zero_over_ft: float = 1.2
     rz_width: float = 1.0
     reference_units: int = 2
-    pair_l: float = 1.0
     cascode_l: float = 1.0
     cascode_gm_id: float = 15.0
     load_l: float = 0.75
@@ -339,7 +331,7 @@ def size(spec=None, choices=None, pair=None):
     first_out = spec.vdd - load_point["vgs_v"]
     drain = (tail_level + pair_point["vdsat_v"] + first_out - cascode_point["vdsat_v"]) / 2
     gate = drain + cascode_point["vgs_v"] + BODY * drain
-    stack_gm_id, stack_vgs = _stack(spec.ibias, choices, bias_point["vgs_v"], gate)
+    stack_gm_id = _stack(choices, bias_point["vgs_v"], gate)
     stack_density = devices.lookup("nmos", "tt", choices.cascode_l, stack_gm_id)["id_w_ua"]
     stack_w, stack_count = fingers(spec.ibias / (stack_density * 1e-6))
 
@@ -362,8 +354,8 @@ def size(spec=None, choices=None, pair=None):
                   second, params, predicted, headroom)
 
 
-def _stack(current, choices, reference_vgs, gate):
-    """(gm/ID, |VGS| at VSB = 0) of the stacked diodes that put IBIAS at the cascodes' gate.
+def _stack(choices, reference_vgs, gate):
+    """gm/ID of the stacked diodes that put IBIAS at the cascodes' gate.
 
     Each diode's source sits on the one below, so its VGS grows by BODY times that level."""
     rows = devices.table(devices.TABLE)[("nmos", "tt", float(choices.cascode_l))]
@@ -380,8 +372,7 @@ def _stack(current, choices, reference_vgs, gate):
         raise SpecError(f"stack: {choices.stack} diodes at L = {choices.cascode_l} um can't put the cascode gate "
                         f"at {gate:.3f} V (they reach {ordered[0][2]:.3f} to {ordered[-1][2]:.3f} V)")
     levels = [item[2] for item in ordered]
-    return (float(np.interp(gate, levels, [item[0] for item in ordered])),
-            float(np.interp(gate, levels, [item[1] for item in ordered])))
+    return float(np.interp(gate, levels, [item[0] for item in ordered]))
 
 
 def _current_for_gm(device, corner, length, width, gm):
