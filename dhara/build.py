@@ -1,4 +1,4 @@
-"""Build every primitive on the test grid into build/primitives, and the OTA's schematic into build/ota."""
+"""Build every primitive on the test grid into build/primitives, and the OTA's schematic beside it in build/ota."""
 
 import argparse
 import dataclasses
@@ -78,7 +78,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=str(ROOT / "build" / "primitives"))
     parser.add_argument("--grid", default=str(GRID))
-    parser.add_argument("--ota-out", default=str(ROOT / "build" / "ota"))
     args = parser.parse_args(argv)
 
     try:
@@ -108,7 +107,7 @@ def main(argv=None):
     except (sizing.SpecError, pdk.ParameterError) as error:
         print(f"refused: the OTA: {error}", file=sys.stderr)
         return 1
-    print(f"{params.name}: {circuit.write(params, args.ota_out).name}")
+    print(f"{params.name}: {circuit.write(params, Path(args.out).parent / 'ota').name}")
     return 0
 
 

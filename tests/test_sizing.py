@@ -15,14 +15,14 @@ BARE = Mode("phase P", ("c2",), ("c1",), (), (), True)
 HAND = Spec(wiring=0.38e-12, ota_input=0.0, modes=(BARE,))
 
 
-def test_k_and_clef_against_section_3_3_3_by_hand():
+def test_k_and_clef_against_the_section_3_3_3_expressions():
     part = sizing.loop(HAND, BARE)
     # K = 1 / (1 + 0.5 + 0.38) and CLef = 1 + 1 (0.5 + 0.38) / 1.88
     assert part.k == pytest.approx(0.5319, abs=5e-5)
     assert part.clef == pytest.approx(1.4681e-12, rel=1e-4)
 
 
-def test_requirements_worked_out_for_the_hand_case():
+def test_requirements_worked_out_for_the_section_3_3_3_case():
     gain, ft, part = sizing.required(HAND)
     # A0 = 1 / (0.5319 x 0.0005); the step factor is 1 + 1 / (0.88 x 2 + 1) = 1.3623, so the exponent
     # must reach ln(1.3623 / 0.0003) = 8.4210 within 44 ns at K 0.5319

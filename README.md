@@ -40,7 +40,7 @@ The venv holds these pinned packages (`requirements.txt`). None differs from the
 
 No cell uses a Jinja2 netlist yet. Every schematic so far comes from Hdl21.
 
-`python -m dhara.build` reads the grid `tests/cases/primitives.toml` (another with `--grid`) and writes each cell's netlist and GDS under `build/primitives` (`--out`), and then the OTA's netlist under `build/ota` (`--ota-out`). An entry that its generator refuses is reported on one line, with the kind, its number among the entries of that kind, its values and the generator's message, and nothing is written for it. The other entries are still built, and the build exits with 1. For example:
+`python -m dhara.build` reads the grid `tests/cases/primitives.toml` (another with `--grid`) and writes each cell's netlist and GDS under `build/primitives` (`--out`), and then the OTA's netlist beside it, under `build/ota`. An entry that its generator refuses is reported on one line, with the kind, its number among the entries of that kind, its values and the generator's message, and nothing is written for it. The other entries are still built, and the build exits with 1. For example:
 
 ```
 refused: switch entry 1 {wn = 1.89, wp = 3.0, l = 0.13}: wn: 1.89 um does not split into an even number of up to 64 equal fingers of 0.15 to 5 um on the 10 nm grid; nearest buildable widths 1.88 and 1.90 um
@@ -377,7 +377,7 @@ The switch without dummies is tested for its name, the device roles and widths, 
 
 `tests/test_guardring.py` checks that each standalone ring's netlist holds exactly one `ptap1` or `ntap1` line on B with the drawn tap area and perimeter, for every grid ring, and that the marker shapes and label are drawn. The rings check must fail a ring with its label missing or wrong, with its Substrate 5 nm short, and a pair's ring under a full marker or a 5 nm sliver of one.
 
-`tests/test_devices.py` compares one nmos point at tt and one pmos point at ss_hot of the device table with a direct ngspice operating point (gm/ID within 2 %, current per um within 3 %), and checks the lookup's interpolation and its refusals. `tests/test_sizing.py` works K, CLef, the DC gain and the unity-gain frequency out by hand for C1 = 0.5 pF, C2 = 1 pF, CL = 1 pF and Cm = 0.38 pF (K = 0.532, CLef = 1.468 pF, 57.3 MHz), and gm1 = wT Cc and Rz = 1/gm2 + 1/(1.2 wT Cc) for the sized OTA. A negative load, a zero clock, a window that is zero, negative or longer than half a period, and six other bad inputs each raise an error that names the parameter, and a switch file that is missing or garbled fails. Two modes in both orders must give the least K and the largest CLef. `tests/test_ota_circuit.py` checks the ports, the cells used, that no own subcircuit carries a parameter, which side each input drives, the device counts and ten bad parameter sets. `tests/test_ota_benches.py` runs both OTA benches at tt on the schematic: the DC gain must lie within 1.5 dB of the stages' gm/gds at the operating point, the unity-gain frequency within 30 % of gm1/(2 pi Cc), the supply current within 1 % of its branches, and unity feedback at 1.15 V must show the second stage out of saturation. The bench's CLef must be the sizing's and its DC loop must resonate below 1 mHz.
+`tests/test_devices.py` compares one nmos point at tt and one pmos point at ss_hot of the device table with a direct ngspice operating point (gm/ID within 2 %, current per um within 3 %), and checks the lookup's interpolation and its refusals. `tests/test_sizing.py` checks K, CLef, the DC gain and the unity-gain frequency against hand calculations written in the test for C1 = 0.5 pF, C2 = 1 pF, CL = 1 pF and Cm = 0.38 pF (K = 0.532, CLef = 1.468 pF, 57.3 MHz), and gm1 = wT Cc and Rz = 1/gm2 + 1/(1.2 wT Cc) for the sized OTA. A negative load, a zero clock, a window that is zero, negative or longer than half a period, and six other bad inputs each raise an error that names the parameter, and a switch file that is missing or garbled fails. Two modes in both orders must give the least K and the largest CLef. `tests/test_ota_circuit.py` checks the ports, the cells used, that no own subcircuit carries a parameter, which side each input drives, the device counts and ten bad parameter sets. `tests/test_ota_benches.py` runs both OTA benches at tt on the schematic: the DC gain must lie within 1.5 dB of the stages' gm/gds at the operating point, the unity-gain frequency within 30 % of gm1/(2 pi Cc), the supply current within 1 % of its branches, and unity feedback at 1.15 V must show the second stage out of saturation. The bench's CLef must be the sizing's and its DC loop must resonate below 1 mHz.
 
 `tests/test_build.py` builds a grid with two refused entries between good ones, which must give exactly two lines, no traceback and exit 1, with the good cells built and nothing written for the refused ones. A size given as a flag or as text (a pair's `w` or `rows`, a mirror's `w`, a ring's `ring`) is refused in one line each. An unknown parameter, an unknown kind, a garbled file, a kind that is not an array of tables and a missing file each fail in one line and write nothing.
 
