@@ -12,7 +12,7 @@ DESIGNS := primitives ota integrator
 # ngspice's kit .spiceinit reads PDK
 export PDK := ihp-sg13g2
 
-.PHONY: all venv build pytest checks signoff datasheet test clean
+.PHONY: all venv build pytest checks signoff datasheet test crossings clean
 
 all: build
 	@$(MAKE) --no-print-directory signoff DESIGNS=integrator
@@ -72,6 +72,32 @@ test: build
 	$(PY) -m dhara.pending || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
+
+# Once before the corners count as closed, outside CI: every bench of the primitives and the OTA
+# at the crossings of benches/crossings/corners.toml, each run in build/crossings/CONFIG/BENCH_CORNER.
+CROSSINGS := ss_cold_low ff_hot_low ff_cold_high ss_hot_bcs ff_cold_wcs
+CROSSING_BENCHES_primitives := pair pair_caps mirror switch switch_caps caps
+CROSSING_BENCHES_ota := openloop op loopgain holdloop psrr noise slew
+JOBS ?= 2
+
+crossings: build
+	@failed=0; \
+	for config in primitives ota; do \
+	  mkdir -p build/crossings/$$config; \
+	  benches="$(CROSSING_BENCHES_primitives)"; schematic=""; \
+	  if [ $$config = ota ]; then benches="$(CROSSING_BENCHES_ota)"; schematic="--schematic"; fi; \
+	  for bench in $$benches; do \
+	    for corner in $(CROSSINGS); do \
+	      at=""; if [ $$bench = openloop ]; then at="--at vout=0.3,0.6,0.9"; fi; \
+	      out=build/crossings/$$config/$${bench}_$$corner; \
+	      signoff sim benches/crossings/$$config.toml $$bench --corner $$corner $$schematic $$at -j $(JOBS) \
+	        --out $$out > $$out.txt 2>&1 || failed=$$((failed + 1)); \
+	      cat $$out.txt; \
+	    done; \
+	  done; \
+	done; \
+	echo "crossings: $$failed runs missed a row or failed, listed above"; \
+	test $$failed -eq 0
 
 clean:
 	rm -rf build

@@ -561,3 +561,32 @@ These were found by measuring what landed, not by reading the plan.
        reads 19.6, 23.4 and 16.0 degrees and ``second_stage_shrunk`` 49.2,
        41.5 and 53.6 dB at tt, ss_hot and ff_cold (at fcc359a), so neither
        has a miss.
+   * - L19
+     - The cascodes' gate came from two diodes stacked on the bias mirror's
+       input, three VGS above VSS, while the pair's drains need a fixed
+       step above its tail. At the crossings where process and temperature
+       move VGS the same way the stack moved three times as far: at ss,
+       -40 C and 1.08 V the cascodes were 232 mV out of saturation (60.9 dB),
+       and at ff, 125 C and 1.08 V the pair was 164 mV out (47.4 dB, 12.5 MHz).
+     - The gate sits one NMOS diode above the tail, fed 5 uA by a PMOS
+       mirror from the bias mirror, with 120 um2 of NMOS gate holding it.
+       The shift is sized at ss_hot, whose window is narrowest. The same two
+       crossings read 75.8 and 68.3 dB at VCM and 70.7 and 61.3 dB at the
+       worse end of the swing. At 125 C and 1.08 V the window is narrower
+       than the pair's and cascodes' VDSAT together at every process, so the
+       plan's 72.5 dB and the saturation margin stay missed there.
+     - The own row ``dc_gain_crossings`` (60 dB over the swing at 1.08 and
+       1.32 V and -40 and 125 C, every corner) and the stretch rows
+       ``dc_gain_budget_crossings`` and ``saturation_margin_crossings`` in
+       ``signoff/ota.toml``; ``tests/test_ota_circuit.py`` (the shift's
+       connections).
+   * - L20
+     - At ss, -40 C and 1.08 V the canonical switch has a dead band near
+       0.55 V and reads 2052 Ohm against ``switch_ron``'s 1 kOhm, and at ff,
+       -40 C and 1.32 V its pedestal at 0.2 V is +1.22 mV against 1 mV.
+     - The integrator's phase-P switches sit at VCM, where the switch reads
+       928 Ohm. A switch wide enough for the row would cost 0.36 pF of Cm
+       and about 65 uA, so both stay as own rows on ``signoff/pending``.
+     - The own rows ``switch_ron_vcm_cold_low`` (met),
+       ``switch_ron_cold_low`` and ``switch_pedestal_cold_high`` (missed)
+       in ``signoff/primitives.toml``.

@@ -722,6 +722,368 @@ The run at 0f753dc ended with this verdict line:
 OPEN means that everything that failed is listed in ``signoff/pending``, so
 the primitives are not signed off yet. Only ``SIGNOFF PASS`` is.
 
+Crossings
+---------
+
+The specification's ranges are 1.08 to 1.32 V and -40 to 125 C, while
+every sign-off corner runs at 1.2 V. Each primitive bench was therefore run
+once outside CI at the five crossing corners of
+``benches/crossings/corners.toml``. ``benches/crossings/primitives.toml``
+includes ``signoff/primitives.toml`` and those corners, and every bench
+(pair, pair_caps, mirror, switch, switch_caps and caps) ran at every
+crossing as
+
+.. code-block:: text
+
+   signoff sim benches/crossings/primitives.toml BENCH --corner CORNER -j 2
+
+with signoff 1.6c at commit e73c7b9, with ``benches/crossings/`` not yet
+committed. The cells are those that ``python -m dhara.build`` draws at that
+commit. ``signoff sim`` extracts each cell that a bench instantiates from
+its GDS with Magic, with wire resistance and capacitance as
+``parasitics = "rc"`` asks, compares it with its schematic in netgen and
+simulates the extracted netlist. The figures are therefore taken on the same
+netlists as the rows, and all 41 extractions matched their schematics.
+
+.. list-table:: Crossing corners
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - Temperature (C)
+     - R and C
+   * - ss_cold_low
+     - ss
+     - 1.08
+     - -40
+     - wcs
+   * - ff_hot_low
+     - ff
+     - 1.08
+     - 125
+     - bcs
+   * - ff_cold_high
+     - ff
+     - 1.32
+     - -40
+     - bcs
+   * - ss_hot_bcs
+     - ss
+     - 1.2
+     - 125
+     - bcs
+   * - ff_cold_wcs
+     - ff
+     - 1.2
+     - -40
+     - wcs
+
+.. list-table:: Rows at the crossings, ``signoff sim benches/crossings/primitives.toml BENCH --corner CORNER -j 2`` at e73c7b9
+   :header-rows: 1
+   :widths: 24 14 12 12 12 12 12
+
+   * - Row
+     - Limit
+     - ss_cold_low
+     - ff_hot_low
+     - ff_cold_high
+     - ss_hot_bcs
+     - ff_cold_wcs
+   * - ``pair_offset`` (uV)
+     - -500 to 500
+     - -1.064
+     - -1.144
+     - -1.065
+     - -1.127
+     - -1.065
+   * - ``pair_offset_mc`` (stretch, mV at 3 sigma of 30 samples)
+     - -3 to 3
+     - 2.439
+     - 2.414
+     - 2.437
+     - 2.415
+     - 2.437
+   * - ``pair_side_balance`` (own, %)
+     - -2 to 2
+     - 0.086
+     - 0.037
+     - 0.047
+     - 0.046
+     - 0.047
+   * - ``mirror_ratio_error`` (%)
+     - -0.5 to 0.5
+     - -0.0062
+     - -0.0047
+     - -0.0066
+     - -0.0041
+     - -0.0066
+   * - ``switch_ron`` (Ohm)
+     - at most 1000
+     - 2052, missed
+     - 79.7
+     - 59.5
+     - 143.7
+     - 89.0
+   * - ``ron_vcm_ohm``, the same at 0.6 V (Ohm)
+     - at most 1000 at -40 C and 1.08 V (own)
+     - 928.4
+     - 79.4
+     - 52.6
+     - 138.9
+     - 87.6
+   * - ``switch_pedestal`` (mV)
+     - -1 to 1
+     - +0.27
+     - +0.63
+     - +1.22, missed
+     - +0.60
+     - +0.82
+   * - ``cap_ratio_error`` and ``cap_ratio_budget`` (stretch) (%)
+     - -0.1 to 0.1 and -0.02 to 0.02
+     - 3.3e-13
+     - 3.3e-13
+     - 3.8e-13
+     - 3.3e-13
+     - 3.3e-13
+   * - ``cap_ratio_mc`` (stretch, % at 3 sigma of 30 samples)
+     - -0.25 to 0.25
+     - -0.175
+     - -0.174
+     - -0.174
+     - -0.174
+     - -0.175
+   * - ``cap_c1_hand`` (own, %)
+     - -5 to 5
+     - 1.373
+     - 1.739
+     - 1.678
+     - 1.739
+     - 1.373
+   * - ``cap_c1_coupling`` (own, fF)
+     - at most 0.1
+     - 1.6e-14
+     - 1.1e-14
+     - 1.1e-14
+     - 1.1e-14
+     - 1.6e-14
+
+Two binding rows are missed, each at one crossing. ``switch_ron`` reads
+2052 Ohm at ss_cold_low against its 1000 Ohm, and ``switch_pedestal`` reads
++1.22 mV at ff_cold_high against its 1 mV. Every other row, the stretch rows
+included, is met at every crossing.
+
+Some crossings test less than their names suggest. The pair and mirror
+benches hold every terminal with ideal sources, so VDD does not reach the
+devices there, and ff_cold_high gives the figures of ff_cold_wcs to every
+printed digit. Magic's wiring parasitics are the same at every corner, so
+the R and C corners move only the MIM capacitors, and ss_hot_bcs gives the
+figures of ss_hot on every bench but caps. The pair_caps bench holds S at
+0.313 V, its level at tt. At ss_cold_low the pair is then barely on, which is
+why G1 falls to 109.9 fF against 286.4 fF at ff_hot_low, and the balance
+still holds within 0.09 %.
+
+No row reads the switch_caps bench. Its figures, in fF, stay within 8 % of
+the tt figures that the OTA's sizing uses (193.8 fF on and 107.4 fF off
+without dummies).
+
+.. list-table:: ``switch_caps`` at the crossings, same runs
+   :header-rows: 1
+
+   * - Corner
+     - On, dummies
+     - Off, dummies
+     - On, no dummies
+     - Off, no dummies
+     - On, 12/24 um
+     - Off, 12/24 um
+   * - ss_cold_low
+     - 338.2
+     - 204.9
+     - 179.5
+     - 109.9
+     - 61.0
+     - 37.7
+   * - ff_hot_low
+     - 349.6
+     - 210.6
+     - 195.3
+     - 107.7
+     - 66.2
+     - 36.9
+   * - ff_cold_high
+     - 341.9
+     - 206.8
+     - 195.5
+     - 103.8
+     - 66.3
+     - 35.6
+   * - ss_hot_bcs
+     - 356.2
+     - 213.9
+     - 196.0
+     - 110.7
+     - 66.4
+     - 37.9
+   * - ff_cold_wcs
+     - 343.5
+     - 207.5
+     - 194.9
+     - 104.8
+     - 66.1
+     - 36.0
+
+Switch on-resistance at ss, -40 C and 1.08 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At this crossing the canonical switch has a narrow dead band just below VCM,
+where the NMOS has nearly turned off and the PMOS has not yet turned on. The
+curve below was read with ngspice from the header of the deck that
+``signoff sim`` wrote for ss_cold_low and the extracted cells of the same
+run, with the bench's 1 mV sweep and 10 mV steps. The 12/24 um switch
+without dummies, ``switch_wn12_wp24_l0p13_nodummy``, is the size that the
+OTA's sizing places at VCM in phase I.
+
+.. list-table:: On-resistance at ss_cold_low (Ohm)
+   :header-rows: 1
+
+   * - Input (V)
+     - 0.2
+     - 0.4
+     - 0.5
+     - 0.55
+     - 0.59
+     - 0.6
+     - 0.65
+     - 0.7
+     - 1.0
+   * - ``switch_wn36_wp72_l0p13``
+     - 42
+     - 160
+     - 796
+     - 2052
+     - 1167
+     - 928
+     - 360
+     - 195
+     - 49
+   * - ``switch_wn12_wp24_l0p13_nodummy``
+     - 130
+     - 533
+     - 2947
+     - 7194
+     - 3590
+     - 2835
+     - 1101
+     - 605
+     - 166
+
+The row asks for 1 kOhm over the whole input range. What the integrator needs
+at this crossing is less. In phase P the switches in series with C1 and C3
+sit at VCM and must be at most 1 kOhm there to settle in the window
+(finding DR11), and the canonical switch gives 928 Ohm. In phase I C1 charges
+to VIN through the switch on VIN and the switch to VCM, and ten time
+constants in 46 ns allow 9.2 kOhm in that path with C1 at 0.5 pF, or 8.3 kOhm
+with the 556 fF that the caps bench reads at wcs. With the canonical switch
+on VIN the path holds at most 2052 + 2835 = 4.9 kOhm. With a 12/24 um switch
+on VIN as well it would hold up to 7194 + 2835 = 10.0 kOhm, past the limit for
+inputs near 0.55 V, so the 12/24 um size would not do on VIN.
+
+Note that the 0.6 V figure sits on a steep part of the curve. It reaches
+1 kOhm about 3 mV below 0.6 V, so at this crossing the phase-P switches
+depend on VCM being generated to within a few mV.
+
+A switch that meets the row over the whole range at this crossing must be
+more than twice as wide, because the peak falls about as 1/W. We drew
+80/160 um (16 NMOS and 32 PMOS fingers of 5 um) with the switch generator,
+with and without dummies, into a scratch folder, where DRC and LVS pass, and
+ran copies of the switch and switch_caps benches on its extracted cells with
+``signoff sim``. A 72/144 um switch, drawn and run in the same way, gives
+1026 Ohm and still misses. The
+capacitance at the virtual ground follows from the OTA's sizing
+(``dhara/ota/sizing.py`` at e73c7b9) with the large size's figures replaced
+by the 80/160 um ones, K = Cf / (Cf + Cs + Cm) in each mode. The wiring at
+the virtual ground is kept at the sizing's 0.1 pF, although the larger cell
+would add some.
+
+.. list-table:: Canonical switch against one that meets ``switch_ron`` at ss_cold_low
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Quantity
+     - 36/72 um
+     - 80/160 um
+   * - Worst on-resistance over 0.2 to 1.0 V at ss_cold_low (Ohm)
+     - 2052
+     - 881.7
+   * - On-resistance at 0.6 V at ss_cold_low (Ohm)
+     - 928.4
+     - 417.2
+   * - Size with dummies (um) and area (um2)
+     - 43.3 x 22.49, 973.8
+     - 80.42 x 23.49, 1889.1
+   * - On and off capacitance without dummies at tt (fF)
+     - 193.8 and 107.4
+     - 427.9 and 235.9
+   * - Cm in phase P with DAMP low and high, and in phase I (fF)
+     - 608.7, 731.9 and 485.5
+     - 971.4, 1200.3 and 742.6
+   * - K in the same modes
+     - 0.474, 0.549 and 0.673
+     - 0.405, 0.469 and 0.574
+   * - DC gain and unity-gain frequency that settling asks
+     - 72.50 dB, 63.78 MHz
+     - 73.88 dB, 74.27 MHz
+   * - Largest CLef (pF)
+     - 1.944
+     - 2.299
+   * - Tail and second-stage current from the sizing (uA)
+     - 35 and 130
+     - 50 and 180
+   * - ``switch_pedestal`` at tt, ss_hot and ff_cold (mV)
+     - +0.68, +0.60 and +0.82
+     - +1.47, +1.23 and +1.83
+
+The capacitances grow with the width to within 1 % (2.21 and 2.20 times for
+2.22 times the width). The larger switch would add 0.36 pF to Cm in phase P
+and cost the OTA 65 uA more (at the sizing of e73c7b9). The OTA now draws
+186 to 190 uA with its level shift (``doc/ota.rst``), so that would pass the
+250 uA of ``supply_current``. It would also double the
+gate load on the clock drivers (finding L10) and miss ``switch_pedestal`` at
+all three sign-off corners. The 36/72 um switch meets what the integrator
+needs at this crossing, so we keep it and hold its 0.6 V figure with an own
+row instead.
+
+The own row ``switch_ron_vcm_cold_low`` in ``signoff/primitives.toml`` holds
+``ron_vcm_ohm`` to 1 kOhm with ``at = {temp = -40, vdd = 1.08}``. The
+``at`` applies at every corner, so at ss_hot the row runs exactly at
+ss_cold_low. ``signoff sim signoff/primitives.toml switch -j 2`` (at e73c7b9
+with the row added) gives 291.0, 928.4 and 141.5 Ohm at tt, ss_hot and
+ff_cold, so the row is met. ``switch_ron`` itself stays met at its own
+corners and missed at this crossing.
+
+Switch pedestal at ff, -40 C and 1.32 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pedestal is largest at an input of 0.2 V, where only the NMOS conducts.
+The bench swings the clocks over the full supply, so the NMOS's channel
+charge, and with it the part that the half-size dummies take up in excess,
+grows with VDD. At ff and -40 C the pedestal at 0.2 V rises from +0.82 mV at
+1.2 V (ff_cold_wcs) to +1.22 mV at 1.32 V, and it is +0.81 mV at 0.3 V and
++0.17 mV at 0.6 V. This is not a bench fault, because the bench applies the
+row's condition, simultaneous 30 ps edges of the full supply, at 1.32 V. In
+the integrator the switches at the virtual ground open first at VCM, where
+the crossing gives a fixed offset of 0.17 mV. Any mend changes the switch or
+its clocking and has not been made.
+
+Both misses are kept as own rows in ``signoff/primitives.toml``, each the
+binding row's figure and limit at its crossing: ``switch_ron_cold_low``
+(``switch.ron_ohm`` at most 1 kOhm with ``at = {temp = -40, vdd = 1.08}``)
+and ``switch_pedestal_cold_high`` (``switch.pedestal_mv`` within 1 mV with
+``at = {temp = -40, vdd = 1.32}``). They run in every sign-off and stand on
+``signoff/pending`` with their figures, 2052 Ohm at ss_hot and 1.215 mV at
+ff_cold.
+
 Open items
 ----------
 

@@ -30,7 +30,7 @@ def op(tmp_path_factory):
     probes = "\n".join(f"print @n.xdut.{path}.nsg13_lv_{kind}[{name}]"
                        for path, kind in (("xxpair.xmb0", "nmos"), ("xmdrv_0", "pmos"),
                                           ("xxbias.xmout1_0", "nmos"), ("xxbias.xmout2_0", "nmos"),
-                                          ("xxload.xmout1_0", "pmos"), ("xmcas2_0", "nmos"))
+                                          ("xxbias.xmout3_0", "nmos"), ("xxload.xmout1_0", "pmos"), ("xmcas2_0", "nmos"))
                        for name in ("ids", "gm", "gds"))
     text = deck(OP).replace(".endc", probes + "\n.endc")
     return ngspice(text, tmp_path_factory.mktemp("op"))
@@ -95,11 +95,13 @@ def test_supply_current_against_the_branches(op):
     params = sizing.size().params
     tail = figure(op, "@n.xdut.xxbias.xmout1_0.nsg13_lv_nmos[ids]") * params.bias.ratios[1]
     sink = figure(op, "@n.xdut.xxbias.xmout2_0.nsg13_lv_nmos[ids]") * params.bias.ratios[2]
-    assert value(op, "idd_ua") == pytest.approx((tail + sink + 10e-6) * 1e6, rel=0.01)
+    # the shift's PMOS diode draws the mirror's last output from VDD, and its copy flows into the tail
+    shift = figure(op, "@n.xdut.xxbias.xmout3_0.nsg13_lv_nmos[ids]") * params.bias.ratios[3]
+    assert value(op, "idd_ua") == pytest.approx((tail + sink + shift + 10e-6) * 1e6, rel=0.01)
 
 
 def test_saturation_margins_are_the_smallest_of_the_groups(op):
-    names = ("pair", "pair_a", "cascode", "cascode_a", "load", "driver", "tail", "sink")
+    names = ("pair", "pair_a", "cascode", "cascode_a", "load", "driver", "tail", "sink", "shift", "shift_sink")
     groups = [value(op, f"sat_{name}_mv") for name in names]
     assert value(op, "sat_min_mv") == pytest.approx(min(groups))
     assert min(groups) > 0

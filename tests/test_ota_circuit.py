@@ -44,12 +44,12 @@ def test_ports_in_order(text):
 
 def test_pair_mirrors_and_cc_are_the_project_cells(sized, text):
     models = {model for _, _, model, _ in instances(top(text))}
-    assert {sized.pair.name, sized.load.name, sized.bias.name, sized.cc.name} <= models
+    assert {sized.pair.name, sized.load.name, sized.bias.name, sized.shift_source.name, sized.cc.name} <= models
     assert sized.pair.name == "dpair_n_w5_l1_f8"
 
 
 def test_own_subcircuits_carry_no_parameters(sized, text):
-    own = {sized.pair.name, sized.load.name, sized.bias.name, sized.cc.name}
+    own = {sized.pair.name, sized.load.name, sized.bias.name, sized.shift_source.name, sized.cc.name}
     for name, _, model, parameters in instances(top(text)):
         if model in own:
             assert parameters == "", name
@@ -71,24 +71,36 @@ def test_device_counts_follow_the_parameters(sized, text):
     count = lambda prefix: sum(1 for name, _, _, _ in body if name.startswith(prefix))
     assert count("xmcas1_") == count("xmcas2_") == sized.cascode.fingers
     assert count("xmdrv_") == sized.driver.fingers
-    assert count("xmcb") == sum(item.fingers for item in sized.cascode_bias)
+    assert count("xmshift_") == sized.shift.fingers
+    assert count("xmdecap_") == sized.decap.fingers
     rz = next(parameters for name, _, _, parameters in body if name == "xrz")
     assert f"l='{sized.rz_l:g}u'" in rz and f"w='{sized.rz_w:g}u'" in rz
 
 
-def test_stack_runs_from_ibias_to_the_mirror_input(text):
+def test_cascode_gate_sits_one_diode_above_the_tail(text):
     body = instances(top(text))
-    levels = sorted({tuple(nets[:3]) for name, nets, _, _ in body if name.startswith("xmcb")})
-    assert levels == [("IBIAS", "IBIAS", "stack1"), ("stack1", "stack1", "nbias")]
+    nets = lambda prefix: {tuple(nets) for name, nets, _, _ in body if name.startswith(prefix)}
+    # d g s b
+    assert nets("xmshift_") == {("casc", "casc", "tail", "VSS")}
+    assert nets("xmdecap_") == {("VSS", "casc", "VSS", "VSS")}
+    assert {item[1] for item in nets("xmcas")} == {"casc"}
+    bias = next(nets for name, nets, _, _ in body if name == "xxbias")
+    source = next(nets for name, nets, _, _ in body if name == "xxshift")
+    # IN OUT1 OUT2 OUT3 S B and IN OUT1 S B
+    assert bias == ["IBIAS", "tail", "OUT", "pshift", "VSS", "VSS"]
+    assert source == ["pshift", "casc", "VDD", "VDD"]
 
 
 @pytest.mark.parametrize("change, words", [
     (dict(pair=DiffPairParams("p", 5.0, 1.0, 8)), "pair.type"),
     (dict(load=MirrorParams("p", 4.0, 0.75, (4, 5))), "load.ratios"),
-    (dict(bias=MirrorParams("n", 2.6, 3.0, (2, 7))), "bias.ratios"),
+    (dict(bias=MirrorParams("n", 2.6, 3.0, (2, 7, 26))), "bias.ratios"),
+    (dict(shift_source=MirrorParams("p", 2.0, 0.75, (2, 2, 2))), "shift_source.ratios"),
+    (dict(shift_source=MirrorParams("n", 2.0, 0.75, (2, 2))), "shift_source.type"),
+    (dict(shift=Devices("p", 0.5, 1.0, 1)), "shift.type"),
+    (dict(decap=Devices("n", 0.1, 3.0, 8)), "decap.w"),
     (dict(cascode=Devices("p", 4.0, 1.0, 2)), "cascode.type"),
     (dict(driver=Devices("p", 0.1, 0.3, 2)), "driver.w"),
-    (dict(cascode_bias=()), "cascode_bias"),
     (dict(cc=CapArrayParams((8, 8), 62.5)), "cc.counts"),
     (dict(rz_w=0.3), "rz_w"),
     (dict(rz_l=True), "rz_l"),

@@ -36,14 +36,14 @@ def test_requirements_worked_out_for_the_section_3_3_3_case():
 def test_gm1_and_rz_against_a_hand_calculation():
     result = sizing.size()
     wt = 2 * math.pi * result.ft_design
-    # gm1 = wT Cc with Cc 9 units of 62.5 fF, and Rz = 1/gm2 + 1/(1.2 wT Cc)
+    # gm1 = wT Cc with Cc 9 units of 62.5 fF, and Rz = 1/gm2 + 1/(1.1 wT Cc)
     assert result.cc == pytest.approx(0.5625e-12)
     assert result.gm1 == pytest.approx(wt * 0.5625e-12, rel=1e-9)
-    assert result.rz == pytest.approx(1 / result.gm2 + 1 / (1.2 * wt * 0.5625e-12), rel=1e-9)
+    assert result.rz == pytest.approx(1 / result.gm2 + 1 / (1.1 * wt * 0.5625e-12), rel=1e-9)
     # the same numbers from the printed page
     assert result.ft_design == pytest.approx(1.3 * result.ft)
     assert result.gm1 == pytest.approx(2 * math.pi * 82.91e6 * 0.5625e-12, rel=1e-3)
-    assert result.rz == pytest.approx(460.5 + 1 / (1.2 * 2 * math.pi * 82.91e6 * 0.5625e-12), rel=2e-3)
+    assert result.rz == pytest.approx(460.5 + 1 / (1.1 * 2 * math.pi * 82.91e6 * 0.5625e-12), rel=2e-3)
 
 
 def test_the_default_modes_against_a_hand_sum():
@@ -204,10 +204,10 @@ def test_committed_input_is_the_sized_pair_at_its_operating_point(tmp_path):
     committed = sizing.read_ota_input()
     assert tomllib.loads(sizing.OTA_INPUT.read_text())["pair"] == result.params.pair.name
     assert committed["tail"] == pytest.approx(result.tail)
-    assert committed["drain"] == pytest.approx(result.headroom["drain"], abs=1e-3)
+    assert committed["drain"] == pytest.approx(result.headroom["tt"]["drain"], abs=1e-3)
 
     # a fresh ngspice run gives the committed figure, and the AC current agrees with the op sum
-    cin, cin_ac = sizing.measure_input(result.params.pair, result.tail, result.headroom["drain"], result.spec.vcm,
+    cin, cin_ac = sizing.measure_input(result.params.pair, result.tail, result.headroom["tt"]["drain"], result.spec.vcm,
                                        tmp_path)
     assert cin == pytest.approx(committed["cin"], rel=2e-3)
     assert cin_ac == pytest.approx(cin, rel=0.05)

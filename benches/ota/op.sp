@@ -27,9 +27,13 @@ let sat_load_mv = (v(vdd) - v(xdut.o1) - abs(@n.xdut.xxload.xmout1_0.nsg13_lv_pm
 let sat_driver_mv = (v(vdd) - v(out) - abs(@n.xdut.xmdrv_0.nsg13_lv_pmos[vdss])) * 1000
 let sat_tail_mv = (v(xdut.tail) - @n.xdut.xxbias.xmout1_0.nsg13_lv_nmos[vdss]) * 1000
 let sat_sink_mv = (v(out) - @n.xdut.xxbias.xmout2_0.nsg13_lv_nmos[vdss]) * 1000
+let sat_shift_mv = (v(vdd) - v(xdut.casc) - abs(@n.xdut.xxshift.xmout1_0.nsg13_lv_pmos[vdss])) * 1000
+let sat_shift_sink_mv = (v(xdut.pshift) - @n.xdut.xxbias.xmout3_0.nsg13_lv_nmos[vdss]) * 1000
 let sat_first_mv = min(sat_pair_mv, min(sat_pair_a_mv, min(sat_cascode_mv, sat_cascode_a_mv)))
-let sat_min_mv = min(sat_first_mv, min(sat_load_mv, min(sat_driver_mv, min(sat_tail_mv, sat_sink_mv))))
-print sat_pair_mv sat_pair_a_mv sat_cascode_mv sat_cascode_a_mv sat_load_mv sat_driver_mv sat_tail_mv sat_sink_mv sat_min_mv
-print v(bias) v(xdut.tail) v(xdut.d1) v(xdut.d2) v(xdut.x) v(xdut.o1)
+let sat_bias_mv = min(sat_tail_mv, min(sat_sink_mv, min(sat_shift_mv, sat_shift_sink_mv)))
+let sat_min_mv = min(sat_first_mv, min(sat_load_mv, min(sat_driver_mv, sat_bias_mv)))
+print sat_pair_mv sat_pair_a_mv sat_cascode_mv sat_cascode_a_mv sat_load_mv sat_driver_mv sat_tail_mv sat_sink_mv
+print sat_shift_mv sat_shift_sink_mv sat_min_mv
+print v(bias) v(xdut.tail) v(xdut.d1) v(xdut.d2) v(xdut.x) v(xdut.o1) v(xdut.casc)
 .endc
 .end

@@ -52,10 +52,17 @@ if abs(out_v - vout_level) > 0.05 or abs(out_ugf_v - vout_level) > 0.05
 end
 ac dec 20 1 1g
 meas ac dc_gain_db find vdb(out_gain) at=$&fgain
+meas ac a_1mhz_db find vdb(out_gain) at=1meg
 meas ac ugf_hz when vdb(out_ugf)=0 cross=last
 meas ac ugf_phase find vp(out_ugf) when vdb(out_ugf)=0 cross=last
 let ugf_mhz = ugf_hz / 1e6
 let ol_phase_margin_deg = 180 + ugf_phase * 180 / pi
 print dc_gain_db ugf_mhz ol_phase_margin_deg
+
+set filetype=ascii
+let gain = v(out_gain)
+let ugf = v(out_ugf)
+settype notype gain ugf
+write openloop_ac gain ugf
 .endc
 .end

@@ -43,17 +43,23 @@ class Devices:
 class OtaParams:
     """Every device of the OTA.
 
-    The bias mirror's ratios are IBIAS's diode, the tail and the second-stage sink. Each cascode
-    side and the second stage are `Devices`. The cascode bias is a stack of diodes, from IBIAS
-    down to the bias mirror's input, and IBIAS itself is the cascodes' gate. Cc is a one-group
-    capacitor array, and Rz one rppd strip of width rz_w and length rz_l."""
+    The bias mirror's ratios are IBIAS's diode, the tail, the second-stage sink and the level
+    shift. Each cascode side and the second stage are `Devices`. The cascodes' gate sits one
+    diode (`shift`) above the pair's tail, fed by a PMOS mirror (`shift_source`) from the bias
+    mirror's last output, so the pair's drains follow the tail over supply and temperature. The
+    tail carries the shift current as well as the pair's. `decap` holds the cascode gate, whose
+    diode alone leaves it at tens of kOhm, against the second stage's gate swing coupled in by the
+    cascodes. Cc is a one-group capacitor array, and Rz one rppd strip of width rz_w and length
+    rz_l."""
 
     pair: DiffPairParams = field(default_factory=lambda: DiffPairParams("n", 6.0, 1.0, 8))
     cascode: Devices = Devices("n", 4.0, 0.5, 4)
     load: MirrorParams = field(default_factory=lambda: MirrorParams("p", 4.0, 1.0, (4, 4)))
     driver: Devices = Devices("p", 5.0, 0.5, 16)
-    bias: MirrorParams = field(default_factory=lambda: MirrorParams("n", 2.0, 2.0, (2, 5, 28)))
-    cascode_bias: tuple = (Devices("n", 5.0, 1.0, 4), Devices("n", 5.0, 1.0, 4))
+    bias: MirrorParams = field(default_factory=lambda: MirrorParams("n", 2.0, 2.0, (2, 6, 28, 1)))
+    shift: Devices = Devices("n", 0.5, 1.0, 1)
+    shift_source: MirrorParams = field(default_factory=lambda: MirrorParams("p", 1.0, 1.0, (2, 2)))
+    decap: Devices = Devices("n", 5.0, 3.0, 1)
     cc: CapArrayParams = field(default_factory=lambda: CapArrayParams((8,), 62.5))
     rz_w: float = 1.0
     rz_l: float = 18.0
@@ -62,7 +68,7 @@ class OtaParams:
 
     def check(self):
         common.check_kit(self.kit)
-        for part, kind in (("pair", "n"), ("load", "p"), ("bias", "n")):
+        for part, kind in (("pair", "n"), ("load", "p"), ("bias", "n"), ("shift_source", "p")):
             params = getattr(self, part)
             try:
                 params.check()
@@ -70,20 +76,20 @@ class OtaParams:
                 raise pdk.ParameterError(f"{part}.{error}") from None
             if params.type != kind:
                 raise pdk.ParameterError(f"{part}.type: must be '{kind}', got {params.type!r}")
-        if not isinstance(self.cascode_bias, tuple) or not self.cascode_bias \
-                or not all(isinstance(item, Devices) for item in self.cascode_bias):
-            raise pdk.ParameterError(f"cascode_bias: need a tuple of Devices, got {self.cascode_bias!r}")
-        parts = [("cascode", self.cascode, "n"), ("driver", self.driver, "p")]
-        parts += [(f"cascode_bias[{index}]", item, "n") for index, item in enumerate(self.cascode_bias)]
+        parts = [("cascode", self.cascode, "n"), ("driver", self.driver, "p"), ("shift", self.shift, "n"),
+                 ("decap", self.decap, "n")]
         for part, devices, kind in parts:
             devices.check(part)
             if devices.type != kind:
                 raise pdk.ParameterError(f"{part}.type: must be '{kind}', got {devices.type!r}")
         if len(self.load.ratios) != 2 or self.load.ratios[0] != self.load.ratios[1]:
             raise pdk.ParameterError(f"load.ratios: the load is a 1:1 mirror, got {self.load.ratios!r}")
-        if len(self.bias.ratios) != 3:
+        if len(self.bias.ratios) != 4:
             raise pdk.ParameterError(
-                f"bias.ratios: need the diode, the tail and the sink, got {self.bias.ratios!r}")
+                f"bias.ratios: need the diode, the tail, the sink and the shift, got {self.bias.ratios!r}")
+        if len(self.shift_source.ratios) != 2:
+            raise pdk.ParameterError(
+                f"shift_source.ratios: need the input and one output, got {self.shift_source.ratios!r}")
         try:
             self.cc.check()
         except pdk.ParameterError as error:
@@ -103,18 +109,18 @@ def netlist(params):
     m = h.Module(name=params.name)
     for port in PORTS:
         m.add(h.Inout(name=port))
-    for net in ("tail", "d1", "d2", "x", "o1", "z", "nbias"):
+    for net in ("tail", "d1", "d2", "x", "o1", "z", "casc", "pshift"):
         m.add(h.Signal(name=net))
 
     # input pair: side A (INN) feeds the load's diode, side B (INP) the first-stage output
     pair = diffpair.netlist(params.pair)
     m.add(pair(D1=m.d1, D2=m.d2, G1=m.INN, G2=m.INP, S=m.tail, B=m.VSS), name="xpair")
 
-    # cascodes, gates at IBIAS
+    # cascodes
     device = common.mos("n", params.cascode.w, params.cascode.l)
     for side, (source, drain) in enumerate(((m.d1, m.x), (m.d2, m.o1)), start=1):
         for index in range(params.cascode.fingers):
-            m.add(device(d=drain, g=m.IBIAS, s=source, b=m.VSS), name=f"mcas{side}_{index}")
+            m.add(device(d=drain, g=m.casc, s=source, b=m.VSS), name=f"mcas{side}_{index}")
 
     load = mirror.netlist(params.load)
     m.add(load(IN=m.x, OUT1=m.o1, S=m.VDD, B=m.VDD), name="xload")
@@ -124,18 +130,19 @@ def netlist(params):
     for index in range(params.driver.fingers):
         m.add(device(d=m.OUT, g=m.o1, s=m.VDD, b=m.VDD), name=f"mdrv_{index}")
 
-    # bias: IBIAS flows down the stacked diodes into the mirror's input
+    # bias mirror, with IBIAS into its input
     bias = mirror.netlist(params.bias)
-    m.add(bias(IN=m.nbias, OUT1=m.tail, OUT2=m.OUT, S=m.VSS, B=m.VSS), name="xbias")
-    stack = [m.IBIAS]
-    for level in range(1, len(params.cascode_bias)):
-        stack.append(m.add(h.Signal(name=f"stack{level}")))
-    stack.append(m.nbias)
-    for level, devices in enumerate(params.cascode_bias):
-        device = common.mos("n", devices.w, devices.l)
-        upper, lower = stack[level], stack[level + 1]
-        for index in range(devices.fingers):
-            m.add(device(d=upper, g=upper, s=lower, b=m.VSS), name=f"mcb{level}_{index}")
+    m.add(bias(IN=m.IBIAS, OUT1=m.tail, OUT2=m.OUT, OUT3=m.pshift, S=m.VSS, B=m.VSS), name="xbias")
+
+    # cascode gate: one diode above the tail, so it follows the pair's source rather than VSS
+    source = mirror.netlist(params.shift_source)
+    m.add(source(IN=m.pshift, OUT1=m.casc, S=m.VDD, B=m.VDD), name="xshift")
+    device = common.mos("n", params.shift.w, params.shift.l)
+    for index in range(params.shift.fingers):
+        m.add(device(d=m.casc, g=m.casc, s=m.tail, b=m.VSS), name=f"mshift_{index}")
+    device = common.mos("n", params.decap.w, params.decap.l)
+    for index in range(params.decap.fingers):
+        m.add(device(d=m.VSS, g=m.casc, s=m.VSS, b=m.VSS), name=f"mdecap_{index}")
 
     # Miller branch: OUT to Cc's bottom plates, Rz from Cc's top plates to the first-stage output
     cc = caparray.netlist(params.cc)

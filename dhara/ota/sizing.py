@@ -34,6 +34,8 @@ FINGER_MAX = 5.0
 # an lv nmos's VGS at a given current rises by about 0.1 V per volt of VSB (ngspice at L = 1 um, the
 # three corners, 10 and 15 uA), which the table at VSB = 0 leaves out
 BODY = 0.1
+# the corner whose saturation window sets the level shift
+SHIFT_CORNER = "ss_hot"
 
 
 class SpecError(ValueError):
@@ -238,7 +240,7 @@ class Choices:
     phase: float = 65.0
     ratio: float = 8.0
     unit_cap: float = 62.5e-15
-    zero_over_ft: float = 1.2
+    zero_over_ft: float = 1.1
     rz_width: float = 1.0
     reference_units: int = 2
     cascode_l: float = 1.0
@@ -249,7 +251,12 @@ class Choices:
     driver_gm_id: float = 21.0
     bias_l: float = 4.0
     bias_gm_id: float = 8.0
-    stack: int = 2
+    shift_units: int = 1
+    shift_l: float = 1.0
+    drain_share: float = 0.6
+    decap_w: float = 5.0
+    decap_l: float = 3.0
+    decap_fingers: int = 1
 
 
 def at_density(device, corner, length, density):
@@ -326,6 +333,11 @@ def size(spec=None, choices=None, pair=None):
     pair_width = pair.w * pair.fingers
     side = _current_for_gm("nmos", "ss_hot", pair.l, pair_width, gm1)
     tail_units = math.ceil(2 * side / unit - 1e-9)
+    # the mirror doubles every unit when more than one count is odd, so the tail and then the sink
+    # round up by one unit where they would make a second odd count
+    if _odd(choices.reference_units, tail_units + choices.shift_units, choices.shift_units) > 1:
+        tail_units += 1
+    shift = choices.shift_units * unit
     tail = tail_units * unit
 
     # the load sets the first stage's output level, and the driver copies its VSG at tt
@@ -336,8 +348,8 @@ def size(spec=None, choices=None, pair=None):
     driver_density = devices.lookup("pmos", "tt", choices.driver_l, driver_gm_id)["id_w_ua"]
     second_gm_id = at_density("pmos", "ss_hot", choices.driver_l, driver_density)["gm_id"]
     sink_units = math.ceil(gm2 / second_gm_id / unit - 1e-9)
-    # with two odd counts the mirror doubles every unit, so the sink takes one unit more
-    sink_units += (tail_units % 2) * (sink_units % 2)
+    if _odd(choices.reference_units, tail_units + choices.shift_units, sink_units, choices.shift_units) > 1:
+        sink_units += 1
     second = sink_units * unit
     driver_w, driver_count = fingers(second / (driver_density * 1e-6))
 
@@ -346,17 +358,17 @@ def size(spec=None, choices=None, pair=None):
     bias_point = devices.lookup("nmos", "tt", choices.bias_l, choices.bias_gm_id)
     bias_w = round(unit / (bias_point["id_w_ua"] * 1e-6), 2)
 
-    # cascode bias: the pair's drains midway between the pair's saturation and the cascodes', which
-    # the lower of the load's diode (X) and the second stage's gate (O1) sets
-    pair_point = at_density("nmos", "tt", pair.l, side * 1e6 / pair_width)
-    tail_level = (spec.vcm - pair_point["vgs_v"]) / (1 + BODY)
-    diode = spec.vdd - load_point["vgs_v"]
-    first_out = spec.vdd - devices.lookup("pmos", "tt", choices.driver_l, driver_gm_id)["vgs_v"]
-    drain = (tail_level + pair_point["vdsat_v"] + min(diode, first_out) - cascode_point["vdsat_v"]) / 2
-    gate = drain + cascode_point["vgs_v"] + BODY * drain
-    stack_gm_id = _stack(choices, bias_point["vgs_v"], gate)
-    stack_density = devices.lookup("nmos", "tt", choices.cascode_l, stack_gm_id)["id_w_ua"]
-    stack_w, stack_count = fingers(spec.ibias / (stack_density * 1e-6))
+    # cascode gate: the pair's drains midway between the pair's saturation and the cascodes', at
+    # ss_hot, where that window is narrowest; one diode above the tail
+    densities = {"pair": side * 1e6 / pair_width, "cascode": side * 1e6 / (cascode_w * cascode_count),
+                 "load": side * 1e6 / (load_w * load_count), "driver": driver_density}
+    levels = {corner: _levels(spec, choices, pair.l, densities, corner) for corner in CORNERS}
+    target = levels[SHIFT_CORNER]
+    shift_vgs = target["cascode gate"] - (1 + BODY) * target["tail"]
+    shift_gm_id = gm_id_for_vgs("nmos", SHIFT_CORNER, choices.shift_l, shift_vgs)
+    shift_density = devices.lookup("nmos", SHIFT_CORNER, choices.shift_l, shift_gm_id)["id_w_ua"]
+    shift_w, shift_count = fingers(shift / (shift_density * 1e-6))
+    source_w = round(shift / 2 / (load_point["id_w_ua"] * 1e-6), 2)
 
     rz_length = round((rz - RPPD_HEADS / choices.rz_width) * choices.rz_width / RPPD_SHEET, 2)
     params = OtaParams(
@@ -364,39 +376,40 @@ def size(spec=None, choices=None, pair=None):
         cascode=Devices("n", cascode_w, choices.cascode_l, cascode_count),
         load=MirrorParams("p", load_w, choices.load_l, (load_count, load_count)),
         driver=Devices("p", driver_w, choices.driver_l, driver_count),
-        bias=MirrorParams("n", bias_w, choices.bias_l, (choices.reference_units, tail_units, sink_units)),
-        cascode_bias=(Devices("n", stack_w, choices.cascode_l, stack_count),) * choices.stack,
+        bias=MirrorParams("n", bias_w, choices.bias_l,
+                          (choices.reference_units, tail_units + choices.shift_units, sink_units, choices.shift_units)),
+        shift=Devices("n", shift_w, choices.shift_l, shift_count),
+        shift_source=MirrorParams("p", source_w, choices.load_l, (2, 2)),
+        decap=Devices("n", choices.decap_w, choices.decap_l, choices.decap_fingers),
         cc=CapArrayParams((units,), choices.unit_cap * 1e15),
         rz_w=choices.rz_width,
         rz_l=rz_length,
     )
     params.check()
     predicted = {corner: _predict(params, corner, tail, second) for corner in CORNERS}
-    headroom = {"tail": tail_level, "drain": drain, "cascode gate": gate, "load diode (X)": diode,
-                "first-stage output (O1)": first_out}
+    headroom = levels
     return Sizing(spec, choices, loops, gain, ft, part.mode.name, wt / (2 * math.pi), gm1, gm2, cc, rz, tail,
                   second, params, predicted, headroom)
 
 
-def _stack(choices, reference_vgs, gate):
-    """gm/ID of the stacked diodes that put IBIAS at the cascodes' gate.
+def _odd(*counts):
+    return sum(count % 2 for count in counts)
 
-    Each diode's source sits on the one below, so its VGS grows by BODY times that level."""
-    rows = devices.table(devices.TABLE)[("nmos", "tt", float(choices.cascode_l))]
 
-    def top(vgs):
-        level = reference_vgs
-        for _ in range(choices.stack):
-            level += vgs + BODY * level
-        return level
-
-    reached = [(row["gm_id"], row["vgs_v"], top(row["vgs_v"])) for row in rows]
-    ordered = sorted(reached, key=lambda item: item[2])
-    if not ordered[0][2] <= gate <= ordered[-1][2]:
-        raise SpecError(f"stack: {choices.stack} diodes at L = {choices.cascode_l} um can't put the cascode gate "
-                        f"at {gate:.3f} V (they reach {ordered[0][2]:.3f} to {ordered[-1][2]:.3f} V)")
-    levels = [item[2] for item in ordered]
-    return float(np.interp(gate, levels, [item[0] for item in ordered]))
+def _levels(spec, choices, pair_l, densities, corner):
+    """Node levels with the pair's drains at drain_share of their window, from the table at one corner."""
+    pair = at_density("nmos", corner, pair_l, densities["pair"])
+    cascode = at_density("nmos", corner, choices.cascode_l, densities["cascode"])
+    load = at_density("pmos", corner, choices.load_l, densities["load"])
+    driver = at_density("pmos", corner, choices.driver_l, densities["driver"])
+    tail = (spec.vcm - pair["vgs_v"]) / (1 + BODY)
+    diode = spec.vdd - load["vgs_v"]
+    first_out = spec.vdd - driver["vgs_v"]
+    lowest = tail + pair["vdsat_v"]
+    drain = lowest + choices.drain_share * (min(diode, first_out) - cascode["vdsat_v"] - lowest)
+    gate = drain + cascode["vgs_v"] + BODY * drain
+    return {"tail": tail, "drain": drain, "cascode gate": gate, "load diode (X)": diode,
+            "first-stage output (O1)": first_out}
 
 
 def _current_for_gm(device, corner, length, width, gm):
@@ -551,7 +564,7 @@ def read_input(out=OTA_INPUT, rounds=4):
     cin = None
     for _ in range(rounds):
         sizing = size(Spec() if cin is None else Spec(ota_input=cin))
-        tail, drain = sizing.tail, sizing.headroom["drain"]
+        tail, drain = sizing.tail, sizing.headroom["tt"]["drain"]
         cin, cin_ac = measure_input(sizing.params.pair, tail, drain, sizing.spec.vcm)
         lines = ["# generated by python -m dhara.ota.sizing --read-input from an ngspice op of the sized pair at tt;",
                  "# cin_ff counts the INN fingers' gate-source capacitance and overlap by 1 - s, where the source",
@@ -626,10 +639,12 @@ def render(sizing):
         ["Rz", f"{sizing.rz:.0f} Ohm (rppd {params.rz_w:g} um by {params.rz_l:g} um)",
          f"1/gm2 + 1/({choices.zero_over_ft:g} wT Cc)"],
     ])
+    unit = spec.ibias / choices.reference_units
     lines += ["Devices", "-------", "",
-              f"Currents are whole units of {spec.ibias / choices.reference_units * 1e6:g} uA, IBIAS over the "
-              f"bias mirror's {choices.reference_units} input units. The tail carries {sizing.tail * 1e6:g} uA "
-              f"and the second stage {sizing.second * 1e6:g} uA.", ""]
+              f"Currents are whole units of {unit * 1e6:g} uA, IBIAS over the bias mirror's "
+              f"{choices.reference_units} input units. The pair carries {sizing.tail * 1e6:g} uA, the level shift "
+              f"{choices.shift_units * unit * 1e6:g} uA into the same tail, and the second stage "
+              f"{sizing.second * 1e6:g} uA.", ""]
     rows = [
         ["input pair", params.pair.name, f"{params.pair.w:g}", f"{params.pair.fingers} per side", f"{params.pair.l:g}"],
         ["cascodes", "nmos", f"{params.cascode.w:g}", f"{params.cascode.fingers} per side", f"{params.cascode.l:g}"],
@@ -638,11 +653,16 @@ def render(sizing):
         ["bias, tail and sink", params.bias.name, f"{params.bias.w:g}",
          " : ".join(str(count) for count in params.bias.ratios), f"{params.bias.l:g}"],
     ]
-    rows += [[f"cascode bias diode {index + 1}", "nmos", f"{item.w:g}", f"{item.fingers}", f"{item.l:g}"]
-             for index, item in enumerate(params.cascode_bias)]
+    rows += [["level shift", "nmos", f"{params.shift.w:g}", f"{params.shift.fingers}", f"{params.shift.l:g}"],
+             ["shift source", params.shift_source.name, f"{params.shift_source.w:g}",
+              " : ".join(str(count) for count in params.shift_source.ratios), f"{params.shift_source.l:g}"],
+             ["cascode gate decoupling", "nmos", f"{params.decap.w:g}", f"{params.decap.fingers}", f"{params.decap.l:g}"]]
     lines += _table(["Group", "Cell or device", "Finger width (um)", "Fingers", "Length (um)"], rows)
-    lines += ["Levels at tt, from the table, with 0.1 V of VGS per volt of VSB:", ""]
-    lines += _table(["Node", "Level (V)"], [[name, f"{value:.3f}"] for name, value in sizing.headroom.items()])
+    lines += [f"Levels from the table, with {BODY:g} V of VGS per volt of VSB. The level shift is sized for the "
+              f"drain level at {SHIFT_CORNER}, where the window is narrowest.", ""]
+    names = list(sizing.headroom["tt"])
+    lines += _table(["Node", *(f"{corner} (V)" for corner in sizing.headroom)],
+                    [[name, *(f"{levels[name]:.3f}" for levels in sizing.headroom.values())] for name in names])
     lines += ["Gain from the table", "-------------------", "",
               "Each device at its current density, at VDS 0.6 V, so these run a little above the simulated",
               "gain, which sees the real drain voltages.", ""]
