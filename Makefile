@@ -78,19 +78,20 @@ test: build
 CROSSINGS := ss_cold_low ff_hot_low ff_cold_high ss_hot_bcs ff_cold_wcs
 CROSSING_BENCHES_primitives := pair pair_caps mirror switch switch_caps caps
 CROSSING_BENCHES_ota := openloop op loopgain holdloop psrr noise slew
+CROSSING_CONFIGS ?= primitives ota
 JOBS ?= 2
 
 crossings: build
 	@failed=0; \
-	for config in primitives ota; do \
+	for config in $(CROSSING_CONFIGS); do \
 	  mkdir -p build/crossings/$$config; \
-	  benches="$(CROSSING_BENCHES_primitives)"; schematic=""; \
-	  if [ $$config = ota ]; then benches="$(CROSSING_BENCHES_ota)"; schematic="--schematic"; fi; \
+	  benches="$(CROSSING_BENCHES_primitives)"; \
+	  if [ $$config = ota ]; then benches="$(CROSSING_BENCHES_ota)"; fi; \
 	  for bench in $$benches; do \
 	    for corner in $(CROSSINGS); do \
 	      at=""; if [ $$bench = openloop ]; then at="--at vout=0.3,0.6,0.9"; fi; \
 	      out=build/crossings/$$config/$${bench}_$$corner; \
-	      signoff sim benches/crossings/$$config.toml $$bench --corner $$corner $$schematic $$at -j $(JOBS) \
+	      signoff sim benches/crossings/$$config.toml $$bench --corner $$corner $$at -j $(JOBS) \
 	        --out $$out > $$out.txt 2>&1 || failed=$$((failed + 1)); \
 	      cat $$out.txt; \
 	    done; \

@@ -569,17 +569,21 @@ These were found by measuring what landed, not by reading the plan.
        -40 C and 1.08 V the cascodes were 232 mV out of saturation (60.9 dB),
        and at ff, 125 C and 1.08 V the pair was 164 mV out (47.4 dB, 12.5 MHz).
      - The gate sits one NMOS diode above the tail, fed 5 uA by a PMOS
-       mirror from the bias mirror, with 120 um2 of NMOS gate holding it.
-       The shift is sized at ss_hot, whose window is narrowest. The same two
-       crossings read 75.8 and 68.3 dB at VCM and 70.7 and 61.3 dB at the
-       worse end of the swing. At 125 C and 1.08 V the window is narrower
+       mirror from the bias mirror, with one 5 by 3 um NMOS gate holding it
+       (a larger one slowed the slew bench to 7.7 V/us). The shift is sized
+       at ss_hot, whose window is narrowest, and Rz moved its zero to 1.1
+       times the design frequency to keep the unity-gain frequency. The same
+       two crossings read 75.80 and 68.26 dB at VCM and 70.70 and 61.33 dB at
+       the worse end of the swing. At 125 C and 1.08 V the window is narrower
        than the pair's and cascodes' VDSAT together at every process, so the
-       plan's 72.5 dB and the saturation margin stay missed there.
+       plan's 72.5 dB, the THD need of 64.6 dB and the saturation margin stay
+       missed there.
      - The own row ``dc_gain_crossings`` (60 dB over the swing at 1.08 and
        1.32 V and -40 and 125 C, every corner) and the stretch rows
-       ``dc_gain_budget_crossings`` and ``saturation_margin_crossings`` in
-       ``signoff/ota.toml``; ``tests/test_ota_circuit.py`` (the shift's
-       connections).
+       ``gain_swing_crossings``, ``dc_gain_budget_crossings`` and
+       ``saturation_margin_crossings`` in ``signoff/ota.toml``;
+       ``tests/test_ota_circuit.py`` (the shift's connections) and
+       ``make crossings``.
    * - L20
      - At ss, -40 C and 1.08 V the canonical switch has a dead band near
        0.55 V and reads 2052 Ohm against ``switch_ron``'s 1 kOhm, and at ff,

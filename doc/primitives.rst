@@ -738,7 +738,8 @@ crossing as
    signoff sim benches/crossings/primitives.toml BENCH --corner CORNER -j 2
 
 with signoff 1.6c at commit e73c7b9, with ``benches/crossings/`` not yet
-committed. The cells are those that ``python -m dhara.build`` draws at that
+committed. ``make crossings`` runs the same loop, and at 7e95818 it gave the
+same figures to every printed digit. The cells are those that ``python -m dhara.build`` draws at that
 commit. ``signoff sim`` extracts each cell that a bench instantiates from
 its GDS with Magic, with wire resistance and capacitance as
 ``parasitics = "rc"`` asks, compares it with its schematic in netgen and
