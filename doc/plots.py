@@ -223,14 +223,19 @@ def draw_loop(corners, title, run=None):
     return figure
 
 
-def draw_psrr(corners, run=None):
-    figure, (axes,) = _figure(1, run)
+def _spot_traces(axes, corners, curve, spot, unit):
+    """One trace per corner with its value at 1 MHz marked and named in the legend."""
     for corner, item in corners.items():
         colour = COLOURS[corner]
-        axes.plot(item["frequency"], item["psrr_db"], color=colour, linewidth=1.4,
-                  label=f"{corner}, {item['spot_db']:.1f} dB at 1 MHz")
-        axes.plot(SPOT, item["spot_db"], marker="o", color=colour, markersize=5)
+        axes.plot(item["frequency"], item[curve], color=colour, linewidth=1.4,
+                  label=f"{corner}, {item[spot]:.1f} {unit} at 1 MHz")
+        axes.plot(SPOT, item[spot], marker="o", color=colour, markersize=5)
     axes.axvline(SPOT, color="0.5", linewidth=0.8, linestyle=":")
+
+
+def draw_psrr(corners, run=None):
+    figure, (axes,) = _figure(1, run)
+    _spot_traces(axes, corners, "psrr_db", "spot_db", "dB")
     axes.set_title("PSRR from VDD (differential gain over VDD gain)")
     axes.set_ylabel("PSRR (dB)")
     axes.legend(loc="lower left", fontsize=8)
@@ -239,12 +244,7 @@ def draw_psrr(corners, run=None):
 
 def draw_noise(corners, run=None):
     figure, (axes,) = _figure(1, run)
-    for corner, item in corners.items():
-        colour = COLOURS[corner]
-        axes.plot(item["frequency"], item["inoise_nv"], color=colour, linewidth=1.4,
-                  label=f"{corner}, {item['spot_nv']:.1f} nV/\u221aHz at 1 MHz")
-        axes.plot(SPOT, item["spot_nv"], marker="o", color=colour, markersize=5)
-    axes.axvline(SPOT, color="0.5", linewidth=0.8, linestyle=":")
+    _spot_traces(axes, corners, "inoise_nv", "spot_nv", "nV/\u221aHz")
     axes.set_yscale("log")
 
     # whole decades, so that a flat floor inside one decade still has labelled ticks around it

@@ -51,6 +51,17 @@ def fails_on(result, out, path):
     assert not out.exists()
 
 
+def judged(spec, tmp_path, path, fails, message):
+    """Run the script on a changed tree; it must fail on `path` with `message`, or pass."""
+    out = tmp_path / "plots"
+    result = run(spec, out)
+    if fails:
+        fails_on(result, out, path)
+        assert message in result.stderr
+    else:
+        assert result.returncode == 0, result.stderr
+
+
 def point(path, index):
     """{vector: value} at one point of an ASCII raw file, read without the script's reader."""
     head, _, body = path.read_text().partition("Values:\n")
@@ -219,13 +230,8 @@ def test_gain_must_fall_through_unity(tmp_path, floor, fails):
     _, data = plots.read_raw(path)
     # the ugf copy falls all the way, so its last point is its least
     rewrite(path, ugf=data["ugf"] * floor / abs(data["ugf"][-1]))
-    out = tmp_path / "plots"
-    result = run(spec, out)
-    if fails:
-        fails_on(result, out, path)
-        assert "never falls through 0 dB" in result.stderr
-    else:
-        assert result.returncode == 0, result.stderr
+    judged(spec, tmp_path, path, fails, "never falls through 0 dB")
+    if not fails:
         assert plotted(spec, "openloop", "tt")["ugf_hz"] > 0.9e9
 
 
@@ -235,13 +241,7 @@ def test_sweep_must_reach_one_megahertz(tmp_path, plot, points, fails):
     spec = copy(tmp_path)
     path = input_path(spec, plot, "ss_hot")
     rewrite(path, points=points)
-    out = tmp_path / "plots"
-    result = run(spec, out)
-    if fails:
-        fails_on(result, out, path)
-        assert "misses 1e+06 Hz" in result.stderr
-    else:
-        assert result.returncode == 0, result.stderr
+    judged(spec, tmp_path, path, fails, "misses 1e+06 Hz")
 
 
 def test_noise_that_is_not_positive_fails(tmp_path):
