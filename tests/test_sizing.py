@@ -42,8 +42,8 @@ def test_gm1_and_rz_against_a_hand_calculation():
     assert result.rz == pytest.approx(1 / result.gm2 + 1 / (1.1 * wt * 0.5625e-12), rel=1e-9)
     # the same numbers from the printed page
     assert result.ft_design == pytest.approx(1.3 * result.ft)
-    assert result.gm1 == pytest.approx(2 * math.pi * 82.91e6 * 0.5625e-12, rel=1e-3)
-    assert result.rz == pytest.approx(460.5 + 1 / (1.1 * 2 * math.pi * 82.91e6 * 0.5625e-12), rel=2e-3)
+    assert result.gm1 == pytest.approx(2 * math.pi * 83.01e6 * 0.5625e-12, rel=1e-3)
+    assert result.rz == pytest.approx(459.8 + 1 / (1.1 * 2 * math.pi * 83.01e6 * 0.5625e-12), rel=2e-3)
 
 
 def test_the_default_modes_against_a_hand_sum():

@@ -1,8 +1,8 @@
 * dhara-cells OTA openloop bench: DC gain at 1 Hz with CL, and unity-gain frequency with CLef
 
-* vout is the output level that the DC loop holds. clef is CLef in phase P with DAMP low (1.6699 pF),
+* vout is the output level that the DC loop holds. clef is CLef in phase P with DAMP low (1.6705 pF),
 * the mode that sets the unity-gain frequency in doc/ota_sizing.rst.
-.param vcm=0.6 vout=0.6 ibias=10u cl=1p clef=1.6699p lhold=1g chold=1 fgain=1
+.param vcm=0.6 vout=0.6 ibias=10u cl=1p clef=1.6705p lhold=1g chold=1 fgain=1
 .csparam vout_level={vout}
 .csparam lhold={lhold}
 .csparam chold={chold}

@@ -358,16 +358,23 @@ def size(spec=None, choices=None, pair=None):
     bias_point = devices.lookup("nmos", "tt", choices.bias_l, choices.bias_gm_id)
     bias_w = round(unit / (bias_point["id_w_ua"] * 1e-6), 2)
 
-    # cascode gate: the pair's drains midway between the pair's saturation and the cascodes', at
-    # ss_hot, where that window is narrowest; one diode above the tail
+    # cascode gate: one diode above the tail, sized to put the pair's drains at drain_share of the
+    # window between the pair's saturation and the cascodes' at ss_hot, where it is narrowest
     densities = {"pair": side * 1e6 / pair_width, "cascode": side * 1e6 / (cascode_w * cascode_count),
                  "load": side * 1e6 / (load_w * load_count), "driver": driver_density}
     levels = {corner: _levels(spec, choices, pair.l, densities, corner) for corner in CORNERS}
     target = levels[SHIFT_CORNER]
-    shift_vgs = target["cascode gate"] - (1 + BODY) * target["tail"]
+    drain = target["drain low"] + choices.drain_share * (target["drain high"] - target["drain low"])
+    shift_vgs = drain + target["cascode VGS"] + BODY * drain - (1 + BODY) * target["tail"]
     shift_gm_id = gm_id_for_vgs("nmos", SHIFT_CORNER, choices.shift_l, shift_vgs)
     shift_density = devices.lookup("nmos", SHIFT_CORNER, choices.shift_l, shift_gm_id)["id_w_ua"]
     shift_w, shift_count = fingers(shift / (shift_density * 1e-6))
+
+    # where that diode puts the cascode gate and the drains at every corner
+    for corner, level in levels.items():
+        shift_vgs = at_density("nmos", corner, choices.shift_l, shift * 1e6 / (shift_w * shift_count))["vgs_v"]
+        level["cascode gate"] = (1 + BODY) * level["tail"] + shift_vgs
+        level["drain"] = (level["cascode gate"] - level.pop("cascode VGS")) / (1 + BODY)
     source_w = round(shift / 2 / (load_point["id_w_ua"] * 1e-6), 2)
 
     rz_length = round((rz - RPPD_HEADS / choices.rz_width) * choices.rz_width / RPPD_SHEET, 2)
@@ -397,7 +404,8 @@ def _odd(*counts):
 
 
 def _levels(spec, choices, pair_l, densities, corner):
-    """Node levels with the pair's drains at drain_share of their window, from the table at one corner."""
+    """The tail, the window of the pair's drains, X, O1 and the cascodes' VGS, from the table at one
+    corner."""
     pair = at_density("nmos", corner, pair_l, densities["pair"])
     cascode = at_density("nmos", corner, choices.cascode_l, densities["cascode"])
     load = at_density("pmos", corner, choices.load_l, densities["load"])
@@ -405,11 +413,9 @@ def _levels(spec, choices, pair_l, densities, corner):
     tail = (spec.vcm - pair["vgs_v"]) / (1 + BODY)
     diode = spec.vdd - load["vgs_v"]
     first_out = spec.vdd - driver["vgs_v"]
-    lowest = tail + pair["vdsat_v"]
-    drain = lowest + choices.drain_share * (min(diode, first_out) - cascode["vdsat_v"] - lowest)
-    gate = drain + cascode["vgs_v"] + BODY * drain
-    return {"tail": tail, "drain": drain, "cascode gate": gate, "load diode (X)": diode,
-            "first-stage output (O1)": first_out}
+    return {"tail": tail, "drain low": tail + pair["vdsat_v"],
+            "drain high": min(diode, first_out) - cascode["vdsat_v"], "load diode (X)": diode,
+            "first-stage output (O1)": first_out, "cascode VGS": cascode["vgs_v"]}
 
 
 def _current_for_gm(device, corner, length, width, gm):
@@ -658,8 +664,9 @@ def render(sizing):
               " : ".join(str(count) for count in params.shift_source.ratios), f"{params.shift_source.l:g}"],
              ["cascode gate decoupling", "nmos", f"{params.decap.w:g}", f"{params.decap.fingers}", f"{params.decap.l:g}"]]
     lines += _table(["Group", "Cell or device", "Finger width (um)", "Fingers", "Length (um)"], rows)
-    lines += [f"Levels from the table, with {BODY:g} V of VGS per volt of VSB. The level shift is sized for the "
-              f"drain level at {SHIFT_CORNER}, where the window is narrowest.", ""]
+    lines += [f"Levels from the table, with {BODY:g} V of VGS per volt of VSB. The pair's drains must lie between "
+              f"the window's low and high ends. The level shift is sized at {SHIFT_CORNER}, where the window is "
+              f"narrowest, and the drain and cascode gate rows are where it puts them at each corner.", ""]
     names = list(sizing.headroom["tt"])
     lines += _table(["Node", *(f"{corner} (V)" for corner in sizing.headroom)],
                     [[name, *(f"{levels[name]:.3f}" for levels in sizing.headroom.values())] for name in names])
