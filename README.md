@@ -67,7 +67,7 @@ Fingers per side must be even (a multiple of 4 for two rows), finger width at le
 
 The sizes that are built and signed off, of every primitive, are listed in `tests/cases/primitives.toml`. `signoff/primitives.toml` lists the same cells, and a test keeps the two equal. For the pair the grid covers both types, one and two rows, lengths of 0.13, 0.5, 1 and 2 um, finger widths from 0.15 to 10 um and 2 to 8 fingers per side.
 
-The canonical pair is `dpair_n_w5_l1_f8`, the OTA's input pair: NMOS, 1 um long, with eight 5 um fingers and 40 um2 of gate per side. Its bench `benches/primitives/pair.sp` runs it at the OTA's operating point, given as `.param`s: inputs at `vcm` = 0.6 V, a tail of `itail` = 35 uA, and both drains at `vdrain` = 0.58 V, where the OTA's NMOS cascodes hold them (`benches/ota/op.sp` on the schematic at tt). The OTA at 7e95818 holds them lower, at 0.458 V at tt (one diode's VGS minus a cascode's above the tail); the bench keeps 0.58 V, the level of the sizing at 6f3a5f6 that the figures below were run at, and has not been run at the new level. It sweeps the differential input around `vcm` and prints, as `offset_mv`, the input at which the two drain currents are equal. The sign is that of G1 against G2. The earlier provisional pair `dpair_n_w4_l1_f4` (16 um2 per side) stays on the grid as an ordinary size.
+The canonical pair is `dpair_n_w5_l1_f8`, the OTA's input pair: NMOS, 1 um long, with eight 5 um fingers and 40 um2 of gate per side. Its bench `benches/primitives/pair.sp` runs it at the OTA's operating point, given as `.param`s: inputs at `vcm` = 0.6 V, a tail of `itail` = 35 uA, and both drains at `vdrain` = 0.58 V, where the OTA's NMOS cascodes hold them (`benches/ota/op.sp` on the schematic at tt). The OTA at d471b40 holds them lower, at 0.458 V at tt (one diode's VGS minus a cascode's above the tail); the bench keeps 0.58 V, the level of the sizing at 6f3a5f6 that the figures below were run at, and has not been run at the new level. It sweeps the differential input around `vcm` and prints, as `offset_mv`, the input at which the two drain currents are equal. The sign is that of G1 against G2. The earlier provisional pair `dpair_n_w4_l1_f4` (16 um2 per side) stays on the grid as an ordinary size.
 
 The size was chosen for the stretch row `pair_offset_mc`, which asks for 3 mV at 3 sigma about the mean of 30 samples at tt. The 16 um2 pair gave 4.64 mV (sigma 1.48 mV), so about 2.4 times the area was needed. We built four NMOS candidates at L = 1 um, the 16 um2 pair and a two-row variant of the longest candidate into a scratch grid, and ran the pair bench on each at the operating point that the OTA was first given (25 uA of tail, drains at 0.45 V), extracted with `parasitics = "rc"`. Each had a scratch configuration of its own with the two pair rows, run as `signoff run build/pairstudy/CELL.toml -j 2 --only drc,lvs,pex,spec` with signoff 1.6c on the tree of commit b198ef4. Every cell passed drc, lvs and pex.
 
@@ -337,11 +337,11 @@ The first kind matters for the primitives. Every row's Metal2 tracks are 0.40 um
 
 ## OTA
 
-The Miller-compensated two-stage OTA is described in `doc/ota.rst`. `dhara/ota/sizing.py` sizes it from the integrator's capacitors, the switches' measured capacitance in every switch state, the settling window and the kit's device table, and `python -m dhara.ota.sizing --doc doc/ota_sizing.rst` writes every number of the sizing to `doc/ota_sizing.rst`, which a test holds equal to the code's output. `python -m dhara.ota.sizing --read-switches` first runs the switch capacitance bench on the extracted switches and rewrites `dhara/ota/switch_caps.toml`, and `--read-input` runs the sized input pair alone in ngspice at tt and rewrites the OTA's input capacitance in `dhara/ota/ota_input.toml` (133.5 fF from the operating point, 136.0 fF from an AC run of the same deck). The device table `dhara/ota/devices.csv` is written by `python -m dhara.ota.devices -j 2` (about 1 s). `dhara/ota/circuit.py` builds the schematic from the sized parameters with the canonical pair, three mirrors and a one-group capacitor array as its cells, and `python -m dhara.build` writes it to `build/ota/netlist/ota.spice`. The layout is not drawn yet.
+The Miller-compensated two-stage OTA is described in `doc/ota.rst`. `dhara/ota/sizing.py` sizes it from the integrator's capacitors, the switches' measured capacitance in every switch state, the settling window and the kit's device table, and `python -m dhara.ota.sizing --doc doc/ota_sizing.rst` writes every number of the sizing to `doc/ota_sizing.rst`, which a test holds equal to the code's output. `python -m dhara.ota.sizing --read-switches` first runs the switch capacitance bench on the extracted switches and rewrites `dhara/ota/switch_caps.toml`, and `--read-input` runs the sized input pair alone in ngspice at tt and rewrites the OTA's input capacitance in `dhara/ota/ota_input.toml` (136.5 fF from the operating point with the drains where the level shift puts them at tt, 139.4 fF from an AC run of the same deck). The device table `dhara/ota/devices.csv` is written by `python -m dhara.ota.devices -j 2` (about 1 s). `dhara/ota/circuit.py` builds the schematic from the sized parameters with the canonical pair, three mirrors and a one-group capacitor array as its cells, and `python -m dhara.build` writes it to `build/ota/netlist/ota.spice`. The layout is not drawn yet.
 
 The cascodes' gate sits one NMOS diode above the pair's tail, fed 5 uA by a PMOS mirror from the bias mirror, so the pair's drains follow the tail over supply and temperature. It replaced a stack of diodes on VSS, which left 60.9 dB of gain at ss, -40 C and 1.08 V and 47.4 dB at ff, 125 C and 1.08 V (see Crossings below). The shift costs 10 uA, so the OTA draws 185.9 to 189.6 uA, and Rz now puts its zero at 1.1 times the design frequency instead of 1.2.
 
-`signoff/ota.toml` runs `benches/ota/openloop.sp` (DC gain at 1 Hz with CL = 1 pF, the output held by a 1 GH inductor, and the unity-gain frequency with CLef), `benches/ota/op.sp` (supply current and VDS minus VDSAT of every device group), `benches/ota/psrr.sp` (PSRR at 1 MHz), `benches/ota/noise.sp` (input-referred noise at 1 MHz and over the SNR band) and `benches/ota/slew.sp` (the slower edge of a 0.3 V to 0.9 V step in unity feedback with 1 pF). Besides the locked rows it holds own rows: `gain_swing` (64.6 dB at 0.3 and 0.9 V output, which the integrator's THD row needs), `dc_gain_budget` (72.51 dB, the settling row's static share), `unity_gain_freq` (63.78 MHz, its dynamic share), `saturation_margin`, `phase_margin_plan` (65 degrees in phase P), `hold_phase_margin_plan` (50 degrees in phase I) and `dc_gain_crossings` (60 dB over the swing at 1.08 and 1.32 V and at -40 and 125 C, at every corner). Their `ROW/schematic` items pass at tt, ss_hot and ff_cold and are not listed, while the rows stay in `signoff/pending` until the layout exists. Stretch rows, with their figures from `signoff run signoff/ota.toml -j 3` at 7e95818:
+`signoff/ota.toml` runs `benches/ota/openloop.sp` (DC gain at 1 Hz with CL = 1 pF, the output held by a 1 GH inductor, and the unity-gain frequency with CLef), `benches/ota/op.sp` (supply current and VDS minus VDSAT of every device group), `benches/ota/psrr.sp` (PSRR at 1 MHz), `benches/ota/noise.sp` (input-referred noise at 1 MHz and over the SNR band) and `benches/ota/slew.sp` (the slower edge of a 0.3 V to 0.9 V step in unity feedback with 1 pF). Besides the locked rows it holds own rows: `gain_swing` (64.6 dB at 0.3 and 0.9 V output, which the integrator's THD row needs), `dc_gain_budget` (72.52 dB, the settling row's static share), `unity_gain_freq` (63.85 MHz, its dynamic share), `saturation_margin`, `phase_margin_plan` (65 degrees in phase P), `hold_phase_margin_plan` (50 degrees in phase I) and `dc_gain_crossings` (60 dB over the swing at 1.08 and 1.32 V and at -40 and 125 C, at every corner). Their `ROW/schematic` items pass at tt, ss_hot and ff_cold and are not listed, while the rows stay in `signoff/pending` until the layout exists. Stretch rows, with their figures from `signoff run signoff/ota.toml -j 8` at d471b40:
 
 | Row | Limit | Worst figure | Status |
 |---|---|---|---|
@@ -350,18 +350,18 @@ The cascodes' gate sits one NMOS diode above the pair's tail, fed 5 uA by a PMOS
 | `slew_rate` | at least 20 V/us | 27.2 at ff_cold | met |
 | `gain_swing_margin` (own) | at least 72 dB over the swing | 67.66 dB at ss_hot, 0.3 V | missed, listed |
 | `supply_budget` (own) | at most 185 uA | 189.6 uA at ff_cold | missed, listed |
-| `dc_gain_budget_crossings` (own) | at least 72.51 dB at the crossings | 68.26 dB at ff, 125 C, 1.08 V | missed, listed |
+| `dc_gain_budget_crossings` (own) | at least 72.52 dB at the crossings | 68.26 dB at ff, 125 C, 1.08 V | missed, listed |
 | `saturation_margin_crossings` (own) | at least 0 mV at the crossings | -79.8 mV at ss, 125 C, 1.08 V | missed, listed |
 
 PSRR stays within 0.12 dB of the open-loop gain at 1 MHz at every corner, the limit that finding DR12 gives for a PMOS second stage compensated by Cc. The analysis of each miss is in `doc/ota.rst`. `python doc/plots.py` draws the Bode plots of the open loop and of the three loops, the PSRR and the noise spectrum at the three corners from a sign-off run's benches into `doc/plots/`, and `doc/ota.rst` shows them.
 
-`benches/ota/loopgain.sp` (phase P, with DAMP low and DAMP high) and `benches/ota/holdloop.sp` (phase I) break the loop at the OTA's inverting input with a Tian probe, in the integrator's feedback network built from the extracted capacitor array and switch cells (`benches/ota/network.sp`; the three cells are listed in `signoff/ota.toml`). A 1 GH inductor from OUT to the virtual ground holds the operating point, the sweep starts at 1 kHz, 100 times above its resonance with C2 at 5 Hz, and each bench stops with an error on a lower start or when OUT sits more than 50 mV from VCM. `python -m dhara.ota.loop` reduces the probe data to the phase margin, the unity-gain frequency and the gain margin. The least phase margins are 65.32 degrees in phase P (DAMP high) and 61.68 degrees in phase I, both at ff_cold.
+`benches/ota/loopgain.sp` (phase P, with DAMP low and DAMP high) and `benches/ota/holdloop.sp` (phase I) break the loop at the OTA's inverting input with a Tian probe, in the integrator's feedback network built from the extracted capacitor array and switch cells (`benches/ota/network.sp`; the three cells are listed in `signoff/ota.toml`). A 1 GH inductor from OUT to the virtual ground holds the operating point, the sweep starts at 1 kHz, 100 times above its resonance with C2 at 5 Hz, and each bench stops with an error on a lower start or when OUT sits more than 50 mV from VCM. `python -m dhara.ota.loop` reduces the probe data to the phase margin, the unity-gain frequency and the gain margin. The least phase margins are 65.31 degrees in phase P (DAMP high) and 61.68 degrees in phase I, both at ff_cold.
 
 The faults `cc_quarter` (Cc cut to exactly a quarter) and `second_stage_shrunk` (the second-stage PMOS shrunk to twelve 0.5 um fingers at L = 0.13 um) are `[[fault]]` entries in `signoff/ota.toml`, patches on the sized parameters in `tests/faults/`. `cc_quarter` fails `phase_margin` with 15.5 to 22.8 degrees at every corner. `second_stage_shrunk` fails `dc_gain` with 55.5 and 41.2 dB at tt and ss_hot, so signoff catches it, but reads 65.9 dB at ff_cold and passes there: a listed miss, explained in `doc/ota.rst`.
 
 ### Crossings
 
-`make crossings` runs every bench of the primitives and the OTA once, outside CI, at the five crossings of `benches/crossings/corners.toml`: ss at -40 C and 1.08 V, ff at 125 C and 1.08 V, ff at -40 C and 1.32 V, ss at 125 C with the bcs passives and ff at -40 C with the wcs passives. `benches/crossings/primitives.toml` and `benches/crossings/ota.toml` include the sign-off configurations and those corners. The figures are in `doc/primitives.rst` and `doc/ota.rst`, from the run at 7e95818. Each miss is mended or kept as an own row with `at =`:
+`make crossings` runs every bench of the primitives and the OTA once, outside CI, at the five crossings of `benches/crossings/corners.toml`: ss at -40 C and 1.08 V, ff at 125 C and 1.08 V, ff at -40 C and 1.32 V, ss at 125 C with the bcs passives and ff at -40 C with the wcs passives. `benches/crossings/primitives.toml` and `benches/crossings/ota.toml` include the sign-off configurations and those corners. The figures are in `doc/primitives.rst` (run at 7e95818) and `doc/ota.rst` (run at d471b40). Each miss is mended or kept as an own row with `at =`:
 
 - The OTA's DC gain at 1.08 V was mended with the level shift above. The own row `dc_gain_crossings` holds 60 dB there in every sign-off, and the plan's margins at 125 C and 1.08 V, which the headroom does not allow, are the stretch rows `dc_gain_budget_crossings` and `saturation_margin_crossings`.
 - The canonical switch reads 2052 Ohm at ss, -40 C and 1.08 V over the `switch_ron` row's 0.2 V to 1.0 V inputs. It is kept: the phase-P switches sit at VCM, where it reads 928 Ohm, and the own row `switch_ron_vcm_cold_low` holds that to 1 kOhm in `signoff/primitives.toml`. A switch that meets the whole range (80/160 um) would add 0.36 pF to Cm and about 65 uA to the OTA. The range figure is the stretch row `switch_ron_cold_low`.
@@ -405,7 +405,7 @@ The switch without dummies is tested for its name, the device roles and widths, 
 
 `tests/test_loop.py` feeds the loop reduction synthetic loops swept as the benches sweep, from 1 kHz to 10 GHz at 20 points a decade: phase margins of 59, 61 and -5 degrees come back within 0.5 degree, two 0 dB crossings in both orders (the worse first, and the worse second) report the worse, and a point exactly on 0 dB counts once. A loop without a crossing fails, and a sweep that starts 1, 10 or 99 times above the DC path's resonance fails while 100 and 101 times pass. A missing, truncated, garbled, binary or cut raw file fails, OUT 51 mV from VCM fails and 49 mV passes, and the worse of two loops is printed in both orders of their names. Middlebrook's combination is held to the return ratio of a small loaded break worked out by nodal analysis. `tests/test_loop_benches.py` runs the loop benches at tt on the schematic: with 10 nA forced into each virtual ground OUT stays at 600.6 mV, while the same current through 1 TOhm in place of the inductor stops the bench with its 50 mV error, and a sweep from 1 Hz stops both benches. As a second method, a plain AC run with each gate driven by an ideal source at the closed loop's virtual-ground level, and a replica OTA loading the virtual ground, must give the same phase margin within 1 degree and the same unity-gain frequency within 2 % (76.44 and 70.77 degrees by the probe against 76.44 and 70.78 degrees, for DAMP low and high, at the sizing of fcc359a). The openloop bench must stop on a gain read less than 100 times above its DC loop's resonance or outside its sweep.
 
-`tests/test_stretch_benches.py` runs the psrr, noise and slew benches at tt on the schematic against second methods. PSRR must lie within 3 dB of |A(1 MHz)| from the open-loop bench, with the supply gain within 3 dB of 1 (38.25 against 38.14 dB at 7e95818), so a factor of two fails. The band noise must lie within 0.7 to 1.4 times a hand calculation from the pair's and the load's gm and current and the kit's PSP flicker and thermal parameters, and the slew rate of a 0.2 V step from VCM, rising and falling, within 0.7 to 1.4 times the pair's tail current over Cc followed by linear settling with Cc/gm1. The full 0.3 V to 0.9 V step is a listed miss (strict xfail): at 0.3 V the pair keeps 15.6 of its 33.5 uA, and the bench reads 28 V/us against about 67 V/us. The raw files that the benches write are read back and must agree with the printed figures, and each bench must stop when its DC path is broken: the PSRR read 5 % inside its resonance limit stops and 5 % outside runs, OUT 55 mV from VCM stops and 45 mV runs, a noise band from 0.1 mHz stops, and the slew bench stops on a 0.2 V offset in its loop and on a level it never reaches.
+`tests/test_stretch_benches.py` runs the psrr, noise and slew benches at tt on the schematic against second methods. PSRR must lie within 3 dB of |A(1 MHz)| from the open-loop bench, with the supply gain within 3 dB of 1 (38.25 against 38.14 dB at d471b40), so a factor of two fails. The band noise must lie within 0.7 to 1.4 times a hand calculation from the pair's and the load's gm and current and the kit's PSP flicker and thermal parameters, and the slew rate of a 0.2 V step from VCM, rising and falling, within 0.7 to 1.4 times the pair's tail current over Cc followed by linear settling with Cc/gm1. The full 0.3 V to 0.9 V step is a listed miss (strict xfail): at 0.3 V the pair keeps 15.6 of its 33.5 uA, and the bench reads 28 V/us against about 67 V/us. The raw files that the benches write are read back and must agree with the printed figures, and each bench must stop when its DC path is broken: the PSRR read 5 % inside its resonance limit stops and 5 % outside runs, OUT 55 mV from VCM stops and 45 mV runs, a noise band from 0.1 mHz stops, and the slew bench stops on a 0.2 V offset in its loop and on a level it never reaches.
 
 `tests/test_plots.py` runs `doc/plots.py` on a small tree of bench output in `tests/cases/plots/` (probe files trimmed from a sign-off run, and open-loop, PSRR and noise files from the small linear model `responses.sp`). Each of the six PNG files must be written, the loop gain plotted at one frequency must equal the Middlebrook combination worked out in the test, and the unity-gain frequency, the PSRR and the noise at 1 MHz must match hand values. Each input missing in turn, a missing vector, a garbled file, a sweep that ends short of 1 MHz, noise that is not positive and a loop without a 0 dB crossing must each fail with the file's name and write no PNG.
 
