@@ -47,10 +47,9 @@ class OtaParams:
     shift. Each cascode side and the second stage are `Devices`. The cascodes' gate sits one
     diode (`shift`) above the pair's tail, fed by a PMOS mirror (`shift_source`) from the bias
     mirror's last output, so the pair's drains follow the tail over supply and temperature. The
-    tail carries the shift current as well as the pair's. `decap` holds the cascode gate, whose
-    diode alone leaves it at tens of kOhm, against the second stage's gate swing coupled in by the
-    cascodes. Cc is a one-group capacitor array, and Rz one rppd strip of width rz_w and length
-    rz_l."""
+    tail carries the shift current as well as the pair's. `decap` is a gate capacitor on the
+    cascode gate, which the diode alone leaves at tens of kOhm. Cc is a one-group capacitor array,
+    and Rz one rppd strip of width rz_w and length rz_l."""
 
     pair: DiffPairParams = field(default_factory=lambda: DiffPairParams("n", 6.0, 1.0, 8))
     cascode: Devices = Devices("n", 4.0, 0.5, 4)

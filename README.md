@@ -423,20 +423,20 @@ The latch-up check is tested on boxes that `tests/cases/latchup/layouts.py` draw
 
 `tests/test_pending.py` runs the pending script on a small project in `tests/cases/pending/`. A missed row that is not listed fails and a listed row that was met fails, each with two stretch rows in both orders. A reason without the last figure, a row not measured and not named by an `unbuilt:` row, a listed row that is no stretch row, a missing, garbled or spec-less report, and a missing `signoff/pending` each fail. A met row added to pending fails as the key, as a wildcard and as a `NAME:CHECK` prefix, and the clean list passes. The writer keeps an old met row that the new report lacks and leaves out stretch rows and failed items, and a missing or garbled report or `signoff/met` line fails.
 
-Stage times of `.ci/run` with an empty HOME on clean clones of commit 541c540, on 8 cores and pinned to 2 cores (`taskset -c 0,1`):
+Stage times of `.ci/run` with an empty HOME on clean clones of commit e13ecaa, on 8 cores and pinned to 2 cores (`taskset -c 0,1`):
 
 | Stage | 8 cores, s | 2 cores, s |
 |---|---|---|
-| venv | 33 | 35 |
-| build | 2 | 2 |
-| pytest | 143 | 124 |
+| venv | 39 | 51 |
+| build | 2 | 3 |
+| pytest | 167 | 192 |
 | checks | 12 | 14 |
-| signoff primitives | 50 | 161 |
-| signoff ota | 82 | 125 |
-| signoff integrator | 0 | 0 |
-| total | 323 | 461 |
+| signoff primitives | 63 | 202 |
+| signoff ota | 97 | 181 |
+| signoff integrator | 1 | 1 |
+| total | 381 | 644 |
 
-Both runs had 734 pytest cases passed and the 7 listed misses of the kit's deck expected to fail, and ended with the same verdicts. The OTA's stage grew from 7 s with the loop benches, the extraction of their network's three cells and the two faults, each of which runs its rows' benches at three corners on a patched copy.
+Both runs had 791 pytest cases passed and 8 listed misses expected to fail (the 7 of the kit's deck and the full-step slew case), and ended with the same verdicts. The OTA's stage grew from 82 s at 541c540 with the psrr, noise and slew benches and with the own rows at the crossings, which run the openloop and op benches at four supply and temperature ends at every corner.
 
 ## Repository
 
