@@ -6,6 +6,8 @@ import sys
 from collections import Counter
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -68,6 +70,13 @@ def ota_bench(bench_path, subckts, **params):
     return circuit + TT_HEADER + subckts, ".control" + control
 
 
+def sized_ota():
+    """The sized OTA's schematic netlist, as dhara.build writes it."""
+    from dhara.cells import common
+    from dhara.ota import circuit, sizing
+    return common.spice(circuit.netlist(sizing.size().params))
+
+
 def ngspice(deck, folder):
     """Run a deck in batch mode on one thread with the kit's .spiceinit; returns its output."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -78,6 +87,20 @@ def ngspice(deck, folder):
                             env={**os.environ, "PDK": "ihp-sg13g2"}, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
     return result.stdout
+
+
+def stopped(text, folder):
+    """Output of a deck that must end with a nonzero exit; ngspice() asserts a clean one."""
+    with pytest.raises(AssertionError) as failure:
+        ngspice(text, folder)
+    return str(failure.value)
+
+
+def figure(output, name):
+    """A value that ngspice prints with padding, such as a device parameter."""
+    match = re.search(rf"^{re.escape(name)}\s+=\s+(\S+)", output, re.M)
+    assert match, f"{name} missing from ngspice output"
+    return float(match.group(1))
 
 
 def value(text, name):

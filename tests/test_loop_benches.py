@@ -3,10 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from dhara.cells import common
-from dhara.ota import circuit, sizing
 from dhara.ota.loop import judge, margins, read_raw
-from devices import ngspice, ota_bench, value
+from devices import ngspice, ota_bench, sized_ota, stopped, value
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "ota"
@@ -23,7 +21,7 @@ def cells():
 def deck(bench, **params):
     """A bench at tt and 1.2 V on the sized schematic and the cells' schematics, as signoff would run
     it, with some of its .param values overridden. Returns the circuit part and the control part."""
-    return ota_bench(bench, common.spice(circuit.netlist(sizing.size().params)) + cells(), **params)
+    return ota_bench(bench, sized_ota() + cells(), **params)
 
 
 def edited(text, old, new):
@@ -40,13 +38,6 @@ def printed(output, name):
     match = re.search(rf"^(?:\w+\.)?{re.escape(name)} = (\S+)$", output, re.M)
     assert match, f"{name} missing from ngspice output"
     return float(match.group(1))
-
-
-def stopped(text, folder):
-    """Output of a deck that must end with a nonzero exit; ngspice() asserts a clean one."""
-    with pytest.raises(AssertionError) as failure:
-        ngspice(text, folder)
-    return str(failure.value)
 
 
 def forced(text, names, current):

@@ -4,9 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from dhara.cells import common
-from dhara.ota import circuit, sizing
-from devices import ngspice, ota_bench, value
+from dhara.ota import sizing
+from devices import figure, ngspice, ota_bench, sized_ota, value
 
 ROOT = Path(__file__).resolve().parent.parent
 OPENLOOP = ROOT / "benches" / "ota" / "openloop.sp"
@@ -15,7 +14,7 @@ OP = ROOT / "benches" / "ota" / "op.sp"
 
 def deck(bench, added=""):
     """A bench at tt and 1.2 V on the sized schematic, as signoff would run it."""
-    circuit_part, control = ota_bench(bench, common.spice(circuit.netlist(sizing.size().params)) + added)
+    circuit_part, control = ota_bench(bench, sized_ota() + added)
     return circuit_part + control
 
 
@@ -34,12 +33,6 @@ def op(tmp_path_factory):
                        for name in ("ids", "gm", "gds"))
     text = deck(OP).replace(".endc", probes + "\n.endc")
     return ngspice(text, tmp_path_factory.mktemp("op"))
-
-
-def figure(output, name):
-    match = re.search(rf"^{re.escape(name)}\s+=\s+(\S+)", output, re.M)
-    assert match, f"{name} missing from ngspice output"
-    return float(match.group(1))
 
 
 def test_clef_of_the_bench_is_the_sizing_figure():

@@ -6,10 +6,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dhara.cells import common
-from dhara.ota import circuit, sizing
+from dhara.ota import sizing
 from dhara.ota.loop import read_raw
-from devices import ngspice, ota_bench, value
+from devices import figure, ngspice, ota_bench, sized_ota, stopped, value
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "ota"
@@ -29,7 +28,7 @@ SLOPE = 1.23
 
 def deck(bench, **params):
     """A bench at tt and 1.2 V on the sized schematic, with some .param values overridden."""
-    circuit_part, control = ota_bench(bench, common.spice(circuit.netlist(sizing.size().params)), **params)
+    circuit_part, control = ota_bench(bench, sized_ota(), **params)
     return circuit_part + control
 
 
@@ -44,17 +43,9 @@ def after_op(text, lines):
     return text.replace("\nop\n", f"\nop\n{lines}\n")
 
 
-def figure(output, name):
-    match = re.search(rf"^{re.escape(name)}\s+=\s+(\S+)", output, re.M)
-    assert match, f"{name} missing from ngspice output"
-    return float(match.group(1))
-
-
 def refused(text, folder, message):
     """The deck must stop with a non-zero exit and print its error line."""
-    with pytest.raises(AssertionError) as failure:
-        ngspice(text, folder)
-    assert message in str(failure.value)
+    assert message in stopped(text, folder)
 
 
 # PSRR: above the dominant pole Cc ties the second stage's gate to OUT, so OUT follows VDD with a
