@@ -101,13 +101,18 @@ def main(argv=None):
         return 1
 
     # imported here, because the sizing reads the grid's canonical pair
-    from dhara.ota import circuit, sizing
+    from dhara.ota import layout, sizing
     try:
         params = sizing.size().params
     except (sizing.SpecError, pdk.ParameterError) as error:
         print(f"refused: the OTA: {error}", file=sys.stderr)
         return 1
-    print(f"{params.name}: {circuit.write(params, Path(args.out).parent / 'ota').name}")
+    try:
+        spice_path, gds_path = layout.build(params, Path(args.out).parent / "ota")
+    except (pdk.ParameterError, layout.LayoutError) as error:
+        print(f"refused: the OTA's layout: {error}", file=sys.stderr)
+        return 1
+    print(f"{params.name}: {spice_path.name} {gds_path.name}")
     return 0
 
 

@@ -1,4 +1,5 @@
-"""Writes doc/pictures/PRIMITIVE.png, one layout of each primitive drawn from build/primitives/gds."""
+"""Writes doc/pictures/PRIMITIVE.png, one layout of each primitive drawn from build/primitives/gds, and with
+--ota the OTA's layout as doc/pictures/ota.png."""
 
 import argparse
 import os
@@ -60,12 +61,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--gds", type=Path, default=ROOT / "build/primitives/gds")
     parser.add_argument("--out", type=Path, default=ROOT / "doc/pictures")
+    parser.add_argument("--ota", type=Path, help="the OTA's layout, such as build/ota/gds/ota.gds")
     args = parser.parse_args(argv)
+    pictured = {primitive: args.gds / f"{cell}.gds" for primitive, cell in CELLS.items()}
+    if args.ota is not None:
+        pictured["ota"] = args.ota
 
     # every layout is read before any picture is written, so a bad one leaves the old pictures alone
     try:
-        for cell in CELLS.values():
-            read(args.gds / f"{cell}.gds", cell)
+        for gds in pictured.values():
+            read(gds, gds.stem)
     except ValueError as error:
         print(f"pictures: {error}", file=sys.stderr)
         return 1
@@ -75,10 +80,10 @@ def main(argv=None):
         print("pictures: the kit's sg13g2.lyp was not found, so KLayout's default colours are used", file=sys.stderr)
 
     args.out.mkdir(parents=True, exist_ok=True)
-    for primitive, cell in CELLS.items():
+    for primitive, gds in pictured.items():
         png = args.out / f"{primitive}.png"
-        draw(args.gds / f"{cell}.gds", png, properties)
-        print(f"{png}: {cell}, {png.stat().st_size / 1000:.0f} kB")
+        draw(gds, png, properties)
+        print(f"{png}: {gds.stem}, {png.stat().st_size / 1000:.0f} kB")
     return 0
 
 

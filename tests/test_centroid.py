@@ -168,7 +168,8 @@ def test_every_grid_pair_mirror_and_array_declares_its_groups():
 
 def test_abab_probe_fails_the_check(tmp_path):
     copy = patched_build(tmp_path, "pair_abab.patch")
-    run = subprocess.run([sys.executable, "-m", "dhara.checks.centroid"], cwd=copy, capture_output=True, text=True)
+    run = subprocess.run([sys.executable, "-m", "dhara.checks.centroid", "--blocks"], cwd=copy, capture_output=True,
+                         text=True)
     assert run.returncode == 1
     report = (copy / "build" / "checks" / "centroid.txt").read_text()
     one_row = [params.name for params in build.grid()["diffpair"] if params.rows == 1]

@@ -28,7 +28,7 @@ def run(tmp_path, *layouts_given, grid=None):
         grid = tmp_path / "grid.toml"
         grid.write_text("")
     report = tmp_path / "latchup.txt"
-    argv = ["--grid", str(grid), "--build", str(tmp_path / "build"), "--report", str(report)]
+    argv = ["--grid", str(grid), "--build", str(tmp_path / "build"), "--report", str(report), "--blocks"]
     for gds in layouts_given:
         argv += ["--layout", str(gds)]
     status = latchup.main(argv)

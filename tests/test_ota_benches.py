@@ -4,8 +4,9 @@ from pathlib import Path
 
 import pytest
 
+from dhara.ota import op as op_command
 from dhara.ota import sizing
-from devices import figure, ngspice, ota_bench, sized_ota, value
+from devices import TT_HEADER, figure, ngspice, ota_bench, sized_ota, value
 
 ROOT = Path(__file__).resolve().parent.parent
 OPENLOOP = ROOT / "benches" / "ota" / "openloop.sp"
@@ -18,6 +19,21 @@ def deck(bench, added=""):
     return circuit_part + control
 
 
+def op_run(folder, template=None, added=""):
+    """The op command's deck at tt and 1.2 V on the sized schematic, with lines added to its control
+    block; ngspice's output followed by the figures that the command prints."""
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(TT_HEADER + ".param vdd=1.2\n")
+    netlist = folder / "ota.spice"
+    netlist.write_text(sized_ota())
+    found = op_command.devices(netlist)
+    text = op_command.deck(template or OP.read_text(), header, netlist, found)
+    output = ngspice(text.replace("\n.endc\n", f"\n{added}\n.endc\n"), folder)
+    result, worst = op_command.figures(op_command.readings(output, found), value(output, "idd_ua"))
+    return output + "\n".join(op_command.report(result, worst)) + "\n"
+
+
 @pytest.fixture(scope="module")
 def openloop(tmp_path_factory):
     return ngspice(deck(OPENLOOP), tmp_path_factory.mktemp("openloop"))
@@ -27,12 +43,12 @@ def openloop(tmp_path_factory):
 def op(tmp_path_factory):
     # the first finger of each group, for the second methods below
     probes = "\n".join(f"print @n.xdut.{path}.nsg13_lv_{kind}[{name}]"
-                       for path, kind in (("xxpair.xmb0", "nmos"), ("xmdrv_0", "pmos"),
+                       for path, kind in (("xxpair.xmb0", "nmos"), ("xxdrv.xm0", "pmos"),
                                           ("xxbias.xmout1_0", "nmos"), ("xxbias.xmout2_0", "nmos"),
-                                          ("xxbias.xmout3_0", "nmos"), ("xxload.xmout1_0", "pmos"), ("xmcas2_0", "nmos"))
+                                          ("xxbias.xmout3_0", "nmos"), ("xxload.xmout1_0", "pmos"),
+                                          ("xxcas.xmb0", "nmos"))
                        for name in ("ids", "gm", "gds"))
-    text = deck(OP).replace(".endc", probes + "\n.endc")
-    return ngspice(text, tmp_path_factory.mktemp("op"))
+    return op_run(tmp_path_factory.mktemp("op"), added=probes)
 
 
 def test_clef_of_the_bench_is_the_sizing_figure():
@@ -64,11 +80,11 @@ def test_dc_gain_against_the_operating_point(openloop, op):
     read = lambda path, kind, name: figure(op, f"@n.xdut.{path}.nsg13_lv_{kind}[{name}]")
     gm1 = read("xxpair.xmb0", "nmos", "gm") * params.pair.fingers
     pair_gds = read("xxpair.xmb0", "nmos", "gds") * params.pair.fingers
-    cascode_gm = read("xmcas2_0", "nmos", "gm") * params.cascode.fingers
-    cascode_gds = read("xmcas2_0", "nmos", "gds") * params.cascode.fingers
+    cascode_gm = read("xxcas.xmb0", "nmos", "gm") * params.cascode.fingers
+    cascode_gds = read("xxcas.xmb0", "nmos", "gds") * params.cascode.fingers
     load_gds = read("xxload.xmout1_0", "pmos", "gds") * params.load.ratios[1]
-    gm2 = read("xmdrv_0", "pmos", "gm") * params.driver.fingers
-    driver_gds = read("xmdrv_0", "pmos", "gds") * params.driver.fingers
+    gm2 = read("xxdrv.xm0", "pmos", "gm") * params.driver.fingers
+    driver_gds = read("xxdrv.xm0", "pmos", "gds") * params.driver.fingers
     sink_gds = read("xxbias.xmout2_0", "nmos", "gds") * params.bias.ratios[2]
     first = gm1 / (load_gds + pair_gds * cascode_gds / cascode_gm)
     second = gm2 / (driver_gds + sink_gds)
@@ -102,9 +118,9 @@ def test_saturation_margins_are_the_smallest_of_the_groups(op):
 
 def test_a_device_out_of_saturation_shows_negative(tmp_path):
     # unity feedback at 1.15 V leaves the second stage 50 mV across its drain and source
-    text = deck(OP).replace(".param vcm=0.6 ", ".param vcm=1.15 ")
-    assert text != deck(OP)
-    output = ngspice(text, tmp_path)
+    template = OP.read_text().replace(".param vcm=0.6 ", ".param vcm=1.15 ")
+    assert template != OP.read_text()
+    output = op_run(tmp_path, template)
     assert value(output, "sat_driver_mv") < 0
     assert value(output, "sat_min_mv") <= value(output, "sat_driver_mv")
 

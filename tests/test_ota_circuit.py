@@ -4,7 +4,8 @@ import re
 import pytest
 
 from dhara import pdk
-from dhara.cells import common
+from dhara.cells import cascode, common
+from dhara.cells.common import token
 from dhara.cells.caparray import CapArrayParams
 from dhara.cells.diffpair import DiffPairParams
 from dhara.cells.mirror import MirrorParams
@@ -49,7 +50,9 @@ def test_pair_mirrors_and_cc_are_the_project_cells(sized, text):
 
 
 def test_own_subcircuits_carry_no_parameters(sized, text):
-    own = {sized.pair.name, sized.load.name, sized.bias.name, sized.shift_source.name, sized.cc.name}
+    own = {sized.pair.name, sized.load.name, sized.bias.name, sized.shift_source.name, sized.cc.name,
+           circuit.group(sized.cascode, cascode.CascodeParams).name,
+           *(circuit.group(devices).name for devices in (sized.driver, sized.shift, sized.decap))}
     for name, _, model, parameters in instances(top(text)):
         if model in own:
             assert parameters == "", name
@@ -66,29 +69,27 @@ def test_inputs_reach_the_right_sides(text):
     assert load == ["x", "o1", "VDD", "VDD"]
 
 
-def test_device_counts_follow_the_parameters(sized, text):
+def test_device_groups_are_the_project_cells_sized_by_the_parameters(sized, text):
     body = instances(top(text))
-    count = lambda prefix: sum(1 for name, _, _, _ in body if name.startswith(prefix))
-    assert count("xmcas1_") == count("xmcas2_") == sized.cascode.fingers
-    assert count("xmdrv_") == sized.driver.fingers
-    assert count("xmshift_") == sized.shift.fingers
-    assert count("xmdecap_") == sized.decap.fingers
+    model = {name: cell for name, _, cell, _ in body}
+    assert model["xxcas"] == f"cpair_n_w{token(sized.cascode.w)}_l{token(sized.cascode.l)}_f{sized.cascode.fingers}"
+    for name, devices in (("xxdrv", sized.driver), ("xxlevel", sized.shift), ("xxdecap", sized.decap)):
+        assert model[name] == f"fets_{devices.type}_w{token(devices.w)}_l{token(devices.l)}_f{devices.fingers}"
     rz = next(parameters for name, _, _, parameters in body if name == "xrz")
     assert f"l='{sized.rz_l:g}u'" in rz and f"w='{sized.rz_w:g}u'" in rz
 
 
 def test_cascode_gate_sits_one_diode_above_the_tail(text):
     body = instances(top(text))
-    nets = lambda prefix: {tuple(nets) for name, nets, _, _ in body if name.startswith(prefix)}
-    # d g s b
-    assert nets("xmshift_") == {("casc", "casc", "tail", "VSS")}
-    assert nets("xmdecap_") == {("VSS", "casc", "VSS", "VSS")}
-    assert {item[1] for item in nets("xmcas")} == {"casc"}
-    bias = next(nets for name, nets, _, _ in body if name == "xxbias")
-    source = next(nets for name, nets, _, _ in body if name == "xxshift")
+    nets = {name: nets for name, nets, _, _ in body}
+    # D G S B of the finger groups, D1 D2 S1 S2 G B of the cascode pair
+    assert nets["xxlevel"] == ["casc", "casc", "tail", "VSS"]
+    assert nets["xxdecap"] == ["VSS", "casc", "VSS", "VSS"]
+    assert nets["xxcas"] == ["x", "o1", "d1", "d2", "casc", "VSS"]
+    assert nets["xxdrv"] == ["OUT", "o1", "VDD", "VDD"]
     # IN OUT1 OUT2 OUT3 S B and IN OUT1 S B
-    assert bias == ["IBIAS", "tail", "OUT", "pshift", "VSS", "VSS"]
-    assert source == ["pshift", "casc", "VDD", "VDD"]
+    assert nets["xxbias"] == ["IBIAS", "tail", "OUT", "pshift", "VSS", "VSS"]
+    assert nets["xxshift"] == ["pshift", "casc", "VDD", "VDD"]
 
 
 @pytest.mark.parametrize("change, words", [

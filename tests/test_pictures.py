@@ -97,3 +97,27 @@ def test_layout_of_another_cell_fails(layouts, tmp_path):
     result = run(gds, tmp_path / "pictures")
     assert result.returncode != 0
     assert f"expected {CELLS['diffpair']}" in result.stderr
+
+
+@pytest.fixture(scope="module")
+def ota_layout(tmp_path_factory):
+    from dhara.ota import layout, sizing
+    _, gds = layout.build(sizing.size().params, tmp_path_factory.mktemp("ota"))
+    return gds
+
+
+def test_ota_picture_is_written_beside_the_primitives(layouts, ota_layout, tmp_path):
+    out = tmp_path / "pictures"
+    result = subprocess.run([sys.executable, str(SCRIPT), "--gds", str(layouts), "--ota", str(ota_layout),
+                             "--out", str(out)], capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    data = (out / "ota.png").read_bytes()
+    assert data[:8] == PNG and 1000 < len(data) < 150_000
+
+
+def test_missing_ota_layout_fails_and_writes_nothing(layouts, tmp_path):
+    out = tmp_path / "pictures"
+    result = subprocess.run([sys.executable, str(SCRIPT), "--gds", str(layouts), "--ota", str(tmp_path / "ota.gds"),
+                             "--out", str(out)], capture_output=True, text=True, timeout=120)
+    assert result.returncode != 0 and "ota.gds" in result.stderr
+    assert not out.exists()

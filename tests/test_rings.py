@@ -158,7 +158,7 @@ def test_cli_fails_with_no_declared_ring(tmp_path):
     grid.write_text("# no cells\n")
     report = tmp_path / "rings.txt"
     run = subprocess.run([sys.executable, "-m", "dhara.checks.rings", "--grid", str(grid), "--build", str(tmp_path),
-                          "--report", str(report)], cwd=ROOT, capture_output=True, text=True)
+                          "--report", str(report), "--blocks"], cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 1
     assert run.stdout.splitlines()[-1] == "rings: 0 cells, 1 failures: FAIL"
     assert "no grid cell declares a ring" in report.read_text()
@@ -188,7 +188,7 @@ def test_faulty_shield_fails(tmp_path, case, shield, uncovered, expected):
 
 
 @pytest.mark.parametrize("declared, expected", [
-    ([Shield("B", "Metal4", "VG", "Metal2")], "layer 'Metal4', not one of Metal1, Metal2, Metal3"),
+    ([Shield("B", "Metal6", "VG", "Metal2")], "layer 'Metal6', not one of Metal1, Metal2, Metal3, Metal4"),
     ([Shield("B", "Metal3", "VG", "GatPoly")], "layer 'GatPoly'"),
     ([Shield("B", "Metal2", "VG", "Metal2")], "not above Metal2"),
     ([Shield("B", "Metal1", "VG", "Metal2")], "not above Metal2"),
@@ -219,7 +219,7 @@ def test_cli_checks_rings_and_shields_of_a_grid_cell(tmp_path, monkeypatch):
     monkeypatch.setattr(guardring, "rings", lambda params: [Ring("p", "B", 0)])
     report = tmp_path / "rings.txt"
 
-    assert rings.main(["--grid", str(grid), "--build", str(tmp_path), "--report", str(report)]) == 1
+    assert rings.main(["--grid", str(grid), "--build", str(tmp_path), "--report", str(report), "--blocks"]) == 1
     lines = report.read_text().splitlines()
     assert f"{params.name}: p ring on B, 0 devices: pass" in lines
     assert f"{params.name}: shield on Metal3 (B) over VG on Metal2: FAIL" in lines
@@ -287,7 +287,7 @@ def test_two_shielded_rows_keep_their_own_lengths(tmp_path, step):
 
 
 @pytest.mark.parametrize("declared, expected", [
-    (ShieldTrack("B", "Metal4", ("CK",)), "layer 'Metal4', not one of Metal1, Metal2, Metal3"),
+    (ShieldTrack("B", "Metal6", ("CK",)), "layer 'Metal6', not one of Metal1, Metal2, Metal3, Metal4"),
     (ShieldTrack("B", "GatPoly", ("CK",)), "layer 'GatPoly'"),
     (ShieldTrack("B", "Metal2", ()), "must screen one or more named nets"),
     (ShieldTrack("B", "Metal2", "CK"), "must screen one or more named nets"),

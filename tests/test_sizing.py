@@ -211,3 +211,9 @@ def test_committed_input_is_the_sized_pair_at_its_operating_point(tmp_path):
                                        tmp_path)
     assert cin == pytest.approx(committed["cin"], rel=2e-3)
     assert cin_ac == pytest.approx(cin, rel=0.05)
+
+
+@pytest.mark.parametrize("width, even, expected", [(14.0, False, (4.67, 3)), (14.0, True, (3.5, 4)),
+                                                   (9.0, True, (4.5, 2)), (4.0, True, (2.0, 2))])
+def test_finger_count_is_rounded_up_to_even_when_asked(width, even, expected):
+    assert sizing.fingers(width, even=even) == expected

@@ -154,7 +154,7 @@ def run(tmp_path, *layouts_given, grid=None):
         grid = tmp_path / "grid.toml"
         grid.write_text("# no cells\n")
     report = tmp_path / "widespace.txt"
-    arguments = ["--grid", str(grid), "--build", str(tmp_path), "--report", str(report)]
+    arguments = ["--grid", str(grid), "--build", str(tmp_path), "--report", str(report), "--blocks"]
     for path in layouts_given:
         arguments += ["--layout", str(path)]
     status = widespace.main(arguments)

@@ -1,5 +1,7 @@
 import argparse
+import importlib
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -9,7 +11,10 @@ from dhara import build, pdk
 ROOT = Path(__file__).resolve().parent.parent.parent
 
 
-def arguments(description, report, argv=None):
+BLOCKS = ("ota",)
+
+
+def arguments(description, report, argv=None, blocks=True):
     """Command line of a grid check: the grid file, the built cells and the report."""
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--grid", default=str(build.GRID))
@@ -17,7 +22,85 @@ def arguments(description, report, argv=None):
     parser.add_argument("--report", default=str(report))
     parser.add_argument("--layout", action="append", default=[], metavar="GDS",
                         help="a further layout, judged in its top cell named as the file (repeatable)")
+    if blocks:
+        parser.add_argument("--blocks", nargs="*", choices=BLOCKS, default=list(BLOCKS), metavar="BLOCK",
+                            help="blocks beyond the grid, read from beside the --build folder (default: all of"
+                                 f" {', '.join(BLOCKS)}); give the option alone to judge the grid only")
     return parser.parse_args(argv)
+
+
+class BlockError(Exception):
+    pass
+
+
+@dataclass
+class Block:
+    """A block built beyond the grid from its own parameters and layout generator.
+
+    problem says why the block can't be judged, for example a generator that does not import."""
+
+    name: str
+    gds: Path
+    spice: Path
+    params: object = None
+    generator: object = None
+    problem: str = ""
+
+    def declared(self, *attributes):
+        """What the generator declares for the block under each attribute, in order; raises BlockError
+        when the block can't be judged or an attribute is not declared."""
+        if self.problem:
+            raise BlockError(self.problem)
+        found = []
+        for attribute in attributes:
+            declare = getattr(self.generator, attribute, None)
+            if declare is None:
+                raise BlockError(f"{self.generator.__name__} declares no {attribute}, so there is nothing to check")
+            try:
+                found.append(declare(self.params))
+            except Exception as failure:
+                raise BlockError(f"{self.generator.__name__}.{attribute} failed ({type(failure).__name__}:"
+                                 f" {failure})") from None
+        return found
+
+
+def _ota(build_dir):
+    folder = Path(build_dir) / "ota"
+    block = Block("ota", folder / "gds" / "ota.gds", folder / "netlist" / "ota.spice")
+
+    # Both are imported here: the layout may not exist yet, and the sizing takes a second.
+    try:
+        block.generator = importlib.import_module("dhara.ota.layout")
+    except Exception as failure:
+        block.problem = f"cannot import dhara.ota.layout ({type(failure).__name__}: {failure})"
+        return block
+    try:
+        from dhara.ota import sizing
+        block.params = sizing.size().params
+    except Exception as failure:
+        block.problem = f"cannot size the OTA ({type(failure).__name__}: {failure})"
+    return block
+
+
+LOADERS = {"ota": _ota}
+
+
+def blocks(build_dir=ROOT / "build", names=BLOCKS):
+    """The named blocks, each with its GDS and netlist under build_dir/NAME. Every block is listed,
+    including one that can't be judged."""
+    return [LOADERS[name](build_dir) for name in names]
+
+
+def block_cells(args, *attributes):
+    """(cells, lines) over the blocks asked for on the command line: (name, gds, spice, declared...)
+    of every block that can be judged, and a FAIL line for every other one."""
+    cells, lines = [], []
+    for block in blocks(Path(args.build).parent, getattr(args, "blocks", ())):
+        try:
+            cells.append((block.name, block.gds, block.spice, *block.declared(*attributes)))
+        except BlockError as failure:
+            lines.append(f"{block.name}: FAIL {failure}")
+    return cells, lines
 
 
 def built_layouts(grid_path, build_dir, extra=()):
@@ -106,7 +189,8 @@ def net_names(net):
 
 
 def judge_layouts(check, args, judge, describe, error, summarize):
-    """Judge every built layout and each one given with --layout, write the report and return the exit status.
+    """Judge every built layout, each one given with --layout and each block, write the report and return
+    the exit status.
 
     judge(gds, cell) returns one result with a passed flag, describe(result) its report lines, and
     summarize(results) the summary lines over the cells judged."""
@@ -114,6 +198,8 @@ def judge_layouts(check, args, judge, describe, error, summarize):
         cells = built_layouts(args.grid, args.build, args.layout)
     except (TypeError, ValueError) as failure:
         return finish(check, [f"FAIL cannot read the grid ({failure})"], 0, 1, args.report)
+    found, unjudged = block_cells(args)
+    cells += [(name, gds) for name, gds, _ in found]
 
     results = []
 
@@ -122,7 +208,10 @@ def judge_layouts(check, args, judge, describe, error, summarize):
         return results[-1:]
 
     lines, failed = judge_cells(cells, keep, describe, error)
-    if not cells:
+    lines += unjudged
+    failed += len(unjudged)
+    if not cells and not unjudged:
         lines.append("FAIL no layout to judge: the grid is empty and no layout was given")
         failed += 1
-    return finish(check, lines, len(cells), failed, args.report, summarize(results) if results else [])
+    return finish(check, lines, len(cells) + len(unjudged), failed, args.report,
+                  summarize(results) if results else [])

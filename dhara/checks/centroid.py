@@ -1,5 +1,6 @@
 """Common-centroid check of the drawn transistor and capacitor groups, from the GDS."""
 
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,7 +15,10 @@ ROOT = checks.ROOT
 REPORT = ROOT / "build" / "checks" / "centroid.txt"
 MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 CAPACITORS = {"cap_cmim"}
+RESISTORS = {"rppd", "rsil", "rhigh"}
 PLATES = {"T", "B"}
+GROUND = "0"
+PARAMETER = re.compile(r"""[^\s=]+\s*=\s*('[^']*'|"[^"]*"|\{[^}]*\}|\S+)""")
 
 
 class CentroidError(Exception):
@@ -34,8 +38,8 @@ def read_devices(gds_path, cell_name):
     extraction, drawn = checks.extractor(layout, top)
 
     activ, poly, contact, psd = drawn("Activ"), drawn("GatPoly"), drawn("Cont"), drawn("pSD")
-    metals = [drawn(name) for name in ("Metal1", "Metal2", "Metal3")]
-    vias = [drawn(name) for name in ("Via1", "Via2")]
+    metals = [drawn(name) for name in mim.METALS]
+    vias = [drawn(name) for name in mim.VIAS]
 
     gate = activ & poly
     diffusion = activ - poly
@@ -51,7 +55,8 @@ def read_devices(gds_path, cell_name):
         extraction.connect(sides, contact)
         extraction.connect(gates, poly)
 
-    # connectivity up to Metal3 and its labels
+    # Nets are traced and named up to TopMetal2, because a block such as the OTA joins its parts and
+    # carries its labels above Metal3.
     for layer in (poly, contact, *metals, *vias):
         extraction.connect(layer)
     extraction.connect(poly, contact)
@@ -59,7 +64,7 @@ def read_devices(gds_path, cell_name):
     for lower, via, upper in zip(metals, vias, metals[1:]):
         extraction.connect(lower, via)
         extraction.connect(via, upper)
-    for name, metal in zip(("Metal1", "Metal2", "Metal3"), metals):
+    for name, metal in zip(mim.METALS, metals):
         spec = pdk.LAYERS[name]
         for datatype in {spec.pin, spec.text} - {None}:
             labels = extraction.make_text_layer(layout.layer(spec.number, datatype), f"{name}_{datatype}")
@@ -95,37 +100,105 @@ def read_capacitors(gds_path, cell_name):
     return units, ((left + right) / 2, (bottom + top) / 2)
 
 
-def schematic_devices(spice_path, models=MODELS):
-    """Every kit transistor (or, with models CAPACITORS, every cap_cmim) of a subcircuit netlist,
-    with its terminal nets and no position."""
-    spice_path = Path(spice_path)
-    if not spice_path.is_file():
-        raise CentroidError(f"{spice_path}: no such netlist")
+def _statements(spice_path):
+    """Lines of a netlist with continuations joined and comments and blank lines dropped."""
     lines = []
     for line in spice_path.read_text().splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         elif line.strip() and not line.startswith("*"):
             lines.append(line)
+    return lines
+
+
+def _subcircuits(spice_path):
+    """(ports, instances) of every subcircuit by lower-case name, and the instances outside any
+    subcircuit; an instance is the words of its line without its parameters."""
+    defined, outside, open_ = {}, [], []
+    for line in _statements(spice_path):
+        words = PARAMETER.sub(" ", line).split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if len(words) < 2:
+                raise CentroidError(f"{spice_path}: a .SUBCKT line without a name")
+            name = words[1].lower()
+            if name in defined:
+                raise CentroidError(f"{spice_path}: subcircuit {words[1]} is defined twice")
+            defined[name] = ([word for word in words[2:] if word.lower() != "params:"], [])
+            open_.append(name)
+        elif keyword == ".ends":
+            if not open_:
+                raise CentroidError(f"{spice_path}: {line.strip()!r} closes no subcircuit")
+            open_.pop()
+        elif keyword.startswith("x"):
+            (defined[open_[-1]][1] if open_ else outside).append(words)
+    if open_:
+        raise CentroidError(f"{spice_path}: subcircuit {open_[-1]} has no .ENDS")
+    return defined, outside
+
+
+def schematic_devices(spice_path, models=MODELS):
+    """Every kit transistor (or, with models CAPACITORS, every cap_cmim) of a netlist, with its terminal
+    nets and no position.
+
+    A subcircuit that no other one calls is read as a top cell, with its nets as written. Each call of
+    a subcircuit defined in the file is expanded: its ports take the caller's nets, and its other nets
+    are prefixed with the instance path (xa.xb.net), so they stay apart between instances."""
+    spice_path = Path(spice_path)
+    if not spice_path.is_file():
+        raise CentroidError(f"{spice_path}: no such netlist")
+    defined, outside = _subcircuits(spice_path)
+    called = {words[-1].lower() for name, (_, instances) in defined.items() for words in instances
+              if words[-1].lower() != name}
+    called |= {words[-1].lower() for words in outside}
+    tops = [name for name in defined if name not in called]
+    if defined and not tops:
+        raise CentroidError(f"{spice_path}: every subcircuit is called by another one, so the calls loop")
+
     devices = []
-    for line in lines:
-        words = line.split()
-        if not words[0].lower().startswith("x"):
-            continue
-        model = next((word for word in words if word.lower() in MODELS | CAPACITORS), None)
-        if model is None:
-            raise CentroidError(f"{spice_path}: cannot read the instance {line.strip()!r}")
-        if model.lower() not in models:
-            continue
-        nodes = words[1:words.index(model)]
-        if model.lower() in CAPACITORS:
-            if len(nodes) != 2:
-                raise CentroidError(f"{spice_path}: {words[0]} has {len(nodes)} nodes, not 2")
-            devices.append(Device(0, 0, dict(T={nodes[0]}, B={nodes[1]})))
-            continue
-        if len(nodes) != 4:
-            raise CentroidError(f"{spice_path}: {words[0]} has {len(nodes)} nodes, not 4")
-        devices.append(Device(0, 0, dict(D={nodes[0]}, G={nodes[1]}, S={nodes[2]})))
+
+    def expand(instances, nets, path, chain):
+        def net(node):
+            return nets.get(node.lower(), node if node == GROUND else path + node)
+
+        for words in instances:
+            instance = path + words[0]
+            model = next((word for word in words if word.lower() in MODELS | CAPACITORS), None)
+            if model is not None:
+                if model.lower() not in models:
+                    continue
+                nodes = [net(node) for node in words[1:words.index(model)]]
+                if model.lower() in CAPACITORS:
+                    if len(nodes) != 2:
+                        raise CentroidError(f"{spice_path}: {instance} has {len(nodes)} nodes, not 2")
+                    devices.append(Device(0, 0, dict(T={nodes[0]}, B={nodes[1]})))
+                    continue
+                if len(nodes) != 4:
+                    raise CentroidError(f"{spice_path}: {instance} has {len(nodes)} nodes, not 4")
+                devices.append(Device(0, 0, dict(D={nodes[0]}, G={nodes[1]}, S={nodes[2]})))
+                continue
+
+            name = words[-1].lower()
+            if name in RESISTORS:
+                continue
+            if name not in defined:
+                raise CentroidError(f"{spice_path}: cannot read the instance {' '.join(words)!r} in"
+                                    f" {chain[-1] if chain else 'the top level'}: {words[-1]} is neither a kit"
+                                    f" device nor a subcircuit of the file")
+            if name in chain:
+                raise CentroidError(f"{spice_path}: {instance} calls {words[-1]} inside itself"
+                                    f" ({' > '.join(chain + (name,))})")
+            ports, body = defined[name]
+            nodes = words[1:-1]
+            if len(nodes) != len(ports):
+                raise CentroidError(f"{spice_path}: {instance} gives {words[-1]} {len(nodes)} nodes, but it has"
+                                    f" {len(ports)} ports")
+            expand(body, {port.lower(): net(node) for port, node in zip(ports, nodes)}, instance + ".",
+                   chain + (name,))
+
+    for name in tops:
+        expand(defined[name][1], {}, "", (name,))
+    expand(outside, {}, "", ())
     if not devices:
         raise CentroidError(f"{spice_path}: no kit {'capacitor' if models == CAPACITORS else 'transistor'}")
     return devices
@@ -206,6 +279,14 @@ def check_cell(gds_path, spice_path, cell_name, groupings):
     return results
 
 
+def check_block(gds_path, spice_path, cell_name, groupings):
+    """check_cell over a block, whose transistor and capacitor groupings are judged apart."""
+    transistors = [grouping for grouping in groupings if grouping.terminal not in PLATES]
+    capacitors = [grouping for grouping in groupings if grouping.terminal in PLATES]
+    parts = [part for part in (transistors, capacitors) if part] or [groupings]
+    return [result for part in parts for result in check_cell(gds_path, spice_path, cell_name, part)]
+
+
 def _spread(centres, allowed):
     faults = []
     for axis, word in ((0, "x"), (1, "y")):
@@ -259,7 +340,14 @@ def main(argv=None):
         cells, lambda name, gds, spice, groupings: check_cell(gds, spice, name, groupings), format_result, CentroidError)
     lines += judged
     failed += count
-    return checks.finish("centroid", lines, len(cells), failed, args.report)
+
+    blocks, unjudged = checks.block_cells(args, "centroid_groups")
+    judged, count = checks.judge_cells(
+        blocks, lambda name, gds, spice, groupings: check_block(gds, spice, name, groupings), format_result,
+        CentroidError)
+    lines += judged + unjudged
+    failed += count + len(unjudged)
+    return checks.finish("centroid", lines, len(cells) + len(blocks) + len(unjudged), failed, args.report)
 
 
 if __name__ == "__main__":

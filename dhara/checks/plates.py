@@ -187,7 +187,7 @@ def format_result(result):
 
 
 def main(argv=None):
-    args = checks.arguments(__doc__, REPORT, argv)
+    args = checks.arguments(__doc__, REPORT, argv, blocks=False)
 
     lines, failed = [], 0
     try:

@@ -11,13 +11,13 @@ import klayout.db as db
 
 from dhara import build, checks, pdk
 from dhara.cells.common import Ring, Shield, ShieldTrack
+from dhara.checks import mim
 
 ROOT = checks.ROOT
 REPORT = ROOT / "build" / "checks" / "rings.txt"
 TAPS = {"p": "ptap", "n": "ntap"}
 TAP_DEVICES = pdk.TAP_DEVICES
-METALS = ("Metal1", "Metal2", "Metal3")
-VIAS = ("Via1", "Via2")
+METALS = mim.METALS
 CONTACT_REACH = 1.0
 
 
@@ -151,7 +151,7 @@ class Drawn:
         self.dbu = layout.dbu
 
         self.extraction = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-        names = ("Activ", "GatPoly", "Cont", "pSD", "NWell", *METALS, *VIAS)
+        names = ("Activ", "GatPoly", "Cont", "pSD", "NWell", *mim.METALS, *mim.VIAS)
         indices = {name: layout.layer(pdk.LAYERS[name].number, pdk.LAYERS[name].drawing) for name in names}
         flat = {name: db.Region(top.begin_shapes_rec(index)) for name, index in indices.items()}
         deep = {name: self.extraction.make_layer(index, name) for name, index in indices.items()}
@@ -172,13 +172,14 @@ class Drawn:
             self.candidates[kind] = [_candidate(kind, polygon, gates, layout.dbu)
                                      for polygon in rings.each() if polygon.holes()]
 
-        # nets up to Metal3, named by the labels
+        # Nets are traced and named up to TopMetal2, because a block such as the OTA joins its parts and
+        # carries its labels above Metal3.
         self.taps = _taps(deep)
         for kind, tap in self.taps.items():
             self.extraction.register(tap, TAPS[kind])
         contact, poly = deep["Cont"], deep["GatPoly"]
-        metals = [deep[name] for name in METALS]
-        vias = [deep[name] for name in VIAS]
+        metals = [deep[name] for name in mim.METALS]
+        vias = [deep[name] for name in mim.VIAS]
         for layer in (*self.taps.values(), poly, contact, *metals, *vias):
             self.extraction.connect(layer)
         for layer in (*self.taps.values(), poly, metals[0]):
@@ -186,14 +187,14 @@ class Drawn:
         for lower, via, upper in zip(metals, vias, metals[1:]):
             self.extraction.connect(lower, via)
             self.extraction.connect(via, upper)
-        for name, metal in zip(METALS, metals):
+        for name, metal in zip(mim.METALS, metals):
             spec = pdk.LAYERS[name]
             for datatype in {spec.pin, spec.text} - {None}:
                 labels = self.extraction.make_text_layer(layout.layer(spec.number, datatype), f"{name}_{datatype}")
                 self.extraction.connect(metal, labels)
         self.extraction.extract_netlist()
         self.metal1 = metals[0]
-        self.metals = dict(zip(METALS, metals))
+        self.metals = dict(zip(mim.METALS, metals))
 
     def net_shapes(self, name, metal):
         """Merged shapes on metal of every net that carries name, or None when no net carries it."""
@@ -619,11 +620,14 @@ def main(argv=None):
         if not any(rings for _, _, rings, _ in cells):
             lines.append("FAIL no grid cell declares a ring")
             failed += 1
+    blocks, unjudged = checks.block_cells(args, "rings", "shields")
+    cells += [(name, gds, declared_rings, declared_shields)
+              for name, gds, _, declared_rings, declared_shields in blocks]
     judged, count = checks.judge_cells(
         cells, lambda name, gds, rings, shields: check_declared(gds, name, rings, shields), describe, RingsError)
-    lines += judged
-    failed += count
-    return checks.finish("rings", lines, len(cells), failed, args.report)
+    lines += judged + unjudged
+    failed += count + len(unjudged)
+    return checks.finish("rings", lines, len(cells) + len(unjudged), failed, args.report)
 
 
 if __name__ == "__main__":

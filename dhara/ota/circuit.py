@@ -9,7 +9,7 @@ from ihp_hdl21.pdk_data import IhpResParams
 from ihp_hdl21.primitives.primitives import RPPD
 
 from dhara import pdk
-from dhara.cells import caparray, common, diffpair, mirror
+from dhara.cells import caparray, cascode, common, diffpair, fingers, mirror
 from dhara.cells.caparray import CapArrayParams
 from dhara.cells.diffpair import DiffPairParams
 from dhara.cells.mirror import MirrorParams
@@ -103,6 +103,11 @@ class OtaParams:
                     f"{name}: {value} um is below the kit's rppd minimum {pdk.RULES['rppd_width_min']} um")
             common.check_on_grid(name, value)
 
+def group(devices, kind=fingers.FingersParams):
+    """The parameters of the project's cell that draws a group of devices."""
+    return kind(devices.type, devices.w, devices.l, devices.fingers)
+
+
 def netlist(params):
     params.check()
     m = h.Module(name=params.name)
@@ -115,19 +120,16 @@ def netlist(params):
     pair = diffpair.netlist(params.pair)
     m.add(pair(D1=m.d1, D2=m.d2, G1=m.INN, G2=m.INP, S=m.tail, B=m.VSS), name="xpair")
 
-    # cascodes
-    device = common.mos("n", params.cascode.w, params.cascode.l)
-    for side, (source, drain) in enumerate(((m.d1, m.x), (m.d2, m.o1)), start=1):
-        for index in range(params.cascode.fingers):
-            m.add(device(d=drain, g=m.casc, s=source, b=m.VSS), name=f"mcas{side}_{index}")
+    # cascodes, a matched pair on one gate
+    cascodes = cascode.netlist(group(params.cascode, cascode.CascodeParams))
+    m.add(cascodes(D1=m.x, D2=m.o1, S1=m.d1, S2=m.d2, G=m.casc, B=m.VSS), name="xcas")
 
     load = mirror.netlist(params.load)
     m.add(load(IN=m.x, OUT1=m.o1, S=m.VDD, B=m.VDD), name="xload")
 
     # second stage
-    device = common.mos("p", params.driver.w, params.driver.l)
-    for index in range(params.driver.fingers):
-        m.add(device(d=m.OUT, g=m.o1, s=m.VDD, b=m.VDD), name=f"mdrv_{index}")
+    driver = fingers.netlist(group(params.driver))
+    m.add(driver(D=m.OUT, G=m.o1, S=m.VDD, B=m.VDD), name="xdrv")
 
     # bias mirror, with IBIAS into its input
     bias = mirror.netlist(params.bias)
@@ -136,12 +138,10 @@ def netlist(params):
     # cascode gate: one diode above the tail, so it follows the pair's source rather than VSS
     source = mirror.netlist(params.shift_source)
     m.add(source(IN=m.pshift, OUT1=m.casc, S=m.VDD, B=m.VDD), name="xshift")
-    device = common.mos("n", params.shift.w, params.shift.l)
-    for index in range(params.shift.fingers):
-        m.add(device(d=m.casc, g=m.casc, s=m.tail, b=m.VSS), name=f"mshift_{index}")
-    device = common.mos("n", params.decap.w, params.decap.l)
-    for index in range(params.decap.fingers):
-        m.add(device(d=m.VSS, g=m.casc, s=m.VSS, b=m.VSS), name=f"mdecap_{index}")
+    shift = fingers.netlist(group(params.shift))
+    m.add(shift(D=m.casc, G=m.casc, S=m.tail, B=m.VSS), name="xlevel")
+    decap = fingers.netlist(group(params.decap))
+    m.add(decap(D=m.VSS, G=m.casc, S=m.VSS, B=m.VSS), name="xdecap")
 
     # Miller branch: OUT to Cc's bottom plates, Rz from Cc's top plates to the first-stage output
     cc = caparray.netlist(params.cc)

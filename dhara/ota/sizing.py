@@ -280,9 +280,12 @@ def gm_id_for_vgs(device, corner, length, vgs):
     return float(np.interp(vgs, voltages, [row["gm_id"] for row in ordered]))
 
 
-def fingers(width, most=FINGER_MAX):
-    """(finger width on the 10 nm grid, count) for a total width, fingers of at most `most` um."""
+def fingers(width, most=FINGER_MAX, even=False):
+    """(finger width on the 10 nm grid, count) for a total width, fingers of at most `most` um; with even
+    the count is rounded up to an even one."""
     count = max(1, math.ceil(width / most - 1e-9))
+    if even and count % 2:
+        count += 1
     return max(0.15, round(width / count, 2)), count
 
 
@@ -354,7 +357,8 @@ def size(spec=None, choices=None, pair=None):
     driver_w, driver_count = fingers(second / (driver_density * 1e-6))
 
     cascode_point = devices.lookup("nmos", "tt", choices.cascode_l, choices.cascode_gm_id)
-    cascode_w, cascode_count = fingers(side / (cascode_point["id_w_ua"] * 1e-6))
+    # the cascode pair is drawn ABBA, which needs an even count on each side
+    cascode_w, cascode_count = fingers(side / (cascode_point["id_w_ua"] * 1e-6), even=True)
     bias_point = devices.lookup("nmos", "tt", choices.bias_l, choices.bias_gm_id)
     bias_w = round(unit / (bias_point["id_w_ua"] * 1e-6), 2)
 
