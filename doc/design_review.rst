@@ -158,6 +158,10 @@ part that will carry each test.
        ``signoff/ota.toml``; the shrink was sized with the open-loop
        testbench on patched copies at tt, ss_hot and ff_cold, and its
        figures are in ``doc/ota.rst``.
+       With the level shift, ``second_stage_shrunk`` passes at ff_cold
+       (65.8 dB on the extracted layout), a listed miss, and the entry
+       ``gain_stages_short`` (the load mirror at L = 0.13 um as well) fails
+       at every corner.
    * - DR8
      - Taking max() over signed step errors of +0.02 and -0.5 percent returns
        0.02 and passes. A hold loop whose phase is -185 deg at crossover reads

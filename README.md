@@ -2,7 +2,7 @@
 
 dhara-cells is a library of analog layout primitives for the IHP SG13G2 process, with a Miller-compensated two-stage OTA and a parasitic-insensitive switched-capacitor integrator built from them. Every cell is generated from Python. Hdl21 with ihp-hdl21 writes the schematic netlist and klayout.db draws the layout with the kit's SG13_dev PCells, both from one parameter set and under one cell name, so LVS compares like with like.
 
-So far the library holds the common-centroid differential pair, the interdigitated current mirror, the guard ring that each of them is drawn in, the CMOS switch with half-size dummies and the common-centroid capacitor array. The OTA is sized and built as a schematic with its open-loop, operating-point and loop-gain benches, but it has no layout yet. The integrator is not built yet, and `signoff/pending` lists every row, cell, study, view and fault that is still open.
+So far the library holds the common-centroid differential pair, the interdigitated current mirror, the guard ring that each of them is drawn in, the CMOS switch with half-size dummies and the common-centroid capacitor array. The OTA is sized, laid out from those cells and signed off on its RC-extracted netlist with its open-loop, operating-point, loop-gain, PSRR, noise and slew benches. The integrator is not built yet, and `signoff/pending` lists every row, cell, study, view and fault that is still open.
 
 ## Set-up and use
 
@@ -67,7 +67,7 @@ Fingers per side must be even (a multiple of 4 for two rows), finger width at le
 
 The sizes that are built and signed off, of every primitive, are listed in `tests/cases/primitives.toml`. `signoff/primitives.toml` lists the same cells, and a test keeps the two equal. For the pair the grid covers both types, one and two rows, lengths of 0.13, 0.5, 1 and 2 um, finger widths from 0.15 to 10 um and 2 to 8 fingers per side.
 
-The canonical pair is `dpair_n_w5_l1_f8`, the OTA's input pair: NMOS, 1 um long, with eight 5 um fingers and 40 um2 of gate per side. Its bench `benches/primitives/pair.sp` runs it at the OTA's operating point, given as `.param`s: inputs at `vcm` = 0.6 V, a tail of `itail` = 35 uA, and both drains at `vdrain` = 0.58 V, where the OTA's NMOS cascodes hold them (`benches/ota/op.sp` on the schematic at tt). The OTA at d471b40 holds them lower, at 0.458 V at tt (one diode's VGS minus a cascode's above the tail); the bench keeps 0.58 V, the level of the sizing at 6f3a5f6 that the figures below were run at, and has not been run at the new level. It sweeps the differential input around `vcm` and prints, as `offset_mv`, the input at which the two drain currents are equal. The sign is that of G1 against G2. The earlier provisional pair `dpair_n_w4_l1_f4` (16 um2 per side) stays on the grid as an ordinary size.
+The canonical pair is `dpair_n_w5_l1_f8`, the OTA's input pair: NMOS, 1 um long, with eight 5 um fingers and 40 um2 of gate per side. Its bench `benches/primitives/pair.sp` runs it at the OTA's operating point, given as `.param`s: inputs at `vcm` = 0.6 V, a tail of `itail` = 35 uA, and both drains at `vdrain` = 0.58 V, where the OTA's NMOS cascodes hold them (the OTA's op bench on the schematic at tt). The OTA at d471b40 holds them lower, at 0.458 V at tt (one diode's VGS minus a cascode's above the tail); the bench keeps 0.58 V, the level of the sizing at 6f3a5f6 that the figures below were run at, and has not been run at the new level. It sweeps the differential input around `vcm` and prints, as `offset_mv`, the input at which the two drain currents are equal. The sign is that of G1 against G2. The earlier provisional pair `dpair_n_w4_l1_f4` (16 um2 per side) stays on the grid as an ordinary size.
 
 The size was chosen for the stretch row `pair_offset_mc`, which asks for 3 mV at 3 sigma about the mean of 30 samples at tt. The 16 um2 pair gave 4.64 mV (sigma 1.48 mV), so about 2.4 times the area was needed. We built four NMOS candidates at L = 1 um, the 16 um2 pair and a two-row variant of the longest candidate into a scratch grid, and ran the pair bench on each at the operating point that the OTA was first given (25 uA of tail, drains at 0.45 V), extracted with `parasitics = "rc"`. Each had a scratch configuration of its own with the two pair rows, run as `signoff run build/pairstudy/CELL.toml -j 2 --only drc,lvs,pex,spec` with signoff 1.6c on the tree of commit b198ef4. Every cell passed drc, lvs and pex.
 
@@ -84,7 +84,7 @@ The 3 sigma figure is signoff's, the end of mean plus or minus 3 sigma that lies
 
 The bench `benches/primitives/pair_caps.sp` holds every net of the canonical pair with its own source at that operating point (gates at 0.6 V, drains at 0.58 V, S at 0.313 V, where the OTA's 35 uA tail puts it at tt, B at 0 V), drives one net at a time with 1 V AC at 1 MHz and reads its capacitance from its own source's current (`d1_ff`, `d2_ff`, `g1_ff`, `g2_ff`). It also reads the part of each that goes to S from the current in S's source (`d1_s_ff` and so on). S follows the input common mode, so unequal coupling to it turns common mode into a differential signal, and a track beside one drain that moves from S to B leaves that drain's total unchanged. Each pair of sides is compared in percent of its mean, and `side_imbalance_pct` is the largest of the four by magnitude, with its sign. The own row `pair_side_balance` holds it within 2 %.
 
-The source voltage is the OTA's tail node in `benches/ota/op.sp` at tt on the schematic (0.3127 V).
+The source voltage is the OTA's tail node in its op bench at tt on the schematic (0.3127 V).
 
 Two faults hold the row to the pair's tracks. `pair_outer_s_removed` leaves out the S track beyond D2, so that D2 lies beside B, and `pair_inner_s_removed` leaves out the S track between the devices and D1. signoff runs each on a patched copy and both must fail `pair_side_balance`.
 
@@ -337,27 +337,37 @@ The first kind matters for the primitives. Every row's Metal2 tracks are 0.40 um
 
 ## OTA
 
-The Miller-compensated two-stage OTA is described in `doc/ota.rst`. `dhara/ota/sizing.py` sizes it from the integrator's capacitors, the switches' measured capacitance in every switch state, the settling window and the kit's device table, and `python -m dhara.ota.sizing --doc doc/ota_sizing.rst` writes every number of the sizing to `doc/ota_sizing.rst`, which a test holds equal to the code's output. `python -m dhara.ota.sizing --read-switches` first runs the switch capacitance bench on the extracted switches and rewrites `dhara/ota/switch_caps.toml`, and `--read-input` runs the sized input pair alone in ngspice at tt and rewrites the OTA's input capacitance in `dhara/ota/ota_input.toml` (136.5 fF from the operating point with the drains where the level shift puts them at tt, 139.4 fF from an AC run of the same deck). The device table `dhara/ota/devices.csv` is written by `python -m dhara.ota.devices -j 2` (about 1 s). `dhara/ota/circuit.py` builds the schematic from the sized parameters with the canonical pair, three mirrors and a one-group capacitor array as its cells, and `python -m dhara.build` writes it to `build/ota/netlist/ota.spice`. The layout is not drawn yet.
+The Miller-compensated two-stage OTA is described in `doc/ota.rst`. `dhara/ota/sizing.py` sizes it from the integrator's capacitors, the switches' measured capacitance in every switch state, the settling window and the kit's device table, and `python -m dhara.ota.sizing --doc doc/ota_sizing.rst` writes every number of the sizing to `doc/ota_sizing.rst`, which a test holds equal to the code's output. `python -m dhara.ota.sizing --read-switches` first runs the switch capacitance bench on the extracted switches and rewrites `dhara/ota/switch_caps.toml`, and `--read-input` runs the sized input pair alone in ngspice at tt and rewrites the OTA's input capacitance in `dhara/ota/ota_input.toml` (136.5 fF from the operating point with the drains where the level shift puts them at tt, 139.4 fF from an AC run of the same deck). The device table `dhara/ota/devices.csv` is written by `python -m dhara.ota.devices -j 2` (about 1 s). `dhara/ota/circuit.py` builds the schematic from the sized parameters out of the project's cells (the canonical pair, a matched cascode pair, three mirrors, three groups of parallel fingers and a one-group capacitor array), and `dhara/ota/layout.py` draws the layout from the same parameters, so `python -m dhara.build` writes `build/ota/netlist/ota.spice` and `build/ota/gds/ota.gds` together (OTA layout, below).
 
 The cascodes' gate sits one NMOS diode above the pair's tail, fed 5 uA by a PMOS mirror from the bias mirror, so the pair's drains follow the tail over supply and temperature. It replaced a stack of diodes on VSS, which left 60.9 dB of gain at ss, -40 C and 1.08 V and 47.4 dB at ff, 125 C and 1.08 V (see Crossings below). The shift costs 10 uA, so the OTA draws 185.9 to 189.6 uA, and Rz now puts its zero at 1.1 times the design frequency instead of 1.2.
 
-`signoff/ota.toml` runs `benches/ota/openloop.sp` (DC gain at 1 Hz with CL = 1 pF, the output held by a 1 GH inductor, and the unity-gain frequency with CLef), `benches/ota/op.sp` (supply current and VDS minus VDSAT of every device group), `benches/ota/psrr.sp` (PSRR at 1 MHz), `benches/ota/noise.sp` (input-referred noise at 1 MHz and over the SNR band) and `benches/ota/slew.sp` (the slower edge of a 0.3 V to 0.9 V step in unity feedback with 1 pF). Besides the locked rows it holds own rows: `gain_swing` (64.6 dB at 0.3 and 0.9 V output, which the integrator's THD row needs), `dc_gain_budget` (72.52 dB, the settling row's static share), `unity_gain_freq` (63.85 MHz, its dynamic share), `saturation_margin`, `phase_margin_plan` (65 degrees in phase P), `hold_phase_margin_plan` (50 degrees in phase I) and `dc_gain_crossings` (60 dB over the swing at 1.08 and 1.32 V and at -40 and 125 C, at every corner). Their `ROW/schematic` items pass at tt, ss_hot and ff_cold and are not listed, while the rows stay in `signoff/pending` until the layout exists. Stretch rows, with their figures from `signoff run signoff/ota.toml -j 8` at d471b40:
+`signoff/ota.toml` runs `benches/ota/openloop.sp` (DC gain at 1 Hz with CL = 1 pF, the output held by a 1 GH inductor, and the unity-gain frequency with CLef), the op bench `python -m dhara.ota.op` (supply current and VDS minus VDSAT of every transistor and of each device group; a command bench that writes its deck from `benches/ota/op.sp` with one probe for each transistor it finds in the netlist, because extraction renumbers the devices), `benches/ota/psrr.sp` (PSRR at 1 MHz), `benches/ota/noise.sp` (input-referred noise at 1 MHz and over the SNR band) and `benches/ota/slew.sp` (the slower edge of a 0.3 V to 0.9 V step in unity feedback with 1 pF). Besides the locked rows it holds own rows: `gain_swing` (64.6 dB at 0.3 and 0.9 V output, which the integrator's THD row needs), `dc_gain_budget` (72.52 dB, the settling row's static share), `unity_gain_freq` (63.85 MHz, its dynamic share), `saturation_margin`, `phase_margin_plan` (65 degrees in phase P), `hold_phase_margin_plan` (50 degrees in phase I) and `dc_gain_crossings` (60 dB over the swing at 1.08 and 1.32 V and at -40 and 125 C, at every corner). Every row runs on the extracted OTA, and each one is met at tt, ss_hot and ff_cold except `phase_margin_plan`, which the extraction took below 65 degrees at ff_cold and which is a stretch row now (OTA layout, below). Stretch rows, with their figures from `signoff run signoff/ota.toml -j 6` at b6d7a64, which ended SIGNOFF PASS:
 
 | Row | Limit | Worst figure | Status |
 |---|---|---|---|
-| `psrr_1mhz` | at least 40 dB | 35.12 dB at ss_hot | missed, listed |
-| `noise_1mhz` | at most 20 nV/sqrt(Hz) | 18.32 at ss_hot | met |
-| `slew_rate` | at least 20 V/us | 27.2 at ff_cold | met |
-| `gain_swing_margin` (own) | at least 72 dB over the swing | 67.66 dB at ss_hot, 0.3 V | missed, listed |
-| `supply_budget` (own) | at most 185 uA | 189.6 uA at ff_cold | missed, listed |
-| `dc_gain_budget_crossings` (own) | at least 72.52 dB at the crossings | 68.26 dB at ff, 125 C, 1.08 V | missed, listed |
-| `saturation_margin_crossings` (own) | at least 0 mV at the crossings | -79.8 mV at ss, 125 C, 1.08 V | missed, listed |
+| `psrr_1mhz` | at least 40 dB | 35.07 dB at ss_hot | missed, listed |
+| `noise_1mhz` | at most 20 nV/sqrt(Hz) | 18.36 at ss_hot | met |
+| `slew_rate` | at least 20 V/us | 22.19 at ff_cold | met |
+| `gain_swing_margin` (own) | at least 72 dB over the swing | 67.20 dB at ss_hot, 0.3 V | missed, listed |
+| `supply_budget` (own) | at most 185 uA | 189.45 uA at ff_cold | missed, listed |
+| `phase_margin_plan` (own) | at least 65 degrees | 61.30 at ff_cold | missed, listed |
+| `gain_swing_crossings` (own) | at least 64.6 dB at the crossings | 60.44 dB at ff, 125 C, 1.08 V, 0.9 V | missed, listed |
+| `dc_gain_budget_crossings` (own) | at least 72.52 dB at the crossings | 68.14 dB at ff, 125 C, 1.08 V | missed, listed |
+| `saturation_margin_crossings` (own) | at least 0 mV at the crossings | -80.98 mV at ss, 125 C, 1.08 V | missed, listed |
 
 PSRR stays within 0.12 dB of the open-loop gain at 1 MHz at every corner, the limit that finding DR12 gives for a PMOS second stage compensated by Cc. The analysis of each miss is in `doc/ota.rst`. `python doc/plots.py` draws the Bode plots of the open loop and of the three loops, the PSRR and the noise spectrum at the three corners from a sign-off run's benches into `doc/plots/`, and `doc/ota.rst` shows them.
 
-`benches/ota/loopgain.sp` (phase P, with DAMP low and DAMP high) and `benches/ota/holdloop.sp` (phase I) break the loop at the OTA's inverting input with a Tian probe, in the integrator's feedback network built from the extracted capacitor array and switch cells (`benches/ota/network.sp`; the three cells are listed in `signoff/ota.toml`). A 1 GH inductor from OUT to the virtual ground holds the operating point, the sweep starts at 1 kHz, 100 times above its resonance with C2 at 5 Hz, and each bench stops with an error on a lower start or when OUT sits more than 50 mV from VCM. `python -m dhara.ota.loop` reduces the probe data to the phase margin, the unity-gain frequency and the gain margin. The least phase margins are 65.31 degrees in phase P (DAMP high) and 61.68 degrees in phase I, both at ff_cold.
+`benches/ota/loopgain.sp` (phase P, with DAMP low and DAMP high) and `benches/ota/holdloop.sp` (phase I) break the loop at the OTA's inverting input with a Tian probe, in the integrator's feedback network built from the extracted capacitor array and switch cells (`benches/ota/network.sp`; the three cells are listed in `signoff/ota.toml`). A 1 GH inductor from OUT to the virtual ground holds the operating point, the sweep starts at 1 kHz, 100 times above its resonance with C2 at 5 Hz, and each bench stops with an error on a lower start or when OUT sits more than 50 mV from VCM. `python -m dhara.ota.loop` reduces the probe data to the phase margin, the unity-gain frequency and the gain margin. On the extracted OTA the least phase margins are 61.30 degrees in phase P and 56.44 degrees in phase I, both at ff_cold (b6d7a64).
 
-The faults `cc_quarter` (Cc cut to exactly a quarter) and `second_stage_shrunk` (the second-stage PMOS shrunk to twelve 0.5 um fingers at L = 0.13 um) are `[[fault]]` entries in `signoff/ota.toml`, patches on the sized parameters in `tests/faults/`. `cc_quarter` fails `phase_margin` with 15.5 to 22.8 degrees at every corner. `second_stage_shrunk` fails `dc_gain` with 55.5 and 41.2 dB at tt and ss_hot, so signoff catches it, but reads 65.9 dB at ff_cold and passes there: a listed miss, explained in `doc/ota.rst`.
+The faults `cc_quarter` (Cc cut to exactly a quarter), `second_stage_shrunk` (the second-stage PMOS shrunk to twelve 0.5 um fingers at L = 0.13 um) and `gain_stages_short` (that shrink with the load mirror at L = 0.13 um as well) are `[[fault]]` entries in `signoff/ota.toml`, patches on the sized parameters in `tests/faults/`, so the netlist and the layout both follow them and signoff runs them on the extracted layout. At b6d7a64 `cc_quarter` fails `phase_margin` at every corner (9.6 to 17.2 degrees) and `gain_stages_short` fails `dc_gain` at every corner (37.4 to 48.6 dB). `second_stage_shrunk` fails `dc_gain` at tt and ss_hot but reads 65.8 dB at ff_cold and passes there: a listed miss, explained in `doc/ota.rst`.
+
+### OTA layout
+
+`dhara/ota/layout.py` draws the OTA from the parameters that `netlist()` takes, under the same cell name, out of the project's generators: the canonical pair, the cascode pair (`dhara/cells/cascode.py`, two sides on one gate, ABBA with end dummies), the load, bias and level-shift mirrors, three groups of parallel fingers (`dhara/cells/fingers.py`: the second stage, the shift's diode and the CASC capacitor), the Cc array and the kit's rppd PCell for Rz. Every transistor group keeps its own guard ring and a ptap ring on VSS surrounds the block. The first stage (pair, cascodes, load) stands on the pair's axis with mirrored risers, the bias mirror runs along the bottom, the level shift forms a column on the left, and the second stage, Rz and Cc sit on the right. O1 leaves the load on one short Metal3 run under a VSS plate on Metal4, which the generator declares as a shield. The picture and the floorplan are in `doc/ota.rst`, Layout.
+
+The block is 207.5 by 88.0 um (18,253 um2, `ota.area_um2`); the 200 um bias mirror row sets its width. IBIAS, INN and INP are labelled on Metal4 at the left edge, and OUT, VSS and VDD at the right edge. VDD and VSS are 3 um Metal4 rails. The kit's technology LEF (`libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef`) gives Metal4 an average DC current density of 2 mA/um and a via cut 0.4 mA, so each rail carries 6 mA against the block's 189.5 uA at most, and a test holds the rail to ten times the 250 uA `supply_current` limit. `make checks` judges the OTA with its declared rings, shield and centroid groups, and the centroid, rings, latch-up and widespace checks pass on it.
+
+On the extracted netlist every OTA row is met at the three corners, but the phase margin of phase P at ff_cold falls from 65.31 degrees on the schematic to 61.30, so the own row `phase_margin_plan` (65 degrees) is a stretch row now; the specification's 60 degrees hold. The loss comes from wiring capacitance spread over several nodes rather than one. O1, the first stage's output and the second stage's gate, costs the most (54 fF, 2.2 degrees at ff_cold), then VDD, D1 and X; with every wiring capacitor removed the margin comes back above the schematic's. `python -m dhara.ota.parasitics` measures this: it copies the extracted loop benches of each corner, removes the capacitors of one net at a time from the OTA's subcircuit and runs them again. `doc/ota.rst`, Schematic against extraction, gives each figure on both netlists and the phase margin with each node's extracted capacitance removed. Three sizing changes were tried on copies of the working tree just before b6d7a64, with `signoff sim` on the extracted layout, and none recovered it: the zero at 0.95 instead of 1.1 times the design frequency gave 61.36 degrees at ff_cold and took phase I to 54.22; a two-pole phase target of 68 instead of 65 degrees gave 57.67 degrees and 217 uA; and gm2/(wT Cc) = 7 instead of 8 gave 56.08 degrees.
 
 ### Crossings
 
@@ -375,7 +385,7 @@ The pending script then fails when a row of `signoff/pending` names a met key, a
 
 ## Tests
 
-`make test` runs pytest, the centroid, rings, plates, widespace and latchup checks on every grid cell, `signoff run` on `signoff/primitives.toml`, `signoff/ota.toml` and `signoff/integrator.toml`, and `python -m dhara.pending`, and then prints `signoff/pending`. `.ci/run` checks that the tools are present and calls `make test`, which prints the time of each stage.
+`make test` runs pytest, the centroid, rings, plates, widespace and latchup checks on every grid cell (and the first four on the OTA), `signoff run` on `signoff/primitives.toml`, `signoff/ota.toml` and `signoff/integrator.toml`, and `python -m dhara.pending`, and then prints `signoff/pending`. `.ci/run` checks that the tools are present and calls `make test`, which prints the time of each stage.
 
 pytest covers the bad parameters of every generator (each raises `ParameterError` and writes nothing), the device lists of schematic and layout, the mirror's row patterns (symmetric, with every ratio kept and the doubling rule) and the grid against the sign-off configuration. It also runs the pair bench in ngspice on the schematic at tt with side A made 2 percent wider, and compares the offset with the imbalance current over the pair's transconductance from two more runs (-1.256 mV against -1.259 mV), so a wrong sign or a factor of 2 in the bench fails.
 
@@ -401,7 +411,13 @@ The switch without dummies is tested for its name, the device roles and widths, 
 
 `tests/test_guardring.py` checks that each standalone ring's netlist holds exactly one `ptap1` or `ntap1` line on B with the drawn tap area and perimeter, for every grid ring, and that the marker shapes and label are drawn. The rings check must fail a ring with its label missing or wrong, with its Substrate 5 nm short, and a pair's ring under a full marker or a 5 nm sliver of one.
 
-`tests/test_devices.py` compares one nmos point at tt and one pmos point at ss_hot of the device table with a direct ngspice operating point (gm/ID within 2 %, current per um within 3 %), and checks the lookup's interpolation and its refusals. `tests/test_sizing.py` checks K, CLef, the DC gain and the unity-gain frequency against hand calculations written in the test for C1 = 0.5 pF, C2 = 1 pF, CL = 1 pF and Cm = 0.38 pF (K = 0.532, CLef = 1.468 pF, 57.3 MHz), and gm1 = wT Cc and Rz = 1/gm2 + 1/(1.2 wT Cc) for the sized OTA. A negative load, a zero clock, a window that is zero, negative or longer than half a period, and six other bad inputs each raise an error that names the parameter, and a switch file that is missing or garbled fails. Two modes in both orders must give the least K and the largest CLef. `tests/test_ota_circuit.py` checks the ports, the cells used, that no own subcircuit carries a parameter, which side each input drives, the device counts and ten bad parameter sets. `tests/test_ota_benches.py` runs both OTA benches at tt on the schematic: the DC gain must lie within 1.5 dB of the stages' gm/gds at the operating point, the unity-gain frequency within 30 % of gm1/(2 pi Cc), the supply current within 1 % of its branches, and unity feedback at 1.15 V must show the second stage out of saturation. The bench's CLef must be the sizing's and its DC loop must resonate below 1 mHz. `tests/test_sizing.py` also holds the mode table to a hand sum of the switch file's figures, the OTA input's reduction to a hand sum over two made-up fingers, and the committed input figure to a fresh ngspice run of the sized pair (within 0.2 %) and to the AC reading (within 5 %); a missing, doubled or garbled figure and a missing or garbled file fail.
+`tests/test_devices.py` compares one nmos point at tt and one pmos point at ss_hot of the device table with a direct ngspice operating point (gm/ID within 2 %, current per um within 3 %), and checks the lookup's interpolation and its refusals. `tests/test_sizing.py` checks K, CLef, the DC gain and the unity-gain frequency against hand calculations written in the test for C1 = 0.5 pF, C2 = 1 pF, CL = 1 pF and Cm = 0.38 pF (K = 0.532, CLef = 1.468 pF, 57.3 MHz), and gm1 = wT Cc and Rz = 1/gm2 + 1/(1.2 wT Cc) for the sized OTA. A negative load, a zero clock, a window that is zero, negative or longer than half a period, and six other bad inputs each raise an error that names the parameter, and a switch file that is missing or garbled fails. Two modes in both orders must give the least K and the largest CLef. `tests/test_ota_circuit.py` checks the ports, the cells used and their sizes, that no own subcircuit carries a parameter, which side each input drives, the nets of every group and ten bad parameter sets. `tests/test_ota_benches.py` runs both OTA benches at tt on the schematic: the DC gain must lie within 1.5 dB of the stages' gm/gds at the operating point, the unity-gain frequency within 30 % of gm1/(2 pi Cc), the supply current within 1 % of its branches, and unity feedback at 1.15 V must show the second stage out of saturation. The bench's CLef must be the sizing's and its DC loop must resonate below 1 mHz. `tests/test_sizing.py` also holds the mode table to a hand sum of the switch file's figures, the OTA input's reduction to a hand sum over two made-up fingers, and the committed input figure to a fresh ngspice run of the sized pair (within 0.2 %) and to the AC reading (within 5 %); a missing, doubled or garbled figure and a missing or garbled file fail.
+
+`tests/test_groups.py` covers the cascode pair and the finger groups: their names, the same devices in schematic and layout for the OTA's sizes and two more, a pin on every port, the ABBA order, drain tracks with the same neighbours on both sides, rings that hold every device, and eight bad parameter sets (an odd cascode count among them), each refused with nothing written. `tests/test_sizing.py` holds the even rounding of the cascode count. `tests/test_ota_layout.py` checks that the OTA's parts hold the schematic's 134 transistors and Rz and that the block draws them all, that the six ports are labelled on Metal4 within 1.5 um of their edges, that the pair, the cascodes and the load share one axis to 10 nm, that the D1/D2 and X/O1 risers are mirrored about it within 5 nm and equal in length within 10 nm, that the rails carry ten times the 250 uA `supply_current` limit at the Metal4 current density that the kit's technology LEF gives, that the declared rings count every device, and that a missing pin and an odd cascode count are refused. `tests/faults/ota_shield_removed.patch` takes away the VSS plate over O1 between the load and the second stage in a copy of the tree, and the rings check must then fail the OTA's shield and nothing else.
+
+`tests/test_checks_blocks.py` holds the checks' reading of hierarchical netlists to a two-level case with the expected devices and nets, and a subcircuit called with the wrong node count, an undefined one and two that call themselves, directly or in a loop, fail. Each check must fail the OTA, and exit non-zero, when its GDS, its generator or one of its declarations is missing. `tests/test_op_bench.py` covers the op command: the flattening of a hierarchical and of an extracted netlist with split nodes, the least margin taken in both orders, a device with drain and source on one net left out, a device 0.5 mV into triode read as -0.5 mV, and a missing netlist, header, cell, group or reading, a garbled line, an ngspice error and a time-out, each of which exits 1 without a figure. On the schematic at tt every group figure agrees with the old probes by schematic name within 1 mV (within 0.1 uV in the run at b6d7a64).
+
+`tests/test_parasitics.py` covers the parasitics study's script: removing a net takes exactly the capacitor lines that touch it or its pieces, keeps a net whose name only starts alike (o10 beside o1) and leaves the other subcircuits alone, and a missing net, a garbled capacitor line and a netlist without the OTA fail. The net whose removal raises the margin most is named with unequal rises in both orders, and a failed ngspice run, a post without a margin and a missing run folder stop the study. On a small RC bench of its own, removing a net's capacitor moves the pole as 1/(2 pi R C) says, within 0.03 %.
 
 `tests/test_loop.py` feeds the loop reduction synthetic loops swept as the benches sweep, from 1 kHz to 10 GHz at 20 points a decade: phase margins of 59, 61 and -5 degrees come back within 0.5 degree, two 0 dB crossings in both orders (the worse first, and the worse second) report the worse, and a point exactly on 0 dB counts once. A loop without a crossing fails, and a sweep that starts 1, 10 or 99 times above the DC path's resonance fails while 100 and 101 times pass. A missing, truncated, garbled, binary or cut raw file fails, OUT 51 mV from VCM fails and 49 mV passes, and the worse of two loops is printed in both orders of their names. Middlebrook's combination is held to the return ratio of a small loaded break worked out by nodal analysis. `tests/test_loop_benches.py` runs the loop benches at tt on the schematic: with 10 nA forced into each virtual ground OUT stays at 600.6 mV, while the same current through 1 TOhm in place of the inductor stops the bench with its 50 mV error, and a sweep from 1 Hz stops both benches. As a second method, a plain AC run with each gate driven by an ideal source at the closed loop's virtual-ground level, and a replica OTA loading the virtual ground, must give the same phase margin within 1 degree and the same unity-gain frequency within 2 % (76.44 and 70.77 degrees by the probe against 76.44 and 70.78 degrees, for DAMP low and high, at the sizing of fcc359a). The openloop bench must stop on a gain read less than 100 times above its DC loop's resonance or outside its sweep.
 
@@ -419,7 +435,7 @@ The latch-up check is tested on boxes that `tests/cases/latchup/layouts.py` draw
 
 `tests/test_planted_drc.py` runs the kit's deck on the planted layouts as described in section Planted layouts in the kit's deck. The configuration must list exactly the cells the generators write, and every cell must be judged.
 
-`tests/test_pictures.py` builds the five pictured cells into a temporary folder and runs `doc/pictures.py` on them. Each PNG must be 800 x 600 pixels and under 150 kB. Each layout missing in turn, and a garbled, empty or truncated GDS or another cell's GDS, must exit non-zero and write nothing.
+`tests/test_pictures.py` builds the five pictured cells and the OTA into a temporary folder and runs `doc/pictures.py` on them. Each PNG must be 800 x 600 pixels and under 150 kB. Each layout missing in turn, the OTA's too, and a garbled, empty or truncated GDS or another cell's GDS, must exit non-zero and write nothing.
 
 `tests/test_pending.py` runs the pending script on a small project in `tests/cases/pending/`. A missed row that is not listed fails and a listed row that was met fails, each with two stretch rows in both orders. A reason without the last figure, a row not measured and not named by an `unbuilt:` row, a listed row that is no stretch row, a missing, garbled or spec-less report, and a missing `signoff/pending` each fail. A met row added to pending fails as the key, as a wildcard and as a `NAME:CHECK` prefix, and the clean list passes. The writer keeps an old met row that the new report lacks and leaves out stretch rows and failed items, and a missing or garbled report or `signoff/met` line fails.
 
