@@ -47,7 +47,7 @@ def run_command(tmp_path, netlist, header=None, template=None):
 
 
 def test_flatten_hierarchical_netlist():
-    found = op.flatten(op.parse((CASES / "hierarchy.spice").read_text()))
+    found = op.flatten((CASES / "hierarchy.spice").read_text())
     by_path = {device.path: device for device in found}
     assert len(found) == 17
     assert by_path["xxpair.xmb0"] == Device("xxpair.xmb0", "sg13_lv_nmos", "d2", "INP", "tail", "VSS")
@@ -61,7 +61,7 @@ def test_flatten_hierarchical_netlist():
 
 
 def test_flatten_extracted_netlist():
-    found = op.flatten(op.parse((CASES / "extracted.spice").read_text()))
+    found = op.flatten((CASES / "extracted.spice").read_text())
     assert [device.path for device in found] == [f"X{index}" for index in range(16)]
     assert found[0] == Device("X0", "sg13_lv_nmos", "d2", "INP", "tail", "VSS")
     assert found[1] == Device("X1", "sg13_lv_nmos", "tail", "INN", "d1", "VSS")
@@ -124,37 +124,18 @@ def test_missing_reading_fails():
         op.readings(output, found)
 
 
-def test_missing_netlist_fails(tmp_path):
-    result = run_command(tmp_path, tmp_path / "absent.spice")
+@pytest.mark.parametrize("netlist, header, message", [
+    ("absent.spice", None, "can't read the netlist"),
+    (CASES / "extracted.spice", "absent.spice", "can't read the header"),
+    (CASES / "no_cell.spice", None, "no .subckt ota"),
+    (CASES / "garbled.spice", None, "line 17: X13 has 3 nodes"),
+    (CASES / "no_group.spice", None, "no device of group shift_sink"),
+])
+def test_bad_input_fails_without_a_figure(tmp_path, netlist, header, message):
+    netlist = tmp_path / netlist if isinstance(netlist, str) else netlist
+    result = run_command(tmp_path, netlist, header=None if header is None else tmp_path / header)
     assert result.returncode != 0
-    assert "can't read the netlist" in result.stderr
-    assert result.stdout == ""
-
-
-def test_missing_header_fails(tmp_path):
-    result = run_command(tmp_path, CASES / "extracted.spice", header=tmp_path / "absent.spice")
-    assert result.returncode != 0
-    assert "can't read the header" in result.stderr
-
-
-def test_missing_cell_fails(tmp_path):
-    result = run_command(tmp_path, CASES / "no_cell.spice")
-    assert result.returncode != 0
-    assert "no .subckt ota" in result.stderr
-    assert result.stdout == ""
-
-
-def test_garbled_line_fails(tmp_path):
-    result = run_command(tmp_path, CASES / "garbled.spice")
-    assert result.returncode != 0
-    assert "line 17: X13 has 3 nodes" in result.stderr
-    assert result.stdout == ""
-
-
-def test_missing_group_fails(tmp_path):
-    result = run_command(tmp_path, CASES / "no_group.spice")
-    assert result.returncode != 0
-    assert "no device of group shift_sink" in result.stderr
+    assert message in result.stderr
     assert result.stdout == ""
 
 

@@ -25,10 +25,7 @@ class CascodeParams:
     kit: str = pdk.KIT
 
     def check(self):
-        common.check_kit(self.kit)
-        common.check_type(self.type)
-        common.check_mos_size(self.w, self.l)
-        common.check_count("fingers", self.fingers, minimum=2, even=True)
+        common.check_fingers(self, minimum=2, even=True)
 
     @property
     def name(self):

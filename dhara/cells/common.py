@@ -118,6 +118,14 @@ def check_count(name, value, minimum=1, even=False):
         raise ParameterError(f"{name}: must be even, got {value}")
 
 
+def check_fingers(params, minimum=1, even=False):
+    """Kit, device type, finger size and finger count of a parameter set with type, w, l and fingers."""
+    check_kit(params.kit)
+    check_type(params.type)
+    check_mos_size(params.w, params.l)
+    check_count("fingers", params.fingers, minimum=minimum, even=even)
+
+
 def doubled(counts):
     """Unit counts of each group; with more than one odd count every count is doubled."""
     odd = sum(count % 2 for count in counts)

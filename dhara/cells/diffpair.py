@@ -26,10 +26,7 @@ class DiffPairParams:
     kit: str = pdk.KIT
 
     def check(self):
-        common.check_kit(self.kit)
-        common.check_type(self.type)
-        common.check_mos_size(self.w, self.l)
-        common.check_count("fingers", self.fingers, minimum=2, even=True)
+        common.check_fingers(self, minimum=2, even=True)
         if isinstance(self.rows, bool) or self.rows not in (1, 2):
             raise pdk.ParameterError(f"rows: must be 1 or 2, got {self.rows!r}")
         if self.rows == 2 and self.fingers % 4:

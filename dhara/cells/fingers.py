@@ -22,10 +22,7 @@ class FingersParams:
     kit: str = pdk.KIT
 
     def check(self):
-        common.check_kit(self.kit)
-        common.check_type(self.type)
-        common.check_mos_size(self.w, self.l)
-        common.check_count("fingers", self.fingers)
+        common.check_fingers(self)
         if self.fingers > FINGERS_MAX:
             raise pdk.ParameterError(f"fingers: {self.fingers} in one row, more than {FINGERS_MAX}")
 

@@ -1,13 +1,12 @@
 """Common-centroid check of the drawn transistor and capacitor groups, from the GDS."""
 
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
-from dhara import build, checks, pdk
+from dhara import build, checks, pdk, spice
 from dhara.cells.common import Grouping
 from dhara.checks import mim
 
@@ -17,8 +16,6 @@ MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 CAPACITORS = {"cap_cmim"}
 RESISTORS = {"rppd", "rsil", "rhigh"}
 PLATES = {"T", "B"}
-GROUND = "0"
-PARAMETER = re.compile(r"""[^\s=]+\s*=\s*('[^']*'|"[^"]*"|\{[^}]*\}|\S+)""")
 
 
 class CentroidError(Exception):
@@ -100,105 +97,36 @@ def read_capacitors(gds_path, cell_name):
     return units, ((left + right) / 2, (bottom + top) / 2)
 
 
-def _statements(spice_path):
-    """Lines of a netlist with continuations joined and comments and blank lines dropped."""
-    lines = []
-    for line in spice_path.read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.startswith("*"):
-            lines.append(line)
-    return lines
-
-
-def _subcircuits(spice_path):
-    """(ports, instances) of every subcircuit by lower-case name, and the instances outside any
-    subcircuit; an instance is the words of its line without its parameters."""
-    defined, outside, open_ = {}, [], []
-    for line in _statements(spice_path):
-        words = PARAMETER.sub(" ", line).split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if len(words) < 2:
-                raise CentroidError(f"{spice_path}: a .SUBCKT line without a name")
-            name = words[1].lower()
-            if name in defined:
-                raise CentroidError(f"{spice_path}: subcircuit {words[1]} is defined twice")
-            defined[name] = ([word for word in words[2:] if word.lower() != "params:"], [])
-            open_.append(name)
-        elif keyword == ".ends":
-            if not open_:
-                raise CentroidError(f"{spice_path}: {line.strip()!r} closes no subcircuit")
-            open_.pop()
-        elif keyword.startswith("x"):
-            (defined[open_[-1]][1] if open_ else outside).append(words)
-    if open_:
-        raise CentroidError(f"{spice_path}: subcircuit {open_[-1]} has no .ENDS")
-    return defined, outside
-
-
 def schematic_devices(spice_path, models=MODELS):
     """Every kit transistor (or, with models CAPACITORS, every cap_cmim) of a netlist, with its terminal
-    nets and no position.
-
-    A subcircuit that no other one calls is read as a top cell, with its nets as written. Each call of
-    a subcircuit defined in the file is expanded: its ports take the caller's nets, and its other nets
-    are prefixed with the instance path (xa.xb.net), so they stay apart between instances."""
+    nets at the top and no position; subcircuits are expanded as dhara.spice.flatten does."""
     spice_path = Path(spice_path)
     if not spice_path.is_file():
         raise CentroidError(f"{spice_path}: no such netlist")
-    defined, outside = _subcircuits(spice_path)
-    called = {words[-1].lower() for name, (_, instances) in defined.items() for words in instances
-              if words[-1].lower() != name}
-    called |= {words[-1].lower() for words in outside}
-    tops = [name for name in defined if name not in called]
-    if defined and not tops:
-        raise CentroidError(f"{spice_path}: every subcircuit is called by another one, so the calls loop")
+    try:
+        elements = spice.flatten(spice_path.read_text(), str(spice_path))
+    except (OSError, UnicodeDecodeError, spice.NetlistError) as error:
+        raise CentroidError(str(error)) from None
 
     devices = []
-
-    def expand(instances, nets, path, chain):
-        def net(node):
-            return nets.get(node.lower(), node if node == GROUND else path + node)
-
-        for words in instances:
-            instance = path + words[0]
-            model = next((word for word in words if word.lower() in MODELS | CAPACITORS), None)
-            if model is not None:
-                if model.lower() not in models:
-                    continue
-                nodes = [net(node) for node in words[1:words.index(model)]]
-                if model.lower() in CAPACITORS:
-                    if len(nodes) != 2:
-                        raise CentroidError(f"{spice_path}: {instance} has {len(nodes)} nodes, not 2")
-                    devices.append(Device(0, 0, dict(T={nodes[0]}, B={nodes[1]})))
-                    continue
-                if len(nodes) != 4:
-                    raise CentroidError(f"{spice_path}: {instance} has {len(nodes)} nodes, not 4")
-                devices.append(Device(0, 0, dict(D={nodes[0]}, G={nodes[1]}, S={nodes[2]})))
-                continue
-
-            name = words[-1].lower()
-            if name in RESISTORS:
-                continue
-            if name not in defined:
-                raise CentroidError(f"{spice_path}: cannot read the instance {' '.join(words)!r} in"
-                                    f" {chain[-1] if chain else 'the top level'}: {words[-1]} is neither a kit"
-                                    f" device nor a subcircuit of the file")
-            if name in chain:
-                raise CentroidError(f"{spice_path}: {instance} calls {words[-1]} inside itself"
-                                    f" ({' > '.join(chain + (name,))})")
-            ports, body = defined[name]
-            nodes = words[1:-1]
-            if len(nodes) != len(ports):
-                raise CentroidError(f"{spice_path}: {instance} gives {words[-1]} {len(nodes)} nodes, but it has"
-                                    f" {len(ports)} ports")
-            expand(body, {port.lower(): net(node) for port, node in zip(ports, nodes)}, instance + ".",
-                   chain + (name,))
-
-    for name in tops:
-        expand(defined[name][1], {}, "", (name,))
-    expand(outside, {}, "", ())
+    for element in elements:
+        model = element.model.lower()
+        if model in RESISTORS:
+            continue
+        if model not in MODELS | CAPACITORS:
+            raise CentroidError(f"{spice_path} line {element.line}: cannot read the instance {element.path}:"
+                                f" {element.model} is neither a kit device nor a subcircuit of the file")
+        if model not in models:
+            continue
+        nodes = element.nodes
+        if model in CAPACITORS:
+            if len(nodes) != 2:
+                raise CentroidError(f"{spice_path}: {element.path} has {len(nodes)} nodes, not 2")
+            devices.append(Device(0, 0, dict(T={nodes[0]}, B={nodes[1]})))
+            continue
+        if len(nodes) != 4:
+            raise CentroidError(f"{spice_path}: {element.path} has {len(nodes)} nodes, not 4")
+        devices.append(Device(0, 0, dict(D={nodes[0]}, G={nodes[1]}, S={nodes[2]})))
     if not devices:
         raise CentroidError(f"{spice_path}: no kit {'capacitor' if models == CAPACITORS else 'transistor'}")
     return devices

@@ -149,27 +149,16 @@ def subcells(params):
     return drawings
 
 
-def _height(drawing, net, metal="Metal2"):
-    """Height of a pin's centre above the drawing's bottom edge."""
+def _pin_offset(drawing, net, metal="Metal2"):
+    """A pin's centre from the lower left corner of the drawing's box."""
     boxes = _pins(drawing.layout, drawing.cell).get((net, metal))
     if not boxes:
         raise LayoutError(f"{drawing.name} has no {net} pin on {metal}")
-    return boxes[0].center().y - drawing.cell.dbbox().bottom
+    return boxes[0].center() - drawing.cell.dbbox().p1
 
 
 def _width(drawing):
     return drawing.cell.dbbox().width()
-
-
-def _tall(drawing):
-    return drawing.cell.dbbox().height()
-
-
-def _x_centre(drawing, net, metal="Metal2"):
-    boxes = _pins(drawing.layout, drawing.cell).get((net, metal))
-    if not boxes:
-        raise LayoutError(f"{drawing.name} has no {net} pin on {metal}")
-    return boxes[0].center().x - drawing.cell.dbbox().left
 
 
 def floorplan(params):
@@ -186,9 +175,9 @@ def floorplan(params):
     # left column, every track centred on one x
     column = max(_width(cells[key]) for key in ("shift", "decap", "source"))
     block.xl = column / 2
-    shift = block.add("shift", cells["shift"], block.xl - _x_centre(cells["shift"], "S"), base)
-    decap = block.add("decap", cells["decap"], block.xl - _x_centre(cells["decap"], "S"), shift.box.top + GAP)
-    block.add("source", cells["source"], block.xl - _x_centre(cells["source"], "IN"), decap.box.top + GAP)
+    shift = block.add("shift", cells["shift"], block.xl - _pin_offset(cells["shift"], "S").x, base)
+    decap = block.add("decap", cells["decap"], block.xl - _pin_offset(cells["decap"], "S").x, shift.box.top + GAP)
+    block.add("source", cells["source"], block.xl - _pin_offset(cells["source"], "IN").x, decap.box.top + GAP)
 
     # first stage about the pair's axis
     left = column + 4 * GAP
@@ -199,7 +188,7 @@ def floorplan(params):
 
     # second stage with its gate track level with the load's output, Rz under its right end, Cc beside it
     right = max(pair.box.right, load.box.right) + 3 * GAP
-    driver = block.add("driver", cells["driver"], right, load.y("OUT1") - _height(cells["driver"], "G"))
+    driver = block.add("driver", cells["driver"], right, load.y("OUT1") - _pin_offset(cells["driver"], "G").y)
     length = cells["rz"].cell.dbbox().height()
     thick = cells["rz"].cell.dbbox().width()
     block.add("rz", cells["rz"], driver.box.right + 2 * GAP - length, driver.box.bottom - GAP - thick, rotate=True)

@@ -14,7 +14,7 @@ import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from dhara import pdk
+from dhara import pdk, spice
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATE = ROOT / "benches" / "ota" / "op.sp"
@@ -40,7 +40,6 @@ GROUPS = {
 # Magic names every piece of a net NET__labelNxtM; the part before the first "__" is the schematic's.
 PIECE = "__"
 
-TOKEN = re.compile(r"""[^\s=]+\s*=\s*(?:'[^']*'|"[^"]*"|\{[^}]*\}|[^\s'"{]+)|\S+""")
 
 
 class OpError(Exception):
@@ -73,13 +72,6 @@ class Device:
                 f"source {self.source}, bulk {self.bulk}")
 
 
-@dataclass(frozen=True)
-class Subckt:
-    name: str
-    ports: tuple
-    lines: tuple  # (line number, tokens) of each element
-
-
 def read(path, what):
     if not path:
         raise OpError(f"no {what} given")
@@ -93,101 +85,27 @@ def net(name):
     return name.split(PIECE, 1)[0]
 
 
-def logical_lines(text):
-    """(line number, text) with comments dropped and + continuations joined."""
-    lines = []
-    for number, raw in enumerate(text.splitlines(), start=1):
-        line = re.split(r"\s\$|;", raw, maxsplit=1)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise OpError(f"line {number}: continuation with nothing to continue")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
-            continue
-        lines.append((number, line))
-    return lines
-
-
-def parse(text, source="netlist"):
-    """Every .subckt of a netlist, by lower-case name."""
-    subckts = {}
-    current = None
-    for number, line in logical_lines(text):
-        tokens = TOKEN.findall(line)
-        keyword = tokens[0].lower()
-        if keyword == ".subckt":
-            if current:
-                raise OpError(f"{source} line {number}: .subckt inside .subckt {current['name']}")
-            if len(tokens) < 2:
-                raise OpError(f"{source} line {number}: .subckt without a name")
-            ports = []
-            for token in tokens[2:]:
-                if "=" in token or token.lower() == "params:":
-                    break
-                ports.append(token)
-            current = {"name": tokens[1], "ports": tuple(ports), "lines": [], "start": number}
-        elif keyword == ".ends":
-            if not current:
-                raise OpError(f"{source} line {number}: .ends outside a .subckt")
-            subckts[current["name"].lower()] = Subckt(current["name"], current["ports"], tuple(current["lines"]))
-            current = None
-        elif current is None or keyword.startswith("."):
-            continue
-        elif not re.match(r"^[a-z]\w*", keyword):
-            raise OpError(f"{source} line {number}: can't read {line!r}")
-        else:
-            current["lines"].append((number, tokens))
-    if current:
-        raise OpError(f"{source}: .subckt {current['name']} from line {current['start']} has no .ends")
-    return subckts
-
-
-def instance(tokens, number, source):
-    """(name, nodes, subcircuit) of an X line; every token after the subcircuit must be a parameter."""
-    words = [token for token in tokens if "=" not in token]
-    first_parameter = next((index for index, token in enumerate(tokens) if "=" in token), len(tokens))
-    if len(words) != first_parameter or len(words) < 3:
-        raise OpError(f"{source} line {number}: can't read {' '.join(tokens)!r}")
-    return words[0], words[1:-1], words[-1]
-
-
-def flatten(subckts, cell=CELL, source="netlist"):
+def flatten(text, cell=CELL, source="netlist"):
     """Every kit transistor of the cell, with its instance path and its nets at the cell's level."""
-    if cell.lower() not in subckts:
-        raise OpError(f"{source}: no .subckt {cell}")
+    try:
+        elements = spice.flatten(text, source, cell)
+    except spice.NetlistError as error:
+        raise OpError(str(error)) from None
     found = []
-
-    def walk(subckt, nets, prefix, stack):
-        for number, tokens in subckt.lines:
-            if tokens[0][0].lower() != "x":
-                continue
-            name, nodes, target = instance(tokens, number, source)
-            path = f"{prefix}.{name}" if prefix else name
-            outer = [nets.get(node, node if node == "0" or not prefix else f"{prefix}.{node}")
-                     for node in nodes]
-            if TRANSISTOR.match(target):
-                if len(nodes) != 4:
-                    raise OpError(f"{source} line {number}: {name} has {len(nodes)} nodes, a transistor has 4")
-                found.append(Device(path, target, *(net(node) for node in outer)))
-            elif target.lower() in subckts:
-                inner = subckts[target.lower()]
-                if len(nodes) != len(inner.ports):
-                    raise OpError(f"{source} line {number}: {name} gives {len(nodes)} nodes to "
-                                  f"{inner.name}, which has {len(inner.ports)} ports")
-                if inner.name.lower() in stack:
-                    raise OpError(f"{source} line {number}: {inner.name} calls itself")
-                walk(inner, dict(zip(inner.ports, outer)), path, stack | {inner.name.lower()})
-
-    top = subckts[cell.lower()]
-    walk(top, {}, "", {top.name.lower()})
+    for element in elements:
+        if not TRANSISTOR.match(element.model):
+            continue
+        if len(element.nodes) != 4:
+            raise OpError(f"{source} line {element.line}: {element.path} has {len(element.nodes)} nodes,"
+                          f" a transistor has 4")
+        found.append(Device(element.path, element.model, *(net(node) for node in element.nodes)))
     if not found:
         raise OpError(f"{source}: {cell} holds no transistor")
     return found
 
 
 def devices(path, cell=CELL):
-    found = flatten(parse(read(path, "netlist"), path), cell, path)
+    found = flatten(read(path, "netlist"), cell, path)
     # The drain of an extracted device may be either end; it is settled after the simulation, so
     # here a group only needs a device with its gate and its drain net on either end.
     for group, (drain, gate) in GROUPS.items():
