@@ -1,7 +1,12 @@
 """Reading the project's SPICE netlists: the subcircuits, and a cell flattened to the devices it calls."""
 
+import os
 import re
+import subprocess
 from dataclasses import dataclass
+from pathlib import Path
+
+from dhara import pdk
 
 GROUND = "0"
 
@@ -139,3 +144,29 @@ def flatten(text, source="netlist", cell=None):
 
 def _callees(subckt, source):
     return {call(tokens, number, source)[2].lower() for number, tokens in subckt.calls}
+
+
+class SimulationError(RuntimeError):
+    """ngspice could not be started, or ran past its time."""
+
+
+def ngspice(folder, deck, timeout):
+    """Run a deck in its folder in batch mode, on one thread with the kit's .spiceinit; returns the exit
+    code and the output."""
+    folder = Path(folder)
+    try:
+        kit = (pdk.pdk_root() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    except (pdk.ParameterError, OSError) as error:
+        raise SimulationError(f"no .spiceinit of the kit: {error}") from None
+    (folder / ".spiceinit").write_text("set num_threads=1\n" + kit)
+    environment = {**os.environ, "PDK": pdk.KIT}
+    # signoff points ngspice at its own start-up file; ours sits in the run folder
+    environment.pop("SPICE_USERINIT_DIR", None)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
+                              env=environment, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"ngspice took more than {timeout:g} s on {folder / deck}") from None
+    except OSError as error:
+        raise SimulationError(f"can't start ngspice: {error}") from None
+    return done.returncode, done.stdout + done.stderr

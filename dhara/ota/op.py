@@ -9,12 +9,11 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from dhara import pdk, spice
+from dhara import spice
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATE = ROOT / "benches" / "ota" / "op.sp"
@@ -133,26 +132,18 @@ def deck(template, header, netlist, found, cell=CELL):
 
 
 def simulate(text, folder, timeout=TIMEOUT):
-    """Run the deck in folder with the kit's .spiceinit on one thread; returns ngspice's output."""
+    """Run the deck in folder; returns ngspice's output."""
     folder = Path(folder)
-    try:
-        kit_init = (pdk.pdk_root() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
-    except (pdk.ParameterError, OSError) as error:
-        raise OpError(f"no .spiceinit of the kit: {error}") from None
-    (folder / ".spiceinit").write_text("set num_threads=1\n" + kit_init)
     (folder / "op.sp").write_text(text)
     try:
-        result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True,
-                                env={**os.environ, "PDK": pdk.KIT}, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise OpError(f"ngspice took more than {timeout} s on {folder / 'op.sp'}") from None
-    except OSError as error:
-        raise OpError(f"can't start ngspice: {error}") from None
-    (folder / "op.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        tail = "\n".join((result.stdout + result.stderr).splitlines()[-10:])
-        raise OpError(f"ngspice exited with {result.returncode} on {folder / 'op.sp'}:\n{tail}")
-    return result.stdout
+        code, output = spice.ngspice(folder, "op.sp", timeout)
+    except spice.SimulationError as error:
+        raise OpError(str(error)) from None
+    (folder / "op.log").write_text(output)
+    if code != 0:
+        tail = "\n".join(output.splitlines()[-10:])
+        raise OpError(f"ngspice exited with {code} on {folder / 'op.sp'}:\n{tail}")
+    return output
 
 
 def printed(output):

@@ -3,7 +3,6 @@
 import argparse
 import csv
 import math
-import os
 import re
 import shlex
 import shutil
@@ -14,6 +13,8 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
+
+from dhara import spice
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = "signoff/ota.toml"
@@ -137,35 +138,17 @@ def remove(text, nets, cell=CELL):
 
 # simulation
 
-def spiceinit():
-    if "PDK_ROOT" not in os.environ:
-        raise StudyError("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    try:
-        return "set num_threads=1\n" + kit.read_text()
-    except OSError as error:
-        raise StudyError(f"can't read the kit's .spiceinit ({error})") from None
-
-
 def ngspice(folder, deck="run.sp", minutes=NGSPICE_MINUTES):
-    """Run a deck in batch mode in its folder on one thread with the kit's .spiceinit; returns the log."""
+    """Run a deck in its folder and check its log; returns the log."""
     folder = Path(folder)
-    (folder / ".spiceinit").write_text(spiceinit())
-    environment = {**os.environ, "PDK": "ihp-sg13g2"}
-    # signoff points ngspice at its own start-up file; ours sits in the run folder
-    environment.pop("SPICE_USERINIT_DIR", None)
     try:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
-                              env=environment, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise StudyError(f"ngspice took over {minutes} minutes in {folder}") from None
-    except OSError as error:
-        raise StudyError(f"can't start ngspice ({error})") from None
-    log = done.stdout + done.stderr
+        code, log = spice.ngspice(folder, deck, minutes * 60)
+    except spice.SimulationError as error:
+        raise StudyError(str(error)) from None
     (folder / "run.log").write_text(log)
     errors = [line.strip() for line in log.splitlines() if NGSPICE_ERROR.search(line)]
-    if done.returncode != 0 or errors:
-        cause = "; ".join(errors[:2]) or f"exit code {done.returncode}"
+    if code != 0 or errors:
+        cause = "; ".join(errors[:2]) or f"exit code {code}"
         raise StudyError(f"ngspice failed in {folder}: {cause}; see {folder / 'run.log'}")
     return log
 
