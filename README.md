@@ -339,7 +339,7 @@ The first kind matters for the primitives. Every row's Metal2 tracks are 0.40 um
 
 The Miller-compensated two-stage OTA is described in `doc/ota.rst`. `dhara/ota/sizing.py` sizes it from the integrator's capacitors, the switches' measured capacitance in every switch state, the settling window and the kit's device table, and `python -m dhara.ota.sizing --doc doc/ota_sizing.rst` writes every number of the sizing to `doc/ota_sizing.rst`, which a test holds equal to the code's output. `python -m dhara.ota.sizing --read-switches` first runs the switch capacitance bench on the extracted switches and rewrites `dhara/ota/switch_caps.toml`, and `--read-input` runs the sized input pair alone in ngspice at tt and rewrites the OTA's input capacitance in `dhara/ota/ota_input.toml` (136.5 fF from the operating point with the drains where the level shift puts them at tt, 139.4 fF from an AC run of the same deck). The device table `dhara/ota/devices.csv` is written by `python -m dhara.ota.devices -j 2` (about 1 s). `dhara/ota/circuit.py` builds the schematic from the sized parameters out of the project's cells (the canonical pair, a matched cascode pair, three mirrors, three groups of parallel fingers and a one-group capacitor array), and `dhara/ota/layout.py` draws the layout from the same parameters, so `python -m dhara.build` writes `build/ota/netlist/ota.spice` and `build/ota/gds/ota.gds` together (OTA layout, below).
 
-The cascodes' gate sits one NMOS diode above the pair's tail, fed 5 uA by a PMOS mirror from the bias mirror, so the pair's drains follow the tail over supply and temperature. It replaced a stack of diodes on VSS, which left 60.9 dB of gain at ss, -40 C and 1.08 V and 47.4 dB at ff, 125 C and 1.08 V (see Crossings below). The shift costs 10 uA, so the OTA draws 185.9 to 189.6 uA, and Rz now puts its zero at 1.1 times the design frequency instead of 1.2.
+The cascodes' gate sits one NMOS diode above the pair's tail, fed 5 uA by a PMOS mirror from the bias mirror, so the pair's drains follow the tail over supply and temperature. It replaced a stack of diodes on VSS, which left 60.9 dB of gain at ss, -40 C and 1.08 V and 47.4 dB at ff, 125 C and 1.08 V (see Crossings below). The shift costs 10 uA, so the OTA draws 185.9 to 189.5 uA on the extracted netlist at b6d7a64, and Rz now puts its zero at 1.1 times the design frequency instead of 1.2.
 
 `signoff/ota.toml` runs `benches/ota/openloop.sp` (DC gain at 1 Hz with CL = 1 pF, the output held by a 1 GH inductor, and the unity-gain frequency with CLef), the op bench `python -m dhara.ota.op` (supply current and VDS minus VDSAT of every transistor and of each device group; a command bench that writes its deck from `benches/ota/op.sp` with one probe for each transistor it finds in the netlist, because extraction renumbers the devices), `benches/ota/psrr.sp` (PSRR at 1 MHz), `benches/ota/noise.sp` (input-referred noise at 1 MHz and over the SNR band) and `benches/ota/slew.sp` (the slower edge of a 0.3 V to 0.9 V step in unity feedback with 1 pF). Besides the locked rows it holds own rows: `gain_swing` (64.6 dB at 0.3 and 0.9 V output, which the integrator's THD row needs), `dc_gain_budget` (72.52 dB, the settling row's static share), `unity_gain_freq` (63.85 MHz, its dynamic share), `saturation_margin`, `phase_margin_plan` (65 degrees in phase P), `hold_phase_margin_plan` (50 degrees in phase I) and `dc_gain_crossings` (60 dB over the swing at 1.08 and 1.32 V and at -40 and 125 C, at every corner). Every row runs on the extracted OTA, and each one is met at tt, ss_hot and ff_cold except `phase_margin_plan`, which the extraction took below 65 degrees at ff_cold and which is a stretch row now (OTA layout, below). Stretch rows, with their figures from `signoff run signoff/ota.toml -j 6` at b6d7a64, which ended SIGNOFF PASS:
 
@@ -355,7 +355,7 @@ The cascodes' gate sits one NMOS diode above the pair's tail, fed 5 uA by a PMOS
 | `dc_gain_budget_crossings` (own) | at least 72.52 dB at the crossings | 68.14 dB at ff, 125 C, 1.08 V | missed, listed |
 | `saturation_margin_crossings` (own) | at least 0 mV at the crossings | -80.98 mV at ss, 125 C, 1.08 V | missed, listed |
 
-PSRR stays within 0.12 dB of the open-loop gain at 1 MHz at every corner, the limit that finding DR12 gives for a PMOS second stage compensated by Cc. The analysis of each miss is in `doc/ota.rst`. `python doc/plots.py` draws the Bode plots of the open loop and of the three loops, the PSRR and the noise spectrum at the three corners from a sign-off run's benches into `doc/plots/`, and `doc/ota.rst` shows them.
+PSRR stays within 0.17 dB of the open-loop gain at 1 MHz at every corner on the extracted OTA, the limit that finding DR12 gives for a PMOS second stage compensated by Cc. The analysis of each miss is in `doc/ota.rst`. `python doc/plots.py` draws the Bode plots of the open loop and of the three loops, the PSRR and the noise spectrum at the three corners from a sign-off run's benches into `doc/plots/`, and `doc/ota.rst` shows them.
 
 `benches/ota/loopgain.sp` (phase P, with DAMP low and DAMP high) and `benches/ota/holdloop.sp` (phase I) break the loop at the OTA's inverting input with a Tian probe, in the integrator's feedback network built from the extracted capacitor array and switch cells (`benches/ota/network.sp`; the three cells are listed in `signoff/ota.toml`). A 1 GH inductor from OUT to the virtual ground holds the operating point, the sweep starts at 1 kHz, 100 times above its resonance with C2 at 5 Hz, and each bench stops with an error on a lower start or when OUT sits more than 50 mV from VCM. `python -m dhara.ota.loop` reduces the probe data to the phase margin, the unity-gain frequency and the gain margin. On the extracted OTA the least phase margins are 61.30 degrees in phase P and 56.44 degrees in phase I, both at ff_cold (b6d7a64).
 
@@ -367,7 +367,7 @@ The faults `cc_quarter` (Cc cut to exactly a quarter), `second_stage_shrunk` (th
 
 The block is 207.5 by 88.0 um (18,253 um2, `ota.area_um2`); the 200 um bias mirror row sets its width. IBIAS, INN and INP are labelled on Metal4 at the left edge, and OUT, VSS and VDD at the right edge. VDD and VSS are 3 um Metal4 rails. The kit's technology LEF (`libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef`) gives Metal4 an average DC current density of 2 mA/um and a via cut 0.4 mA, so each rail carries 6 mA against the block's 189.5 uA at most, and a test holds the rail to ten times the 250 uA `supply_current` limit. `make checks` judges the OTA with its declared rings, shield and centroid groups, and the centroid, rings, latch-up and widespace checks pass on it.
 
-On the extracted netlist every OTA row is met at the three corners, but the phase margin of phase P at ff_cold falls from 65.31 degrees on the schematic to 61.30, so the own row `phase_margin_plan` (65 degrees) is a stretch row now; the specification's 60 degrees hold. The loss comes from wiring capacitance spread over several nodes rather than one. O1, the first stage's output and the second stage's gate, costs the most (54 fF, 2.2 degrees at ff_cold), then VDD, D1 and X; with every wiring capacitor removed the margin comes back above the schematic's. `python -m dhara.ota.parasitics` measures this: it copies the extracted loop benches of each corner, removes the capacitors of one net at a time from the OTA's subcircuit and runs them again. `doc/ota.rst`, Schematic against extraction, gives each figure on both netlists and the phase margin with each node's extracted capacitance removed. Three sizing changes were tried on copies of the working tree just before b6d7a64, with `signoff sim` on the extracted layout, and none recovered it: the zero at 0.95 instead of 1.1 times the design frequency gave 61.36 degrees at ff_cold and took phase I to 54.22; a two-pole phase target of 68 instead of 65 degrees gave 57.67 degrees and 217 uA; and gm2/(wT Cc) = 7 instead of 8 gave 56.08 degrees.
+On the extracted netlist every locked OTA row, and every own row that gated on the schematic but one, is met at the three corners. The phase margin of phase P at ff_cold falls from 65.31 degrees on the schematic to 61.30, so the own row `phase_margin_plan` (65 degrees) is a stretch row now; the specification's 60 degrees hold. The loss comes from wiring capacitance spread over several nodes rather than one. O1, the first stage's output and the second stage's gate, costs the most (54 fF, 2.2 degrees at ff_cold), then VDD, D1 and X; with every wiring capacitor removed the margin comes back above the schematic's. `python -m dhara.ota.parasitics` measures this: it copies the extracted loop benches of each corner, removes the capacitors of one net at a time from the OTA's subcircuit and runs them again. `doc/ota.rst`, Schematic against extraction, gives each figure on both netlists and the phase margin with each node's extracted capacitance removed. Three sizing changes were tried on copies of the working tree just before b6d7a64, with `signoff sim` on the extracted layout, and none recovered it: the zero at 0.95 instead of 1.1 times the design frequency gave 61.36 degrees at ff_cold and took phase I to 54.22; a two-pole phase target of 68 instead of 65 degrees gave 57.67 degrees and 217 uA; and gm2/(wT Cc) = 7 instead of 8 gave 56.08 degrees.
 
 ### Crossings
 
@@ -439,20 +439,20 @@ The latch-up check is tested on boxes that `tests/cases/latchup/layouts.py` draw
 
 `tests/test_pending.py` runs the pending script on a small project in `tests/cases/pending/`. A missed row that is not listed fails and a listed row that was met fails, each with two stretch rows in both orders. A reason without the last figure, a row not measured and not named by an `unbuilt:` row, a listed row that is no stretch row, a missing, garbled or spec-less report, and a missing `signoff/pending` each fail. A met row added to pending fails as the key, as a wildcard and as a `NAME:CHECK` prefix, and the clean list passes. The writer keeps an old met row that the new report lacks and leaves out stretch rows and failed items, and a missing or garbled report or `signoff/met` line fails.
 
-Stage times of `.ci/run` with an empty HOME on clean clones of commit e13ecaa, on 8 cores and pinned to 2 cores (`taskset -c 0,1`):
+Stage times of `.ci/run` with an empty HOME on clean clones of commit 5643c88, on 8 cores and pinned to 2 cores (`taskset -c 0,1`):
 
 | Stage | 8 cores, s | 2 cores, s |
 |---|---|---|
-| venv | 39 | 51 |
+| venv | 36 | 39 |
 | build | 2 | 3 |
-| pytest | 167 | 192 |
-| checks | 12 | 14 |
-| signoff primitives | 63 | 202 |
-| signoff ota | 97 | 181 |
-| signoff integrator | 1 | 1 |
-| total | 381 | 644 |
+| pytest | 175 | 181 |
+| checks | 17 | 18 |
+| signoff primitives | 68 | 195 |
+| signoff ota | 128 | 358 |
+| signoff integrator | 1 | 0 |
+| total | 427 | 794 |
 
-Both runs had 791 pytest cases passed and 8 listed misses expected to fail (the 7 of the kit's deck and the full-step slew case), and ended with the same verdicts. The OTA's stage grew from 82 s at 541c540 with the psrr, noise and slew benches and with the own rows at the crossings, which run the openloop and op benches at four supply and temperature ends at every corner.
+Both runs had 878 pytest cases passed and 8 listed misses expected to fail (the 7 of the kit's deck and the full-step slew case), and ended with the same verdicts. The OTA's stage grew from 97 s on 8 cores at e13ecaa with the layout: signoff now runs drc, lvs and pex on the OTA, every bench on its extracted netlist, and three faults that each build, extract and simulate a patched layout.
 
 ## Repository
 
