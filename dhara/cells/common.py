@@ -156,6 +156,31 @@ def mos(kind, width, length):
     return DEVICES[kind](IhpMosParams(w=width * µ, l=length * µ, ng=1))
 
 
+def row_module(params, ports, roles, nets, name=None):
+    """Hdl21 module of a row of single-finger devices.
+
+    nets maps each role but "dummy" to its (drain, gate) ports, or (drain, gate, source) where the
+    source is not S, as Row.draw takes them; a dummy has every terminal on B. name(role, index) gives
+    each device's instance name, by default mdumN for a dummy and m<role>N for the others."""
+    module = h.Module(name=params.name)
+    for port in ports:
+        module.add(h.Inout(name=port))
+    if name is None:
+        name = lambda role, index: f"mdum{index}" if role == "dummy" else f"m{role.lower()}{index}"
+    counts = {}
+    for role in roles:
+        device = mos(params.type, params.w, params.l)
+        if role == "dummy":
+            conns = dict(d=module.B, g=module.B, s=module.B, b=module.B)
+        else:
+            drain, gate, source = (*nets[role], "S")[:3]
+            conns = dict(d=getattr(module, drain), g=getattr(module, gate), s=getattr(module, source), b=module.B)
+        index = counts.get(role, 0)
+        counts[role] = index + 1
+        module.add(device(**conns), name=name(role, index))
+    return module
+
+
 def spice(module, extra=()):
     """Hdl21 module as a SPICE subcircuit, without the netlister's package banner.
 

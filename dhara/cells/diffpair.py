@@ -2,8 +2,6 @@
 
 from dataclasses import dataclass
 
-import hdl21 as h
-
 from dhara import pdk
 from dhara.cells import common, row
 from dhara.cells.row import BULK, RING_KIND, Row
@@ -56,23 +54,7 @@ def row_patterns(params):
 
 def netlist(params):
     params.check()
-    module = h.Module(name=params.name)
-    for port in PORTS:
-        module.add(h.Inout(name=port))
-    sides = {"A": ("D1", "G1"), "B": ("D2", "G2")}
-    counts = {"A": 0, "B": 0, "dummy": 0}
-    for role in (role for row in row_patterns(params) for role in row):
-        device = common.mos(params.type, params.w, params.l)
-        if role == "dummy":
-            conns = dict(d=module.B, g=module.B, s=module.B, b=module.B)
-            label = f"mdum{counts[role]}"
-        else:
-            drain, gate = sides[role]
-            conns = dict(d=getattr(module, drain), g=getattr(module, gate), s=module.S, b=module.B)
-            label = f"m{role.lower()}{counts[role]}"
-        counts[role] += 1
-        module.add(device(**conns), name=label)
-    return module
+    return common.row_module(params, PORTS, [role for row in row_patterns(params) for role in row], SIDES)
 
 
 def layout(params):

@@ -2,14 +2,13 @@
 
 from dataclasses import dataclass
 
-import hdl21 as h
-
 from dhara import pdk
 from dhara.cells import common, row
 from dhara.cells.row import BULK, RING_KIND, Row
 from dhara.layout import Drawing
 
 PORTS = ("D", "G", "S", "B")
+NETS = {"D": ("D", "G")}
 FINGERS_MAX = 64
 
 
@@ -37,19 +36,8 @@ def pattern(fingers):
 
 def netlist(params):
     params.check()
-    module = h.Module(name=params.name)
-    for port in PORTS:
-        module.add(h.Inout(name=port))
-    counts = {"D": 0, "dummy": 0}
-    for role in pattern(params.fingers):
-        device = common.mos(params.type, params.w, params.l)
-        if role == "dummy":
-            conns = dict(d=module.B, g=module.B, s=module.B, b=module.B)
-        else:
-            conns = dict(d=module.D, g=module.G, s=module.S, b=module.B)
-        module.add(device(**conns), name=f"{'mdum' if role == 'dummy' else 'm'}{counts[role]}")
-        counts[role] += 1
-    return module
+    return common.row_module(params, PORTS, pattern(params.fingers), NETS,
+                             lambda role, index: f"{'mdum' if role == 'dummy' else 'm'}{index}")
 
 
 def layout(params):
@@ -57,7 +45,7 @@ def layout(params):
     drawing = Drawing(params.name)
     devices = Row(drawing, params.type, params.w, params.l, ("S", "D", BULK), (BULK, "G"))
     roles = pattern(params.fingers)
-    left, right, at = devices.draw(drawing, roles, {"D": ("D", "G")})
+    left, right, at = devices.draw(drawing, roles, NETS)
     return row.finish(drawing, params.type, [devices.tracks(at)], devices.bulk_span(len(roles)), (left, right))
 
 

@@ -2,8 +2,6 @@
 
 from dataclasses import dataclass
 
-import hdl21 as h
-
 from dhara import pdk
 from dhara.cells import common, row
 from dhara.cells.row import BULK, RING_KIND, Row
@@ -62,20 +60,9 @@ def pattern(ratios):
 
 def netlist(params):
     params.check()
-    module = h.Module(name=params.name)
-    for port in params.ports:
-        module.add(h.Inout(name=port))
-    counts = {}
-    for role in pattern(params.ratios):
-        device = common.mos(params.type, params.w, params.l)
-        if role == "dummy":
-            conns = dict(d=module.B, g=module.B, s=module.B, b=module.B)
-        else:
-            conns = dict(d=getattr(module, role), g=module.IN, s=module.S, b=module.B)
-        index = counts.get(role, 0)
-        counts[role] = index + 1
-        module.add(device(**conns), name=f"m{'dum' if role == 'dummy' else role.lower()}_{index}")
-    return module
+    drains = ["IN", *outputs(params.ratios)]
+    return common.row_module(params, params.ports, pattern(params.ratios), {net: (net, "IN") for net in drains},
+                             lambda role, index: f"m{'dum' if role == 'dummy' else role.lower()}_{index}")
 
 
 def layout(params):

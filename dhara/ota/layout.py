@@ -18,13 +18,9 @@ PAD = 0.40
 GAP = 2.5
 RAIL = 3.0
 RING = 1.0
-EDGE = 2.0
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
-
-# nets labelled in the top cell besides the ports
-INNER = ("tail", "d1", "d2", "x", "o1", "z", "casc", "pshift")
 
 
 class LayoutError(ValueError):
@@ -119,12 +115,11 @@ class Block:
             self.box(lower, x - below, y - below, x + below, y + below)
             self.box(upper, x - above, y - above, x + above, y + above)
 
-    def drop(self, x, y_track, y_to, high="Metal3"):
-        """Metal3 from a Metal2 track at y_track to y_to, going on up to high there."""
-        self.stack(x, y_track, "Metal2", "Metal3")
-        self.vertical(x, y_track, y_to)
-        if high != "Metal3":
-            self.stack(x, y_to, "Metal3", high)
+    def riser(self, x, low, high):
+        """Metal3 at x joining the Metal2 tracks at heights low and high."""
+        self.vertical(x, low, high)
+        self.stack(x, low, "Metal2", "Metal3")
+        self.stack(x, high, "Metal2", "Metal3")
 
     def label(self, metal, net, x, y):
         self.drawing.label(metal, net, x, y, "text")
@@ -226,15 +221,11 @@ def layout(params):
     # tail: from the bias mirror to both ends of the pair's source track, and to the level shift
     tail = pair.pin("S")
     for x in (tail.left + 1.1, tail.right - 1.1):
-        block.vertical(x, bias.y("OUT1"), pair.y("S"))
-        block.stack(x, bias.y("OUT1"), "Metal2", "Metal3")
-        block.stack(x, pair.y("S"), "Metal2", "Metal3")
+        block.riser(x, bias.y("OUT1"), pair.y("S"))
         used.append(x)
     block.label("Metal3", "tail", tail.left + 1.1, (bias.y("OUT1") + pair.y("S")) / 2)
     for x, low, high in ((xl - 0.7, bias.y("OUT1"), shift.y("S")), (xl + 2.2, bias.y("OUT3"), source.y("IN"))):
-        block.vertical(x, low, high)
-        block.stack(x, low, "Metal2", "Metal3")
-        block.stack(x, high, "Metal2", "Metal3")
+        block.riser(x, low, high)
         used.append(x)
     block.label("Metal3", "pshift", xl + 2.2, (bias.y("OUT3") + source.y("IN")) / 2)
 
@@ -243,9 +234,7 @@ def layout(params):
                               (xc + 2.4, pair.y("D2"), cascodes.y("S2"), "d2"),
                               (xc - 1.2, cascodes.y("D1"), load.y("IN"), "x"),
                               (xc + 1.2, cascodes.y("D2"), load.y("OUT1"), "o1")):
-        block.vertical(x, low, high)
-        block.stack(x, low, "Metal2", "Metal3")
-        block.stack(x, high, "Metal2", "Metal3")
+        block.riser(x, low, high)
         block.label("Metal3", net, x, (low + high) / 2)
 
     # cascode gate: the left column's vertical, and across to the cascodes' gate track
@@ -316,9 +305,7 @@ def layout(params):
         block.vertical(x, y, rail)
         block.stack(x, rail, "Metal3", "Metal4")
     for x in (xc - 5.6, xc + 5.6):
-        block.vertical(x, pair.y("B"), cascodes.y("B"))
-        block.stack(x, pair.y("B"), "Metal2", "Metal3")
-        block.stack(x, cascodes.y("B"), "Metal2", "Metal3")
+        block.riser(x, pair.y("B"), cascodes.y("B"))
     ground = xl - 1.5
     for y in (decap.y("B"), decap.y("D"), decap.y("S"), shift.y("B")):
         block.stack(ground, y, "Metal2", "Metal3")
