@@ -67,9 +67,12 @@ part that will carry each test.
        about 14 cycles or is no longer stray-insensitive.
      - medium
      - C3 goes to VCM during phase I and sits across C2 during phase P. With
-       DAMP high the sizing and the theory work with K = 0.71 and
-       CLef = 1.43 pF, where CLef follows "Switched-capacitor integrators",
-       section 3.3.3.
+       DAMP high the sizing works with K = 0.549 and CLef = 1.944 pF in
+       phase P and K = 0.672 in phase I, where CLef follows
+       "Switched-capacitor integrators", section 3.3.3. ``dhara/theory``
+       derives the DAMP-high difference equation from the charges,
+       V(n) = 2/3 V(n-1) + 1/3 VIN(n) with an ideal OTA, and
+       ``tests/test_theory.py`` holds it.
      - Release 3, with the theory and the integrator step and loopgain
        testbenches. The DAMP-high step at tt must show each deviation at 0.667
        of the one before within 1 percent and a settled gain of 1.000, and the
@@ -551,8 +554,9 @@ These were found by measuring what landed, not by reading the plan.
        the non-overlap gaps and the early phase, and need a faster OTA.
      - The settling window is an input of the sizing code, 44 ns.
      - ``tests/test_sizing.py`` (a window longer than half the clock period
-       is refused, and the requirements for 44 ns worked out in the test).
-       Release 3 adds the theory module's comparison of 44 and 50 ns.
+       is refused, the requirements for 44 ns worked out in the test, and
+       44 ns and 50 ns giving fT in the ratio 50/44 through the sizing) and
+       ``tests/test_theory.py`` (the same ratio from ``dhara.theory.model``).
    * - L18
      - Cc cut to a quarter is fixed by the specification, so a fault that is
        sized leaves only the design to move, and a test of the fault would

@@ -25,9 +25,9 @@ def test_k_and_clef_against_the_section_3_3_3_expressions():
 
 def test_requirements_worked_out_for_the_section_3_3_3_case():
     gain, ft, part = sizing.required(HAND)
-    # A0 = 1 / (0.5319 x 0.0005); the step factor is 1 + 1 / (0.88 x 2 + 1) = 1.3623, so the exponent
+    # A0 = (1 - 0.0005) / (0.5319 x 0.0005), from a static error of 1 / (1 + K A0); the step factor is 1 + 1 / (0.88 x 2 + 1) = 1.3623, so the exponent
     # must reach ln(1.3623 / 0.0003) = 8.4210 within 44 ns at K 0.5319
-    assert gain == pytest.approx(1 / (0.53191 * 5e-4), rel=1e-4)
+    assert gain == pytest.approx(0.9995 / (0.53191 * 5e-4), rel=1e-4)
     assert ft == pytest.approx(8.4210 / (2 * math.pi * 0.53191 * 44e-9), rel=1e-4)
     assert ft == pytest.approx(57.27e6, rel=1e-3)
     assert part.mode is BARE
@@ -61,6 +61,14 @@ def test_the_default_modes_against_a_hand_sum():
     high, hold = parts["phase P, DAMP high"], parts["phase I"]
     assert (low.k, high.k, hold.k) == pytest.approx((0.4742, 0.5491, 0.6732), abs=2e-4)
     assert (low.clef, high.clef, hold.clef) == pytest.approx((1.6699e-12, 1.9438e-12, 1.4710e-12), rel=2e-4)
+
+
+def test_the_window_sets_ft_44_and_50_ns_differ():
+    # finding L17: the 44 ns left of phase P ask for 50/44 times the fT that Te/2 would
+    _, short, _ = sizing.required(HAND)
+    _, long, _ = sizing.required(dataclasses.replace(HAND, window=50e-9))
+    assert short == pytest.approx(long * 50 / 44, rel=1e-9)
+    assert short > long * 1.1
 
 
 @pytest.mark.parametrize("change, parameter", [
@@ -99,7 +107,7 @@ def test_the_mode_with_the_least_k_sets_both_requirements_in_either_order(order)
     modes = tuple((small, large)[index] for index in order)
     gain, ft, part = sizing.required(dataclasses.replace(HAND, modes=modes))
     assert part.mode is small
-    assert gain == pytest.approx(1 / (sizing.loop(HAND, small).k * 5e-4))
+    assert gain == pytest.approx(0.9995 / (sizing.loop(HAND, small).k * 5e-4))
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
