@@ -1,22 +1,19 @@
-"""Charge-conservation derivation of the switched-capacitor integrator with a one- or two-pole OTA.
-
-Voltages are taken from VCM. The OTA drives VOUT with Vs = A0 (Vos - VM), so its offset Vos sits in
-series with the non-inverting input and the virtual ground M settles at Vos - Vs / A0. C1 samples VIN in
-phase I against VCM and is switched between VCM and M in phase P, C2 sits from M to VOUT, Cm from M to
-VCM and CL from VOUT to VCM. With DAMP high, C3 is discharged in phase I and placed across C2 in phase P.
-"""
+"""Charge-conservation derivation of the switched-capacitor integrator with a one- or two-pole OTA."""
 
 from functools import lru_cache
 
 import sympy as sp
 
+# Voltages are taken from VCM. The OTA drives VOUT with Vs = A0 (Vos - VM), so its offset sits in series
+# with the non-inverting input and M settles at Vos - Vs / A0. C1 samples VIN against VCM in phase I and
+# is switched between VCM and M in phase P, which makes the integrator non-inverting.
 C1, C2, C3, CM, CL = sp.symbols("C_1 C_2 C_3 C_M C_L", positive=True)
 CE, CI = sp.symbols("C_E C_I", positive=True)
 MU = sp.Symbol("mu", positive=True)
 A0 = sp.Symbol("A_0", positive=True)
 VOS, VIN, VPREV = sp.symbols("V_os V_in V_prev", real=True)
 VE = sp.Symbol("V_E", real=True)
-K, k = sp.symbols("K k", positive=True)
+K = sp.Symbol("K", positive=True)
 GM, GS, IM, VMAX = sp.symbols("g_m1 G_s I_m V_m", positive=True)
 SR, WT, W1, W2 = sp.symbols("SR omega_T omega_1 omega_2", positive=True)
 T, TSR, WINDOW = sp.symbols("t T_SR T_w", positive=True)
