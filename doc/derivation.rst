@@ -206,8 +206,12 @@ least fT from ``dhara.theory.model`` (``feedback_factor``,
 ``ft_required``). The design is unchanged by the move. The least A0 is now
 :math:`(1 - \epsilon)/(K\epsilon)` instead of :math:`1/(K\epsilon)`, 4220
 instead of 4222, and the own row ``dc_gain_budget`` keeps its 72.52 dB. The
-sizing leaves the slew out of the window, and the 1.3 margin on fT covers it.
-The table at the end shows what the slew takes at the sign-off figures.
+sizing leaves the slew out of the window, and the 1.3 margin on fT covers it:
+at the sign-off figures the slew takes 1.6 to 6.0 ns of the window, and the
+dynamic error of a 0.3 V step is at most 2.5e-4 (ss_hot, DAMP low) against
+the 3e-4 share (the last table). Those slew rates come from the OTA's slew
+bench with 1 pF in unity feedback, not from the integrator, whose own step
+bench is still to be built.
 
 Model values
 ------------

@@ -445,20 +445,20 @@ The latch-up check is tested on boxes that `tests/cases/latchup/layouts.py` draw
 
 `tests/test_pending.py` runs the pending script on a small project in `tests/cases/pending/`. A missed row that is not listed fails and a listed row that was met fails, each with two stretch rows in both orders. A reason without the last figure, a row not measured and not named by an `unbuilt:` row, a listed row that is no stretch row, a missing, garbled or spec-less report, and a missing `signoff/pending` each fail. A met row added to pending fails as the key, as a wildcard and as a `NAME:CHECK` prefix, and the clean list passes. The writer keeps an old met row that the new report lacks and leaves out stretch rows and failed items, and a missing or garbled report or `signoff/met` line fails.
 
-Stage times of `.ci/run` with an empty HOME on clean clones of commit 5643c88, on 8 cores and pinned to 2 cores (`taskset -c 0,1`):
+Stage times of `.ci/run` with an empty HOME on clean clones of commit ca951b1, on 8 cores and pinned to 2 cores (`taskset -c 0,1`):
 
 | Stage | 8 cores, s | 2 cores, s |
 |---|---|---|
-| venv | 36 | 39 |
-| build | 2 | 3 |
-| pytest | 175 | 181 |
-| checks | 17 | 18 |
-| signoff primitives | 68 | 195 |
-| signoff ota | 128 | 358 |
-| signoff integrator | 1 | 0 |
-| total | 427 | 794 |
+| venv | 34 | 35 |
+| build | 4 | 4 |
+| pytest | 199 | 198 |
+| checks | 25 | 25 |
+| signoff primitives | 77 | 228 |
+| signoff ota | 129 | 352 |
+| signoff integrator | 0 | 0 |
+| total | 468 | 842 |
 
-Both runs had 878 pytest cases passed and 8 listed misses expected to fail (the 7 of the kit's deck and the full-step slew case), and ended with the same verdicts. The OTA's stage grew from 97 s on 8 cores at e13ecaa with the layout: signoff now runs drc, lvs and pex on the OTA, every bench on its extracted netlist, and three faults that each build, extract and simulate a patched layout.
+Both runs had 946 pytest cases passed and 8 listed misses expected to fail (the 7 of the kit's deck and the full-step slew case), and ended with the same verdicts. pytest grew from 175 s at 5643c88 with the theory's tests, of which the comparison of the printed formulas takes about 23 s. The OTA's stage runs drc, lvs and pex on the OTA, every bench on its extracted netlist, and three faults that each build, extract and simulate a patched layout.
 
 ## Repository
 
