@@ -602,3 +602,9 @@ These were found by measuring what landed, not by reading the plan.
      - The own rows ``switch_ron_vcm_cold_low`` (met),
        ``switch_ron_cold_low`` and ``switch_pedestal_cold_high`` (missed)
        in ``signoff/primitives.toml``.
+   * - L21
+     - The 12/24 um reset switch across C2 adds 10.48 fF of open A-to-B
+       capacitance to C2, so every transfer is about 1 % short.
+     - None yet.
+     - ``integrator:spec:settling`` on ``signoff/pending`` and the
+       integrator's step testbench.

@@ -231,7 +231,7 @@ From `signoff run signoff/primitives.toml -j 4` (signoff 1.6c) at commit 6f3a5f6
 
 The hand value of C1 is 8 units of a 6.40 um square, 8 x (1.5 fF/um2 x 40.96 um2 + 0.04 fF/um x 25.6 um) = 499.7 fF at tt, with the area term scaled by 1.1 at ss_hot and 0.9 at ff_cold. The 1.5 % above it is the wiring between each group's own plates, which is the same for every column of the array, so it leaves the ratio alone.
 
-The sideways coupling between groups was summed from the extracted netlists of the same run, as the capacitors between the pieces of each pair of nets. In the plain 8:16:8 array every pair of a bottom plate and another group's top plate is coupled by 0.32 fF, B1 to T2 among them, which in the integrator would add 0.06 % to C1, more than the 0.02 % that the settling budget gives the capacitor ratio and the switches. In the canonical array, with C1 isolated, no plate of C1 lies beside a plate of another group, and B1 to T2 and T1 to B2 are gone from the extracted netlist. What still couples the groups runs along the buses and between neighbouring C2 and C3 columns: 7.4 fF from B1 to B2 on the bottom buses, 5.3 fF from T1 to T2 and 14.8 fF from T2 to T3 on the top buses and between neighbouring TopMetal1 sheets, and 0.63 fF from B2 to T3 and from B3 to T2. None of these moves charge into the virtual ground when C1 is switched. B1 to B2 loads the output, and the couplings to T2 tie the virtual ground to nodes that sit at VCM or are joined to it, so they add to its stray capacitance. With DAMP high, B2 to T3 and B3 to T2 add 1.3 fF to the feedback capacitance, 0.08 % of C2 and C3 together. The caps bench reads C1 and C2 from each group's top plate alone and sees none of these couplings, so the integrator's own extracted ratio must include them.
+The sideways coupling between groups was summed from the extracted netlists of the same run, as the capacitors between the pieces of each pair of nets. In the plain 8:16:8 array every pair of a bottom plate and another group's top plate is coupled by 0.32 fF, B1 to T2 among them, which in the integrator would add 0.06 % to C1, more than the 0.02 % that the settling budget gives the capacitor ratio and the switches. The 12/24 um reset switch that `benches/ota/network.sp` places across C2 adds its open A-to-B capacitance to C2, 10.48 fF summed the same way from the cell's extracted netlist (`signoff run signoff/ota.toml --only pex` at af43fc0), which shortens every transfer by about 1 %, far more than that share, and fails the settling row as placed. In the canonical array, with C1 isolated, no plate of C1 lies beside a plate of another group, and B1 to T2 and T1 to B2 are gone from the extracted netlist. What still couples the groups runs along the buses and between neighbouring C2 and C3 columns: 7.4 fF from B1 to B2 on the bottom buses, 5.3 fF from T1 to T2 and 14.8 fF from T2 to T3 on the top buses and between neighbouring TopMetal1 sheets, and 0.63 fF from B2 to T3 and from B3 to T2. None of these moves charge into the virtual ground when C1 is switched. B1 to B2 loads the output, and the couplings to T2 tie the virtual ground to nodes that sit at VCM or are joined to it, so they add to its stray capacitance. With DAMP high, B2 to T3 and B3 to T2 add 1.3 fF to the feedback capacitance, 0.08 % of C2 and C3 together. The caps bench reads C1 and C2 from each group's top plate alone and sees none of these couplings, so the integrator's own extracted ratio must include them.
 
 The coupling figures of the caps bench were compared once with a second method. The bench deck of the same run was run directly in ngspice on the extracted plain 8:16:8 array, where it reads 0.315 fF on each of the four couplings at all three corners. Summing the capacitors between the pieces of the two nets in that extracted netlist gives 0.3153 fF for each of B1 to T2, B1 to T3, T1 to B2 and T1 to B3, and 0 for all four in the canonical array. The plain array would therefore fail `cap_c1_coupling`, which is why the canonical array isolates C1.
 
