@@ -603,8 +603,9 @@ These were found by measuring what landed, not by reading the plan.
        ``switch_ron_cold_low`` and ``switch_pedestal_cold_high`` (missed)
        in ``signoff/primitives.toml``.
    * - L21
-     - The 12/24 um reset switch across C2 adds 10.48 fF of open A-to-B
-       capacitance to C2, so every transfer is about 1 % short.
+     - The 12/24 um reset switch across C2 adds its open A-to-B capacitance
+       to C2, so every transfer falls short of C1/C2 by far more than the
+       settling row allows (README, capacitor array).
      - None yet.
      - ``integrator:spec:settling`` on ``signoff/pending`` and the
        integrator's step testbench.
